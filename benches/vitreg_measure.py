@@ -1,0 +1,282 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# vitreg_measure.py                 figures from the benches' ngspice tables
+# ------------------------------------------------------------------------------
+"""Measurements of the vitreg benches.
+
+Each bench writes one table with ngspice's wrdata (wr_singlescale and
+wr_vecnames set) into its run folder, and `python3 benches/vitreg_measure.py
+BENCH` prints the bench's figures as 'name = value'. Any missing, empty or
+unreadable table, and any waveform that does not show the event being
+measured, is an error and exits non-zero.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+VDD_MIN = 1.62
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Table reader
+# ------------------------------------------------------------------------------
+
+def read_table(path):
+    """Columns of a wrdata table by name; a repeated name is a complex pair."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such table")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two rows")
+    names = lines[0]
+    rows = lines[1:]
+    try:
+        data = np.array([[float(value) for value in row] for row in rows])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unparsed value ({error})") from None
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise MeasureError(f"{path}: rows do not match the header")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: value that is not finite")
+
+    columns = {}
+    index = 0
+    while index < len(names):
+        name = names[index]
+        if index + 1 < len(names) and names[index + 1] == name:
+            columns[name] = data[:, index] + 1j * data[:, index + 1]
+            index += 2
+        else:
+            columns[name] = data[:, index]
+            index += 1
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"table has no column {name}")
+    return table[name]
+
+
+# ------------------------------------------------------------------------------
+# Time-domain helpers
+# ------------------------------------------------------------------------------
+
+def ramp_t0(tramp, vdd):
+    """Instant the input ramp reaches 1.62 V, computed from the ramp."""
+    if tramp <= 0 or vdd <= 0:
+        raise MeasureError("ramp time and supply must be positive")
+    return tramp * min(1.0, VDD_MIN / vdd)
+
+
+def final_value(t, y, window):
+    """Mean over the last `window` seconds."""
+    mask = t >= t[-1] - window
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError("too few samples in the final window")
+    return float(trapezoid(y[mask], t[mask]) / (t[mask][-1] - t[mask][0]))
+
+
+def rising_crossing(t, y, level, after=0.0):
+    """First upward crossing of `level` after `after`, interpolated."""
+    above = y >= level
+    for index in range(1, len(t)):
+        if t[index] <= after:
+            continue
+        if above[index] and not above[index - 1]:
+            y0, y1 = y[index - 1], y[index]
+            return float(t[index - 1] + (level - y0) * (t[index] - t[index - 1]) / (y1 - y0))
+    raise MeasureError(f"no rising crossing of {level:g} after {after:g} s")
+
+
+def settle_time(t, y, t0, band=0.01, final=None, window=None):
+    """max(0, last exit from the band around the final value - t0), in s."""
+    if len(t) < 2 or np.any(np.diff(t) < 0):
+        raise MeasureError("time is not increasing")
+    if final is None:
+        final = final_value(t, y, window if window else 0.02 * (t[-1] - t[0]))
+    limit = abs(final) * band
+    if limit == 0:
+        raise MeasureError("final value is zero, so the band is empty")
+    outside = np.abs(y - final) > limit
+    if outside[-1]:
+        raise MeasureError("waveform ends outside its band")
+    if not outside.any():
+        return 0.0
+    last = int(np.nonzero(outside)[0][-1])
+    y0, y1 = y[last] - final, y[last + 1] - final
+    edge = math.copysign(limit, y0)
+    exit_time = t[last] + (edge - y0) * (t[last + 1] - t[last]) / (y1 - y0)
+    return max(0.0, float(exit_time) - t0)
+
+
+# ------------------------------------------------------------------------------
+# Bench figures
+# ------------------------------------------------------------------------------
+
+def startup_figures(table, vdd, vbg, tramp, window=2e-6):
+    """Start-up time, output error, quiescent current and code."""
+    t = column(table, "time")
+    vout = column(table, "vout")
+    done = column(table, "done")
+    t0 = ramp_t0(tramp, vdd)
+
+    done_time = rising_crossing(t, done, vdd / 2, after=t0)
+    vout_final = final_value(t, vout, window)
+    vout_settle = settle_time(t, vout, t0, band=0.01, final=vout_final)
+    settle = max(done_time - t0, vout_settle)
+
+    iin = final_value(t, column(table, "iin"), window)
+    iload = final_value(t, column(table, "iload"), window)
+
+    code = 0
+    for bit in range(6):
+        level = column(table, f"code{bit}")[-1]
+        code |= (1 << bit) if level > vdd / 2 else 0
+
+    return {
+        "settle_us": settle * 1e6,
+        "vout_error_mv": (vout_final - vbg) * 1e3,
+        "iq_ua": (iin - iload) * 1e6,
+        "code": code,
+    }
+
+
+def bias_start_figures(table, vdd, tramp, expected, tolerance=0.3):
+    """Later start of the Vth/R loop and the tail generator, in us.
+
+    A current that ends away from its conducting value (a loop stuck at its
+    zero-current state ends at leakage, which is flat and settles at once)
+    is an error, never a start time.
+    """
+    t = column(table, "time")
+    t0 = ramp_t0(tramp, vdd)
+    window = 0.02 * (t[-1] - t0)
+    start = 0.0
+    for name, nominal in expected.items():
+        current = column(table, name)
+        final = final_value(t, current, window)
+        if abs(final - nominal) > tolerance * abs(nominal):
+            raise MeasureError(
+                f"{name} ends at {final:.3e} A, not within {tolerance:.0%} of {nominal:.3e} A: not started")
+        start = max(start, settle_time(t, current, t0, band=0.01, final=final))
+    return {"start_us": start * 1e6}
+
+
+def undershoot_figures(table, tstep):
+    """Output dip below its level just before the load step, in mV."""
+    t = column(table, "time")
+    vout = column(table, "vout")
+    before = (t >= tstep - 0.5e-6) & (t < tstep)
+    after = t >= tstep
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+        raise MeasureError("table does not span the load step")
+    level = final_value(t[before], vout[before], 0.5e-6)
+    return {"undershoot_mv": (level - float(vout[after].min())) * 1e3}
+
+
+def loop_figures(table):
+    """Phase margin and crossover of L = -v(out)/v(fb) from a broken loop."""
+    f = np.real(column(table, "frequency"))
+    gain = -column(table, "vout") / column(table, "vfb")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below one at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls below one")
+    index = int(below[0])
+    phase = np.unwrap(np.angle(gain))
+    if abs(phase[0]) > np.pi / 2:
+        raise MeasureError("loop gain is not negative feedback at the lowest frequency")
+
+    lf0, lf1 = np.log10(f[index - 1]), np.log10(f[index])
+    lm0, lm1 = np.log10(magnitude[index - 1]), np.log10(magnitude[index])
+    share = lm0 / (lm0 - lm1)
+    crossover = 10 ** (lf0 + share * (lf1 - lf0))
+    phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return {
+        "pm_deg": 180.0 + math.degrees(phase_at),
+        "crossover_mhz": crossover / 1e6,
+        "dc_gain_db": 20 * math.log10(magnitude[0]),
+    }
+
+
+def psrr_figures(table, at=1e6):
+    """Rejection of input ripple, -20 log |v(out)/v(in)| at `at`, in dB."""
+    f = np.real(column(table, "frequency"))
+    ratio = np.abs(column(table, "vout") / column(table, "vin"))
+    if not f[0] <= at <= f[-1]:
+        raise MeasureError(f"table does not reach {at:g} Hz")
+    level = np.interp(np.log10(at), np.log10(f), 20 * np.log10(ratio))
+    return {"psrr_1m_db": -float(level)}
+
+
+def noise_figures(table, at=1e5, band=(1e4, 1e6)):
+    """Output noise density at `at` (nV/rtHz) and integrated in `band` (uVrms)."""
+    f = np.real(column(table, "frequency"))
+    density = np.real(column(table, "onoise"))
+    if np.any(density < 0):
+        raise MeasureError("negative noise density")
+    if not (f[0] <= band[0] and band[1] <= f[-1] and f[0] <= at <= f[-1]):
+        raise MeasureError("table does not span the noise band")
+    spot = 10 ** np.interp(np.log10(at), np.log10(f), np.log10(density))
+
+    mask = (f >= band[0]) & (f <= band[1])
+    total = math.sqrt(trapezoid(density[mask] ** 2, f[mask]))
+    return {"vn_100k_nv": spot * 1e9, "vn_int_uv": total * 1e6}
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def environment(name, default=None):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}", default)
+    if value is None:
+        raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return float(str(value).replace("u", "e-6").replace("m", "e-3"))
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise MeasureError("usage: vitreg_measure.py BENCH")
+    bench = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    table = read_table(os.path.join(folder, f"{bench}.txt"))
+
+    if bench == "startup":
+        figures = startup_figures(table, environment("vdd"), environment("vbg"), 10e-6)
+    elif bench == "biasstart":
+        figures = bias_start_figures(table, environment("vdd"), environment("tramp"),
+                                     {"iloop": 10e-6, "itail": 10e-6}, tolerance=0.5)
+    elif bench == "loadstep":
+        figures = undershoot_figures(table, tstep=environment("tstep", "20e-6"))
+    elif bench == "loop":
+        figures = loop_figures(table)
+    elif bench == "psrr":
+        figures = psrr_figures(table)
+    elif bench == "noise":
+        figures = noise_figures(table)
+    else:
+        raise MeasureError(f"unknown bench {bench}")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,220 @@
+# ------------------------------------------------------------------------------
+# test_measure.py                   known answers for the bench measurements
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import vitreg_measure as m  # noqa: E402
+
+
+def write_table(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    return str(path)
+
+
+# ------------------------------------------------------------------------------
+# Table reader
+# ------------------------------------------------------------------------------
+
+def test_reader_pairs_complex_columns(tmp_path):
+    path = write_table(tmp_path / "t.txt", ["frequency", "v(a)", "v(a)", "x"],
+                       [[1, 0.5, -0.5, 3], [2, 1, 2, 4]])
+    table = m.read_table(path)
+    assert table["v(a)"][1] == 1 + 2j
+    assert table["x"][0] == 3
+
+
+def test_reader_fails_on_missing_file(tmp_path):
+    with pytest.raises(m.MeasureError):
+        m.read_table(str(tmp_path / "absent.txt"))
+
+
+@pytest.mark.parametrize("text", [
+    "time vout\n0 1\n1 abc\n",
+    "time vout\n0 1\n1 2 3\n",
+    "time vout\n",
+    "time vout\n0 nan\n1 1\n",
+    "",
+])
+def test_reader_fails_on_garbled_table(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(m.MeasureError):
+        m.read_table(str(path))
+
+
+def test_missing_column_fails():
+    with pytest.raises(m.MeasureError):
+        m.column({"time": np.zeros(3)}, "vout")
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def test_ramp_t0():
+    assert m.ramp_t0(10e-6, 1.80) == pytest.approx(9e-6)
+    assert m.ramp_t0(1e-3, 1.62) == pytest.approx(1e-3)
+
+
+def exponential(tau, start, t_end=200e-6, rising=True):
+    t = np.linspace(0, t_end, 40001)
+    step = np.where(t > start, 1 - np.exp(-(t - start) / tau), 0.0)
+    return t, (1e-5 * step if rising else 1e-5 * (2 - step))
+
+
+def test_settle_of_exponential_known_answer():
+    tau, start, t0 = 5e-6, 10e-6, 12e-6
+    t, y = exponential(tau, start)
+    expected = start + tau * math.log(100) - t0
+    assert m.settle_time(t, y, t0, final=1e-5) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_of_falling_approach():
+    tau, start, t0 = 5e-6, 10e-6, 12e-6
+    t, y = exponential(tau, start, rising=False)
+    expected = start + tau * math.log(100) - t0
+    assert m.settle_time(t, y, t0, final=1e-5) == pytest.approx(expected, rel=1e-3)
+
+
+def test_settle_before_t0_is_zero():
+    t, y = exponential(1e-6, 1e-6)
+    assert m.settle_time(t, y, t0=50e-6, final=1e-5) == 0.0
+
+
+def test_settle_fails_when_waveform_ends_outside_band():
+    t = np.linspace(0, 1e-5, 101)
+    y = np.where(t < 9.95e-6, 1.0, 2.0)
+    with pytest.raises(m.MeasureError):
+        m.settle_time(t, y, 0.0, final=1.0)
+
+
+# ------------------------------------------------------------------------------
+# Start-up bench
+# ------------------------------------------------------------------------------
+
+def startup_table(done_at, settle_at, vout_final=1.12, code=22, vdd=1.8):
+    t = np.linspace(0, 70e-6, 70001)
+    done = np.where(t > done_at, vdd, 0.0)
+    vout = vout_final * (1 - np.exp(-np.clip(t - settle_at, 0, None) / 1e-7))
+    vout = np.where(t > settle_at, vout, 0.5)
+    table = {"time": t, "vout": vout, "done": done,
+             "iin": np.full_like(t, 1.3e-3), "iload": np.full_like(t, 1.0e-3)}
+    for bit in range(6):
+        table[f"code{bit}"] = np.full_like(t, vdd if code >> bit & 1 else 0.0)
+    return table
+
+
+def test_startup_takes_done_when_later():
+    figures = m.startup_figures(startup_table(35e-6, 20e-6), 1.8, 1.10, 10e-6)
+    assert figures["settle_us"] == pytest.approx(35 - 9, abs=0.01)
+
+
+def test_startup_takes_output_when_later():
+    figures = m.startup_figures(startup_table(20e-6, 40e-6), 1.8, 1.10, 10e-6)
+    assert figures["settle_us"] == pytest.approx(40 + 0.1 * math.log(100) - 9, abs=0.05)
+
+
+def test_startup_error_current_and_code():
+    figures = m.startup_figures(startup_table(35e-6, 20e-6, vout_final=1.12, code=22), 1.8, 1.10, 10e-6)
+    assert figures["vout_error_mv"] == pytest.approx(20.0, abs=0.01)
+    assert figures["iq_ua"] == pytest.approx(300.0, abs=0.01)
+    assert figures["code"] == 22
+
+
+def test_startup_fails_without_done():
+    table = startup_table(35e-6, 20e-6)
+    table["done"] = np.zeros_like(table["time"])
+    with pytest.raises(m.MeasureError):
+        m.startup_figures(table, 1.8, 1.10, 10e-6)
+
+
+# ------------------------------------------------------------------------------
+# Bias start-up bench
+# ------------------------------------------------------------------------------
+
+def bias_table(loop_start, tail_start):
+    t, loop = exponential(1e-6, loop_start)
+    _, tail = exponential(1e-6, tail_start)
+    return {"time": t, "iloop": loop, "itail": tail}
+
+
+@pytest.mark.parametrize("loop_start,tail_start", [(10e-6, 14e-6), (14e-6, 10e-6)])
+def test_bias_start_takes_the_later_current(loop_start, tail_start):
+    figures = m.bias_start_figures(bias_table(loop_start, tail_start), 1.8, 10e-6,
+                                   {"iloop": 1e-5, "itail": 1e-5})
+    expected = 14e-6 + 1e-6 * math.log(100) - 9e-6
+    assert figures["start_us"] == pytest.approx(expected * 1e6, rel=1e-3)
+
+
+def test_bias_start_fails_on_dead_bias():
+    # Stuck loop: flat leakage from the end of a 1 ms ramp, at the slow corner.
+    t = np.linspace(0, 1.1e-3, 11001)
+    leakage = np.where(t < 1e-3, 2e-12 * t / 1e-3, 2e-12)
+    table = {"time": t, "iloop": leakage, "itail": exponential(1e-6, 1e-4, 1.1e-3)[1][:len(t)]}
+    with pytest.raises(m.MeasureError, match="not started"):
+        m.bias_start_figures(table, 1.62, 1e-3, {"iloop": 1e-5, "itail": 1e-5})
+
+
+# ------------------------------------------------------------------------------
+# Load step, loop, supply rejection, noise
+# ------------------------------------------------------------------------------
+
+def test_undershoot_known_dip():
+    t = np.linspace(0, 40e-6, 40001)
+    vout = 1.10 - 0.050 * np.exp(-((t - 21e-6) / 0.3e-6) ** 2)
+    assert m.undershoot_figures({"time": t, "vout": vout}, 20e-6)["undershoot_mv"] == pytest.approx(50, abs=0.1)
+
+
+def two_pole_loop(gain, pole1, pole2):
+    f = np.logspace(0, 9, 2000)
+    s = 2j * np.pi * f
+    loop = gain / ((1 + s / (2 * np.pi * pole1)) * (1 + s / (2 * np.pi * pole2)))
+    return f, loop
+
+
+def test_phase_margin_of_two_pole_loop():
+    f, loop = two_pole_loop(1000, 1e3, 1e6)
+    vfb = np.ones_like(loop)
+    table = {"frequency": f, "vout": -loop * vfb, "vfb": vfb}
+    figures = m.loop_figures(table)
+    magnitude = np.abs(loop)
+    crossing = f[np.argmin(np.abs(magnitude - 1))]
+    expected = 180 - math.degrees(math.atan(crossing / 1e3) + math.atan(crossing / 1e6))
+    assert figures["pm_deg"] == pytest.approx(expected, abs=0.5)
+    assert figures["crossover_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
+
+
+def test_phase_margin_sign_of_feedback_matters():
+    f, loop = two_pole_loop(1000, 1e3, 1e6)
+    vfb = np.ones_like(loop)
+    with pytest.raises(m.MeasureError):
+        m.loop_figures({"frequency": f, "vout": loop * vfb, "vfb": vfb})
+
+
+def test_psrr_known_ratio():
+    f = np.logspace(3, 8, 51)
+    table = {"frequency": f, "vout": np.full(len(f), 0.1 + 0j), "vin": np.ones(len(f), dtype=complex)}
+    assert m.psrr_figures(table)["psrr_1m_db"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_noise_flat_density():
+    f = np.logspace(3, 7, 401)
+    figures = m.noise_figures({"frequency": f, "onoise": np.full(len(f), 20e-9)})
+    assert figures["vn_100k_nv"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["vn_int_uv"] == pytest.approx(20e-9 * math.sqrt(990e3) * 1e6, rel=1e-3)
+
+
+def test_noise_fails_outside_band():
+    f = np.logspace(5, 7, 101)
+    with pytest.raises(m.MeasureError):
+        m.noise_figures({"frequency": f, "onoise": np.full(len(f), 20e-9)})
