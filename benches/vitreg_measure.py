@@ -187,7 +187,7 @@ def undershoot_figures(table, tstep):
 def loop_figures(table):
     """Phase margin and crossover of L = -v(out)/v(fb) from a broken loop."""
     f = np.real(column(table, "frequency"))
-    gain = -column(table, "vout") / column(table, "vfb")
+    gain = -column(table, "vout") / column(table, "fb")
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below one at the lowest frequency")
@@ -224,7 +224,7 @@ def psrr_figures(table, at=1e6):
 def noise_figures(table, at=1e5, band=(1e4, 1e6)):
     """Output noise density at `at` (nV/rtHz) and integrated in `band` (uVrms)."""
     f = np.real(column(table, "frequency"))
-    density = np.real(column(table, "onoise"))
+    density = np.real(column(table, "onoise_spectrum"))
     if np.any(density < 0):
         raise MeasureError("negative noise density")
     if not (f[0] <= band[0] and band[1] <= f[-1] and f[0] <= at <= f[-1]):
@@ -260,7 +260,7 @@ def main(argv):
         figures = bias_start_figures(table, environment("vdd"), environment("tramp"),
                                      {"iloop": 10e-6, "itail": 10e-6}, tolerance=0.5)
     elif bench == "loadstep":
-        figures = undershoot_figures(table, tstep=environment("tstep", "20e-6"))
+        figures = undershoot_figures(table, tstep=20e-6)
     elif bench == "loop":
         figures = loop_figures(table)
     elif bench == "psrr":

@@ -185,7 +185,7 @@ def two_pole_loop(gain, pole1, pole2):
 def test_phase_margin_of_two_pole_loop():
     f, loop = two_pole_loop(1000, 1e3, 1e6)
     vfb = np.ones_like(loop)
-    table = {"frequency": f, "vout": -loop * vfb, "vfb": vfb}
+    table = {"frequency": f, "vout": -loop * vfb, "fb": vfb}
     figures = m.loop_figures(table)
     magnitude = np.abs(loop)
     crossing = f[np.argmin(np.abs(magnitude - 1))]
@@ -198,7 +198,7 @@ def test_phase_margin_sign_of_feedback_matters():
     f, loop = two_pole_loop(1000, 1e3, 1e6)
     vfb = np.ones_like(loop)
     with pytest.raises(m.MeasureError):
-        m.loop_figures({"frequency": f, "vout": loop * vfb, "vfb": vfb})
+        m.loop_figures({"frequency": f, "vout": loop * vfb, "fb": vfb})
 
 
 def test_psrr_known_ratio():
@@ -209,7 +209,7 @@ def test_psrr_known_ratio():
 
 def test_noise_flat_density():
     f = np.logspace(3, 7, 401)
-    figures = m.noise_figures({"frequency": f, "onoise": np.full(len(f), 20e-9)})
+    figures = m.noise_figures({"frequency": f, "onoise_spectrum": np.full(len(f), 20e-9)})
     assert figures["vn_100k_nv"] == pytest.approx(20.0, rel=1e-6)
     assert figures["vn_int_uv"] == pytest.approx(20e-9 * math.sqrt(990e3) * 1e6, rel=1e-3)
 
@@ -217,4 +217,4 @@ def test_noise_flat_density():
 def test_noise_fails_outside_band():
     f = np.logspace(5, 7, 101)
     with pytest.raises(m.MeasureError):
-        m.noise_figures({"frequency": f, "onoise": np.full(len(f), 20e-9)})
+        m.noise_figures({"frequency": f, "onoise_spectrum": np.full(len(f), 20e-9)})

@@ -15,7 +15,7 @@ C {devices/ipin.sym} 80 -910 0 0 {name=p4 lab=inp}
 C {devices/ipin.sym} 80 -880 0 0 {name=p5 lab=inn}
 C {devices/ipin.sym} 80 -850 0 0 {name=p6 lab=en}
 C {devices/opin.sym} 80 -820 0 0 {name=p7 lab=out}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=M1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -400 0 0 {name=M1
 L=2
 W=8
 nf=1
@@ -24,7 +24,7 @@ pd=16.58 ps=16.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -430 0 1 {name=l1 sig_type=std_logic lab=d1}
@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 420 -370 0 1 {name=l2 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l3 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l4 sig_type=std_logic lab=gnd}
 T {W/L 8/2: inp side, weak-moderate inversion at 10 uA, area for 10 mV 3-sigma offset} 360 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -400 0 0 {name=M2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -400 0 0 {name=M2
 L=2
 W=8
 nf=1
@@ -41,7 +41,7 @@ pd=16.58 ps=16.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 mult=1
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -430 0 1 {name=l5 sig_type=std_logic lab=o1}
@@ -49,16 +49,16 @@ C {devices/lab_pin.sym} 720 -370 0 1 {name=l6 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l7 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l8 sig_type=std_logic lab=gnd}
 T {W/L 8/2: matched to M1, separate instance} 660 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -700 0 0 {name=M3
-L=4
-W=4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=M3
+L=2
+W=16
 nf=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
+ad=4.64 as=4.64
+pd=32.58 ps=32.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -730 0 1 {name=l9 sig_type=std_logic lab=vin}
@@ -66,16 +66,16 @@ C {devices/lab_pin.sym} 420 -670 0 1 {name=l10 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 380 -700 0 0 {name=l11 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 420 -700 0 1 {name=l12 sig_type=std_logic lab=vin}
 T {W/L 4/4: diode load on the inp side, long L for matching and low gm} 360 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=M4
-L=4
-W=4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -700 0 0 {name=M4
+L=2
+W=16
 nf=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
+ad=4.64 as=4.64
+pd=32.58 ps=32.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -730 0 1 {name=l13 sig_type=std_logic lab=vin}
@@ -117,16 +117,16 @@ C {devices/lab_pin.sym} 570 130 0 1 {name=l22 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 530 100 0 0 {name=l23 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 570 100 0 1 {name=l24 sig_type=std_logic lab=gnd}
 T {W/L 2/0.5: tail switch, L above minimum for low leakage when off} 510 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=M7
-L=2
-W=4
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -700 0 0 {name=M7
+L=0.5
+W=2
 nf=1
-ad=1.16 as=1.16
-pd=8.58 ps=8.58
+ad=0.58 as=0.58
+pd=4.58 ps=4.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 mult=1
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -730 0 1 {name=l25 sig_type=std_logic lab=vin}
@@ -142,7 +142,7 @@ ad=0.58 as=0.58
 pd=4.58 ps=4.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
-mult=2
+mult=1
 model=nfet_01v8
 spiceprefix=X
 }
@@ -203,7 +203,7 @@ C {devices/lab_pin.sym} 1180 -950 0 0 {name=l43 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 1220 -950 0 1 {name=l44 sig_type=std_logic lab=vin}
 T {W/L 0.5/0.5: holds o2 at vin when disabled, so out is low} 1160 -905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -700 0 0 {name=M12
-L=0.15
+L=0.5
 W=1
 nf=1
 ad=0.29 as=0.29
@@ -218,7 +218,7 @@ C {devices/lab_pin.sym} 1420 -730 0 1 {name=l45 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1420 -670 0 1 {name=l46 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1380 -700 0 0 {name=l47 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 1420 -700 0 1 {name=l48 sig_type=std_logic lab=vin}
-T {W/L 1/0.15: output inverter} 1360 -655 0 0 0.2 0.2 {}
+T {W/L 1/0.5: output inverter, L above minimum to cut leakage at 100 C} 1360 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=M13
 L=0.15
 W=0.5

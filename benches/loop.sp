@@ -1,0 +1,24 @@
+* vitreg loop: regulation loop gain broken at fb
+* ------------------------------------------------------------------------------
+* loop.sp                           loop gain, phase margin and crossover
+* ------------------------------------------------------------------------------
+
+.include benches/core_fixture.inc
+
+.param iload = 5m
+rload   vout    0  {1.1/iload}
+
+* Loop broken at fb: the inductor holds the operating point, the capacitor
+* injects the test signal above a few hertz.
+lbreak  vout    fb  1k
+cinject ninject fb  1
+vinject ninject 0   dc 0 ac 1
+
+.control
+op
+ac dec 40 10 1g
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt vout fb
+.endc
+.end

@@ -1,0 +1,20 @@
+* vitreg noise: output noise at the calibrated code, 1 mA load
+* ------------------------------------------------------------------------------
+* noise.sp                          output noise density and integral
+* ------------------------------------------------------------------------------
+
+.include benches/core_fixture.inc
+
+.param iload = 1m
+vtie  vout fb 0
+rload vout 0 {1.1/iload}
+
+.control
+option sparse
+noise v(vout) vsupply dec 50 1k 10meg
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt onoise_spectrum
+.endc
+.end

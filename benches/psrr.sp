@@ -1,0 +1,24 @@
+* vitreg psrr: rejection of input ripple at the calibrated code
+* ------------------------------------------------------------------------------
+* psrr.sp                           supply rejection and input-pair headroom
+* ------------------------------------------------------------------------------
+
+.include benches/core_fixture.inc
+
+.param iload = 5m
+vtie  vout fb 0
+rload vout 0 {1.1/iload}
+
+.control
+alterparam acin = 1
+reset
+op
+echo "vds_inp_mv = $&v(xdut.gate)"
+ac dec 20 1k 100meg
+
+
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt vin vout
+.endc
+.end

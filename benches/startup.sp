@@ -1,0 +1,47 @@
+* vitreg startup: power-up calibration with the logic acting, 1 mA load
+* ------------------------------------------------------------------------------
+* startup.sp                        whole regulator from 0 V
+* ------------------------------------------------------------------------------
+
+.include spice/vitreg_core.spice
+.include spice/vitreg_logic.spice
+.include spice/vitreg.spice
+
+.param tramp = 10u
+.param t0    = {tramp*min(1, 1.62/vdd)}
+
+* Input ramp, power-on reset 1 us after 1.62 V, and the reference input
+vsupply vsupply 0    pwl(0 0 {tramp} {vdd})
+rsupply vsupply vin  0.2
+vpor    npor    0    pwl(0 0 {t0+1u} 0 {t0+1u+10n} {vdd})
+rpor    npor    rst_n 1k
+vbgsrc  vbgsrc  0    {vbg}
+rbgsrc  vbgsrc  vbg  1k
+
+* Calibration clock, 1 MHz with 5 ns edges
+vclk    nclk    0    pulse(0 {vdd} {t0} 5n 5n 495n 1u)
+rclk    nclk    clk  1k
+
+xdut vin 0 vbg vout clk rst_n code5 code4 code3 code2 code1 code0 done vitreg
+
+* Load: 1 mA resistor on the output, sibling inputs on code and done
+vprobe  vout    nload 0
+rload   nload   0    1.1k
+ccode5  code5   0    20f
+ccode4  code4   0    20f
+ccode3  code3   0    20f
+ccode2  code2   0    20f
+ccode1  code1   0    20f
+ccode0  code0   0    20f
+cdone   done    0    20f
+
+.control
+save vout done code5 code4 code3 code2 code1 code0 vsupply#branch vprobe#branch
+tran 10n 70u
+let iin   = -vsupply#branch
+let iload = vprobe#branch
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt vout done iin iload code0 code1 code2 code3 code4 code5
+.endc
+.end

@@ -1,0 +1,13 @@
+* ------------------------------------------------------------------------------
+* vitreg_ref.spice                  reference core: start-up, bias, diode pair
+* ------------------------------------------------------------------------------
+
+.subckt vitreg_ref vin gnd cal done nbias ntail vref vflt
++ code5 code4 code3 code2 code1 code0
+
+xstartup  vin gnd kick sense                                 vitreg_startup
+xbias     vin gnd cal pbias nbias ntail kick sense trim
++         code5 code4 code3 code2 code1 code0                vitreg_bias
+xrefstage vin gnd done pbias trim vref vflt                  vitreg_refstage
+
+.ends vitreg_ref
