@@ -17,10 +17,10 @@ C {devices/ipin.sym} 80 -850 0 0 {name=p6 lab=en}
 C {devices/opin.sym} 80 -820 0 0 {name=p7 lab=out}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -400 0 0 {name=M1
 L=2
-W=8
+W=16
 nf=1
-ad=2.32 as=2.32
-pd=16.58 ps=16.58
+ad=4.64 as=4.64
+pd=32.58 ps=32.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 mult=1
@@ -34,10 +34,10 @@ C {devices/lab_pin.sym} 420 -400 0 1 {name=l4 sig_type=std_logic lab=gnd}
 T {W/L 8/2: inp side, weak-moderate inversion at 10 uA, area for 10 mV 3-sigma offset} 360 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -400 0 0 {name=M2
 L=2
-W=8
+W=16
 nf=1
-ad=2.32 as=2.32
-pd=16.58 ps=16.58
+ad=4.64 as=4.64
+pd=32.58 ps=32.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 mult=1
@@ -50,11 +50,11 @@ C {devices/lab_pin.sym} 680 -400 0 0 {name=l7 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l8 sig_type=std_logic lab=gnd}
 T {W/L 8/2: matched to M1, separate instance} 660 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=M3
-L=2
-W=16
+L=3
+W=12
 nf=1
-ad=4.64 as=4.64
-pd=32.58 ps=32.58
+ad=3.48 as=3.48
+pd=24.58 ps=24.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 mult=1
@@ -67,11 +67,11 @@ C {devices/lab_pin.sym} 380 -700 0 0 {name=l11 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 420 -700 0 1 {name=l12 sig_type=std_logic lab=vin}
 T {W/L 4/4: diode load on the inp side, long L for matching and low gm} 360 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -700 0 0 {name=M4
-L=2
-W=16
+L=3
+W=12
 nf=1
-ad=4.64 as=4.64
-pd=32.58 ps=32.58
+ad=3.48 as=3.48
+pd=24.58 ps=24.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 mult=1
@@ -119,10 +119,10 @@ C {devices/lab_pin.sym} 570 100 0 1 {name=l24 sig_type=std_logic lab=gnd}
 T {W/L 2/0.5: tail switch, L above minimum for low leakage when off} 510 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -700 0 0 {name=M7
 L=0.5
-W=2
+W=1
 nf=1
-ad=0.58 as=0.58
-pd=4.58 ps=4.58
+ad=0.29 as=0.29
+pd=2.58 ps=2.58
 nrd=0 nrs=0
 sa=0 sb=0 sd=0
 mult=1

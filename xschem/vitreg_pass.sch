@@ -1,0 +1,50 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {vitreg_pass: pass device and output capacitor} -600 -520 0 0 0.4 0.4 {}
+C {iopin.sym} -560 -420 0 0 {name=p37 lab=vin}
+C {iopin.sym} -560 -390 0 0 {name=p38 lab=gnd}
+C {ipin.sym} -560 -360 0 0 {name=p39 lab=gate}
+C {opin.sym} -560 -330 0 0 {name=p40 lab=vout}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=MP
+W=40
+L=0.15
+nf=8
+mult=27
+ad=5.8
+as=7.25
+pd=42.32
+ps=52.9
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -280 0 1 {name=l41 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 20 -220 0 1 {name=l42 sig_type=std_logic lab=vout}
+C {lab_pin.sym} -20 -250 0 0 {name=l43 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 20 -250 0 1 {name=l44 sig_type=std_logic lab=vin}
+T {27 x 40/0.15: 1080 um, 5 mA at ss_cold near 0.1 V overdrive} 60 -295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=30 L=30 MF=1100 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l45 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 0 30 0 0 {name=l46 sig_type=std_logic lab=gnd}
+T {1100 x 30x30 um: about 2.0 nF, 0.99 mm2, PM at 0.1 mA} 40 40 0 0 0.2 0.2 {}
+C {capa.sym} 320 -120 0 0 {name=C1
+m=1
+value=20f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 320 -150 0 0 {name=l47 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 320 -90 0 0 {name=l48 sig_type=std_logic lab=gnd}
+T {wire load} 340 -130 0 0 0.2 0.2 {}
+C {capa.sym} 440 -120 0 0 {name=C2
+m=1
+value=50f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 440 -150 0 0 {name=l49 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 440 -90 0 0 {name=l50 sig_type=std_logic lab=gnd}
+T {wire load} 460 -130 0 0 0.2 0.2 {}
