@@ -12,14 +12,14 @@ C {ipin.sym} -560 -330 0 0 {name=p4 lab=inp}
 C {ipin.sym} -560 -300 0 0 {name=p5 lab=inn}
 C {opin.sym} -560 -270 0 0 {name=p6 lab=gate}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=M3
-W=40
-L=0.15
-nf=8
+W=60
+L=0.25
+nf=12
 mult=4
-ad=5.8
-as=7.25
-pd=42.32
-ps=52.9
+ad=8.7
+as=10.15
+pd=63.48
+ps=74.06
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -29,16 +29,16 @@ C {lab_pin.sym} 20 -280 0 1 {name=l7 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 20 -220 0 1 {name=l8 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} -20 -250 0 0 {name=l9 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 20 -250 0 1 {name=l10 sig_type=std_logic lab=vin}
-T {4 x 40/0.15: diode on the inn side, pass length} 60 -295 0 0 0.2 0.2 {}
+T {4 x 60/0.25: diode on the inn side, pass unit and length} 60 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -250 0 0 {name=M4
-W=40
-L=0.15
-nf=8
+W=60
+L=0.25
+nf=12
 mult=3
-ad=5.8
-as=7.25
-pd=42.32
-ps=52.9
+ad=8.7
+as=10.15
+pd=63.48
+ps=74.06
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -48,16 +48,16 @@ C {lab_pin.sym} 340 -280 0 1 {name=l11 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 340 -220 0 1 {name=l12 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 300 -250 0 0 {name=l13 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 340 -250 0 1 {name=l14 sig_type=std_logic lab=vin}
-T {3 x 40/0.15: 3/4 of the inn-side current onto gate} 380 -295 0 0 0.2 0.2 {}
+T {3 x 60/0.25: 3/4 of the inn-side current onto gate} 380 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -250 0 0 {name=M5
-W=40
-L=0.15
-nf=8
+W=60
+L=0.25
+nf=12
 mult=1
-ad=5.8
-as=7.25
-pd=42.32
-ps=52.9
+ad=8.7
+as=10.15
+pd=63.48
+ps=74.06
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -67,16 +67,16 @@ C {lab_pin.sym} 660 -280 0 1 {name=l15 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 660 -220 0 1 {name=l16 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 -250 0 0 {name=l17 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 660 -250 0 1 {name=l18 sig_type=std_logic lab=vin}
-T {1 x 40/0.15: diode, one pass unit, so N = 27} 700 -295 0 0 0.2 0.2 {}
+T {1 x 60/0.25: diode, one pass unit, N = 40} 700 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2
-W=40
-L=0.5
-nf=4
+W=400
+L=1
+nf=40
 mult=1
-ad=5.8
-as=8.7
-pd=41.16
-ps=61.74
+ad=58
+as=60.9
+pd=411.6
+ps=432.2
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -86,16 +86,16 @@ C {lab_pin.sym} 20 -30 0 1 {name=l19 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 20 30 0 1 {name=l20 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l21 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 0 0 1 {name=l22 sig_type=std_logic lab=gnd}
-T {40/0.5: near weak inversion at 120 uA for gm and noise, VGS about 0.7 V} 60 -45 0 0 0.2 0.2 {}
+T {400/1: weak inversion at 115 uA for gm, area for 1/f noise, VGS 0.62 to 0.73 V} 60 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M1
-W=40
-L=0.5
-nf=4
+W=400
+L=1
+nf=40
 mult=1
-ad=5.8
-as=8.7
-pd=41.16
-ps=61.74
+ad=58
+as=60.9
+pd=411.6
+ps=432.2
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -105,7 +105,7 @@ C {lab_pin.sym} 340 -30 0 1 {name=l23 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 340 30 0 1 {name=l24 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 300 0 0 0 {name=l25 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 340 0 0 1 {name=l26 sig_type=std_logic lab=gnd}
-T {40/0.5: matched to M2, separate instance} 380 -45 0 0 0.2 0.2 {}
+T {400/1: matched to M2 as its own instance} 380 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 230 0 0 {name=M0
 W=2
 L=1
@@ -124,7 +124,7 @@ C {lab_pin.sym} 180 200 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 180 260 0 1 {name=l28 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 140 230 0 0 {name=l29 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 180 230 0 1 {name=l30 sig_type=std_logic lab=gnd}
-T {24 x 2/1 ntail units: 240 uA tail} 220 185 0 0 0.2 0.2 {}
+T {24 x 2/1 ntail units: 240 uA tail at tt} 220 185 0 0 0.2 0.2 {}
 C {capa.sym} 960 -120 0 0 {name=C1
 m=1
 value=5f
