@@ -16,6 +16,10 @@ vinject ninject 0   dc 0 ac 1
 
 .control
 op
+let vds_inp = (v(xdut.gate) - v(xdut.xamp.tail)) * 1000
+let vds_inn = (v(xdut.xamp.mirror) - v(xdut.xamp.tail)) * 1000
+echo "vds_inp_mv = $&vds_inp"
+echo "vds_inn_mv = $&vds_inn"
 ac dec 40 10 1g
 set wr_singlescale
 set wr_vecnames

@@ -13,7 +13,10 @@ rload vout 0 {1.1/iload}
 alterparam acin = 1
 reset
 op
-echo "vds_inp_mv = $&v(xdut.gate)"
+let vds_inp = (v(xdut.gate) - v(xdut.xamp.tail)) * 1000
+let vds_inn = (v(xdut.xamp.mirror) - v(xdut.xamp.tail)) * 1000
+echo "vds_inp_mv = $&vds_inp"
+echo "vds_inn_mv = $&vds_inn"
 ac dec 20 1k 100meg
 
 

@@ -31,7 +31,7 @@ C {devices/lab_pin.sym} 420 -430 0 1 {name=l1 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 420 -370 0 1 {name=l2 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l3 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 420 -400 0 1 {name=l4 sig_type=std_logic lab=gnd}
-T {W/L 8/2: inp side, weak-moderate inversion at 10 uA, area for 10 mV 3-sigma offset} 360 -355 0 0 0.2 0.2 {}
+T {W/L 16/2: input pair, lvt keeps the tail above 0.45 V at 1.10 V in, 32 um2 for offset} 360 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -400 0 0 {name=M2
 L=2
 W=16
@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 720 -430 0 1 {name=l5 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 720 -370 0 1 {name=l6 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 680 -400 0 0 {name=l7 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 720 -400 0 1 {name=l8 sig_type=std_logic lab=gnd}
-T {W/L 8/2: matched to M1, separate instance} 660 -355 0 0 0.2 0.2 {}
+T {W/L 16/2: matched to M1, separate instance} 660 -355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -700 0 0 {name=M3
 L=3
 W=12
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 420 -730 0 1 {name=l9 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 420 -670 0 1 {name=l10 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 380 -700 0 0 {name=l11 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 420 -700 0 1 {name=l12 sig_type=std_logic lab=vin}
-T {W/L 4/4: diode load on the inp side, long L for matching and low gm} 360 -655 0 0 0.2 0.2 {}
+T {W/L 12/3: diode load on the inp side, lvt for headroom at 1.62 V, low gm for offset} 360 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -700 0 0 {name=M4
 L=3
 W=12
@@ -82,7 +82,7 @@ C {devices/lab_pin.sym} 720 -730 0 1 {name=l13 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 720 -670 0 1 {name=l14 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 680 -700 0 0 {name=l15 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 720 -700 0 1 {name=l16 sig_type=std_logic lab=vin}
-T {W/L 4/4: mirror load, matched to M3} 660 -655 0 0 0.2 0.2 {}
+T {W/L 12/3: mirror load, matched to M3} 660 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 550 -150 0 0 {name=M5
 L=1
 W=2
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 570 70 0 1 {name=l21 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 570 130 0 1 {name=l22 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 530 100 0 0 {name=l23 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 570 100 0 1 {name=l24 sig_type=std_logic lab=gnd}
-T {W/L 2/0.5: tail switch, L above minimum for low leakage when off} 510 145 0 0 0.2 0.2 {}
+T {W/L 2/0.5: tail switch, 16 mV drop, L above minimum for low leakage} 510 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -700 0 0 {name=M7
 L=0.5
 W=1
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} 1020 -730 0 1 {name=l25 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1020 -670 0 1 {name=l26 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 980 -700 0 0 {name=l27 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 1020 -700 0 1 {name=l28 sig_type=std_logic lab=vin}
-T {W/L 4/2: gain stage, 20 uA at the VSG of M3} 960 -655 0 0 0.2 0.2 {}
+T {W/L 1/0.5: gain stage, about 10 uA at the VSG of M3, small gate load on o1} 960 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -150 0 0 {name=M8
 L=1
 W=2
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 1020 -180 0 1 {name=l29 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 1020 -120 0 1 {name=l30 sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 980 -150 0 0 {name=l31 sig_type=std_logic lab=nbias}
 C {devices/lab_pin.sym} 1020 -150 0 1 {name=l32 sig_type=std_logic lab=gnd}
-T {2 x nbias unit W/L 2/1: 20 uA gain-stage load} 960 -105 0 0 0.2 0.2 {}
+T {nbias unit W/L 2/1: 10 uA gain-stage load} 960 -105 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 100 0 0 {name=M9
 L=0.5
 W=2
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 870 -980 0 1 {name=l37 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 870 -920 0 1 {name=l38 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 830 -950 0 0 {name=l39 sig_type=std_logic lab=en}
 C {devices/lab_pin.sym} 870 -950 0 1 {name=l40 sig_type=std_logic lab=vin}
-T {W/L 0.5/0.5: holds o1 at vin when disabled, so the gain stage is off} 810 -905 0 0 0.2 0.2 {}
+T {W/L 0.5/0.5: holds o1 at vin when disabled, so M7 is off} 810 -905 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -950 0 0 {name=M11
 L=0.5
 W=0.5
@@ -218,7 +218,7 @@ C {devices/lab_pin.sym} 1420 -730 0 1 {name=l45 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1420 -670 0 1 {name=l46 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1380 -700 0 0 {name=l47 sig_type=std_logic lab=o2}
 C {devices/lab_pin.sym} 1420 -700 0 1 {name=l48 sig_type=std_logic lab=vin}
-T {W/L 1/0.5: output inverter, L above minimum to cut leakage at 100 C} 1360 -655 0 0 0.2 0.2 {}
+T {W/L 1/0.5: output inverter, L=0.5 cuts its leakage at 100 C to below 1 nA} 1360 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -400 0 0 {name=M13
 L=0.15
 W=0.5
