@@ -12,7 +12,7 @@ rload vout 0 {1.1/iload}
 .control
 option sparse
 noise v(vout) vsupply dec 50 1k 10meg
-setplot noise1
+setplot previous
 set wr_singlescale
 set wr_vecnames
 wrdata noise.txt onoise_spectrum

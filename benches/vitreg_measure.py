@@ -20,6 +20,15 @@ from scipy.integrate import trapezoid
 
 VDD_MIN = 1.62
 
+# Conducting currents of the Vth/R loop (read through R at its typical value)
+# and of the tail generator's output unit, from the reference core's
+# operating points at each corner.
+BIAS_CURRENTS = {
+    "tt":      {"iloop": 9.92e-6, "itail": 9.87e-6},
+    "ss_cold": {"iloop": 9.16e-6, "itail": 8.02e-6},
+    "ff_hot":  {"iloop": 10.59e-6, "itail": 13.81e-6},
+}
+
 
 class MeasureError(Exception):
     pass
@@ -257,8 +266,11 @@ def main(argv):
     if bench == "startup":
         figures = startup_figures(table, environment("vdd"), environment("vbg"), 10e-6)
     elif bench == "biasstart":
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if corner not in BIAS_CURRENTS:
+            raise MeasureError(f"no conducting bias currents are stated for corner '{corner}'")
         figures = bias_start_figures(table, environment("vdd"), environment("tramp"),
-                                     {"iloop": 10e-6, "itail": 10e-6}, tolerance=0.5)
+                                     BIAS_CURRENTS[corner], tolerance=0.3)
     elif bench == "loadstep":
         figures = undershoot_figures(table, tstep=20e-6)
     elif bench == "loop":

@@ -1,0 +1,46 @@
+* vitreg biasstart: start-up of the Vth/R loop and the tail generator
+* ------------------------------------------------------------------------------
+* biasstart.sp                      reference core from 0 V, slow and fast ramps
+* ------------------------------------------------------------------------------
+
+.param tramp = 10u
+
+vsupply vsupply 0   pwl(0 0 {tramp} {vdd})
+rsupply vsupply vin 0.2
+
+* Power-up state of the logic: reset code 100000, cal high, done low
+rcal   vin cal   1k
+rdone  done  0   1k
+rcode5 vin code5 1k
+rcode4 code4 0   1k
+rcode3 code3 0   1k
+rcode2 code2 0   1k
+rcode1 code1 0   1k
+rcode0 code0 0   1k
+
+xdut vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+
+* Next stages: the amplifier tail (24 units), the comparator tail (2 units)
+* and the input gates on vref and vflt. The tails' drains sit at their
+* common-source level, as in the amplifier and the comparator, so that the
+* probe reads the bias and not the load's own drain modulation.
+xtail  ntaild  ntail 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
+xcomp  nbiasd  nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+vtail  ntaild  0 0.45
+vcomp  nbiasd  0 0.45
+cvref  vref    0 0.2p
+cvflt  vflt    0 0.5p
+
+.tran 10n {1.1*tramp+20u}
+
+* The loop current is read as the voltage on R over its typical 64.5 kOhm.
+.control
+save xdut.sense vtail#branch
+run
+let iloop = v(xdut.sense) / 64.5e3
+let itail = -vtail#branch / 24
+set wr_singlescale
+set wr_vecnames
+wrdata biasstart.txt iloop itail
+.endc
+.end
