@@ -23,6 +23,7 @@ echo "vds_inn_mv = $&vds_inn"
 ac dec 40 10 1g
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt vout fb
+let gate = v(xdut.gate)
+wrdata loop.txt vout fb gate
 .endc
 .end

@@ -154,6 +154,7 @@ def startup_figures(table, vdd, vbg, tramp, window=2e-6):
 
     return {
         "settle_us": settle * 1e6,
+        "done_step_mv": (vout_final - float(np.interp(done_time, t, vout))) * 1e3,
         "vout_error_mv": (vout_final - vbg) * 1e3,
         "iq_ua": (iin - iload) * 1e6,
         "code": code,
@@ -194,7 +195,9 @@ def undershoot_figures(table, tstep):
 
 
 def loop_figures(table):
-    """Phase margin and crossover of L = -v(out)/v(fb) from a broken loop."""
+    """Phase margin and crossover of L = -v(out)/v(fb) from a broken loop,
+    and the gate pole, where v(gate)/v(fb) falls 3 dB below its value at the
+    lowest frequency."""
     f = np.real(column(table, "frequency"))
     gain = -column(table, "vout") / column(table, "fb")
     magnitude = np.abs(gain)
@@ -213,8 +216,16 @@ def loop_figures(table):
     share = lm0 / (lm0 - lm1)
     crossover = 10 ** (lf0 + share * (lf1 - lf0))
     phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    gate = np.abs(column(table, "gate") / column(table, "fb"))
+    falling = np.nonzero(gate < gate[0] / math.sqrt(2))[0]
+    if len(falling) == 0:
+        raise MeasureError("gate response never falls 3 dB")
+    edge = int(falling[0])
+    gate_pole = 10 ** np.interp(-3.0, [20 * np.log10(gate[edge] / gate[0]), 20 * np.log10(gate[edge - 1] / gate[0])],
+                                [np.log10(f[edge]), np.log10(f[edge - 1])])
     return {
         "pm_deg": 180.0 + math.degrees(phase_at),
+        "gate_pole_mhz": gate_pole / 1e6,
         "crossover_mhz": crossover / 1e6,
         "dc_gain_db": 20 * math.log10(magnitude[0]),
     }

@@ -124,6 +124,13 @@ def test_startup_takes_output_when_later():
     assert figures["settle_us"] == pytest.approx(40 + 0.1 * math.log(100) - 9, abs=0.05)
 
 
+def test_startup_step_when_filter_opens():
+    table = startup_table(35e-6, 20e-6, vout_final=1.12)
+    table["vout"] = np.where(table["time"] < 35.5e-6, 1.115, 1.12)
+    figures = m.startup_figures(table, 1.8, 1.10, 10e-6)
+    assert figures["done_step_mv"] == pytest.approx(5.0, abs=0.05)
+
+
 def test_startup_error_current_and_code():
     figures = m.startup_figures(startup_table(35e-6, 20e-6, vout_final=1.12, code=22), 1.8, 1.10, 10e-6)
     assert figures["vout_error_mv"] == pytest.approx(20.0, abs=0.01)
@@ -185,20 +192,22 @@ def two_pole_loop(gain, pole1, pole2):
 def test_phase_margin_of_two_pole_loop():
     f, loop = two_pole_loop(1000, 1e3, 1e6)
     vfb = np.ones_like(loop)
-    table = {"frequency": f, "vout": -loop * vfb, "fb": vfb}
+    gate = -30 / (1 + 1j * f / 1e6)
+    table = {"frequency": f, "vout": -loop * vfb, "fb": vfb, "gate": gate}
     figures = m.loop_figures(table)
     magnitude = np.abs(loop)
     crossing = f[np.argmin(np.abs(magnitude - 1))]
     expected = 180 - math.degrees(math.atan(crossing / 1e3) + math.atan(crossing / 1e6))
     assert figures["pm_deg"] == pytest.approx(expected, abs=0.5)
     assert figures["crossover_mhz"] == pytest.approx(crossing / 1e6, rel=0.01)
+    assert figures["gate_pole_mhz"] == pytest.approx(1.0, rel=0.01)
 
 
 def test_phase_margin_sign_of_feedback_matters():
     f, loop = two_pole_loop(1000, 1e3, 1e6)
     vfb = np.ones_like(loop)
     with pytest.raises(m.MeasureError):
-        m.loop_figures({"frequency": f, "vout": loop * vfb, "fb": vfb})
+        m.loop_figures({"frequency": f, "vout": loop * vfb, "fb": vfb, "gate": vfb})
 
 
 def test_psrr_known_ratio():
