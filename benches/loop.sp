@@ -10,7 +10,7 @@ rload   vout    0  {1.1/iload}
 
 * Loop broken at fb: the inductor holds the operating point, the capacitor
 * injects the test signal above a few hertz.
-lbreak  vout    fb  1k
+lbreak  vout    fb  1meg
 cinject ninject fb  1
 vinject ninject 0   dc 0 ac 1
 

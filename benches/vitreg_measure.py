@@ -196,8 +196,8 @@ def undershoot_figures(table, tstep):
 
 def loop_figures(table):
     """Phase margin and crossover of L = -v(out)/v(fb) from a broken loop,
-    and the gate pole, where v(gate)/v(fb) falls 3 dB below its value at the
-    lowest frequency."""
+    and the gate pole, where v(gate)/v(fb) falls 3 dB below its value at a
+    tenth of the crossover frequency."""
     f = np.real(column(table, "frequency"))
     gain = -column(table, "vout") / column(table, "fb")
     magnitude = np.abs(gain)
@@ -216,12 +216,17 @@ def loop_figures(table):
     share = lm0 / (lm0 - lm1)
     crossover = 10 ** (lf0 + share * (lf1 - lf0))
     phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
-    gate = np.abs(column(table, "gate") / column(table, "fb"))
-    falling = np.nonzero(gate < gate[0] / math.sqrt(2))[0]
+
+    gate_db = 20 * np.log10(np.abs(column(table, "gate") / column(table, "fb")))
+    start = int(np.searchsorted(f, crossover / 10))
+    if start == 0:
+        raise MeasureError("table starts above a tenth of the crossover")
+    gate_db = gate_db - gate_db[start]
+    falling = np.nonzero(gate_db[start:] < -3.0)[0]
     if len(falling) == 0:
         raise MeasureError("gate response never falls 3 dB")
-    edge = int(falling[0])
-    gate_pole = 10 ** np.interp(-3.0, [20 * np.log10(gate[edge] / gate[0]), 20 * np.log10(gate[edge - 1] / gate[0])],
+    edge = start + int(falling[0])
+    gate_pole = 10 ** np.interp(-3.0, [gate_db[edge], gate_db[edge - 1]],
                                 [np.log10(f[edge]), np.log10(f[edge - 1])])
     return {
         "pm_deg": 180.0 + math.degrees(phase_at),

@@ -105,6 +105,31 @@ and -32.9 mV at ff_hot at 5 mA, and +12 to +22 mV at 0.1 mA. The
 specification's 40 mV limit is held at 1 mA by the locked rows. The project's
 own row at the load extremes is open in signoff/pending.
 
+Attempts to remove the error are recorded below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - attempt
+     - change
+     - result
+   * - 1
+     - A 28-unit tail in place of 24 (38 uA more)
+     - Block decks: -46.4 / -50.7 / -45.4 mV at 5 mA (tt, ss_cold, ff_hot).
+       A larger tail alone gains only about 11 mV. Not adopted.
+   * - 2
+     - Slow integrating path: the inp side split into M1 (200/1) and M6
+       (800/1, gate integ), and a 40 uA five-transistor OTA that compares
+       inp with inn and charges integ through about 450 pF of nfet_01v8 gate
+       capacitance
+     - Accuracy bench: -5.1 / +2.8 / +2.3 mV at 5 mA and -4.2 / +4.1 /
+       +3.1 mV at 0.1 mA. The psrr bench at ss_cold reads 18.8 dB (row
+       psrr_1m, limit 20 dB) with only 89.7 mV of VDS on the inp side,
+       because the constant-gm tail gives 8.0 uA per unit there. The output
+       also drifts 10.9 to 13.2 mV after the filter opens at ss_cold and
+       ff_hot. Not adopted, because it breaks a binding row.
+
 3 Calibration comparator
 ========================
 
