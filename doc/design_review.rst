@@ -115,13 +115,17 @@ design.
        (about 66 mV at tt and more when hot). The 40 mV row is judged at
        1 mA alone, where the error is a few mV.
      - likely miss at 5 mA
-     - See the design notes for the measured error and the status.
-     - project rows vout_error_5m and vout_error_100u in signoff/pending
+     - Held: the accuracy bench reads -56.5 mV (tt), -69.3 mV (ss_cold) and
+       -32.9 mV (ff_hot) at 5 mA. An integrating path removes it but broke
+       PSRR at ss_cold, so it is not adopted yet (design notes, section 2.5).
+     - project row vout_error_load at 0.1 and 5 mA (accuracy bench), open in
+       signoff/pending
    * - R2.2
      - Bias start-up that never happens passes. At ss_cold with the 1 ms
        ramp a loop stuck at zero current ends at flat leakage, so its last
        exit from the 1% band is near t0 and the figure meets 8 us.
      - false pass
-     - The measurement fails unless each final current lies within 50% of
-       its conducting value at that corner.
+     - Held for the plan's measurement. The measurement now fails unless
+       each final current lies within 30% of its conducting value at that
+       corner, taken from the reference core's operating points.
      - unit test with a dead-bias waveform; biasstart at every corner
