@@ -177,11 +177,15 @@ in another plot. The bench now selects the plot before the integrated one.
 4.3 Output still moving when the filter opens
 ---------------------------------------------
 
-The startup bench at tt reads done_step_mv = 2.0 mV, the output's move from
-the rise of done to the end of the run, against a design target of 1 mV.
-While bypassed, the 43 pF filter capacitor hangs on vref, whose source
-impedance is about 20 kOhm plus the bypass switch, so the half-step that
-enters when cal falls has settled only partly one cycle later. The rest then
-leaks through the 1 MOhm filter resistor with a time constant of about 43 us.
-The move stays inside the 1% band, so the start-up time is not affected. It
-is open in signoff/pending.
+With a 1 MOhm and 43 pF filter the startup bench at tt read
+done_step_mv = 2.0 mV, the output's move from the rise of done to the end of
+the run, against a design target of 1 mV. While bypassed, the 43 pF
+capacitor hung on vref, whose source impedance is about 20 kOhm plus the
+bypass switch, so the half-step that enters when cal falls had settled only
+partly one cycle later. The rest then leaked through the filter resistor
+with a time constant of about 43 us. The filter is now 4 MOhm (40 units of
+0.35/100) and 10.8 pF (6 MIM units) with the same corner, and the move is
+0.18 mV at tt, -0.26 mV at ss_cold and 0.21 mV at ff_hot. The filter
+resistor's own noise at vflt doubles to 9.3 nV/rtHz at 100 kHz (tt, block
+deck), and the output noise on the noise bench stays between 18.7 and
+22.7 nV/rtHz.

@@ -73,20 +73,20 @@ C {lab_pin.sym} -420 200 0 0 {name=l18 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -380 200 0 1 {name=l19 sig_type=std_logic lab=trim}
 T {matched to MA} -330 175 0 0 0.18 0.18 {}
 T {Noise filter} 200 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=RF[9:0]
+C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=RF[39:0]
 W=0.35
 L=100
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 200 -130 0 1 {name=l20 sig_type=std_logic lab=vref,rflt[8:0]}
-C {lab_pin.sym} 200 -70 0 1 {name=l21 sig_type=std_logic lab=rflt[8:0],vflt}
+C {lab_pin.sym} 200 -130 0 1 {name=l20 sig_type=std_logic lab=vref,rflt[38:0]}
+C {lab_pin.sym} 200 -70 0 1 {name=l21 sig_type=std_logic lab=rflt[38:0],vflt}
 C {lab_pin.sym} 180 -100 0 0 {name=l22 sig_type=std_logic lab=gnd}
-T {10 x 0.35/100 in series, about 1 MOhm} 270 -125 0 0 0.18 0.18 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 150 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=24 spiceprefix=X}
+T {40 x 0.35/100 in series, about 4 MOhm: a small CF keeps vref fast while bypassed} 270 -125 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 150 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {lab_pin.sym} 200 120 0 1 {name=l23 sig_type=std_logic lab=vflt}
 C {lab_pin.sym} 200 180 0 1 {name=l24 sig_type=std_logic lab=gnd}
-T {24 x 30/30: corner below 5 kHz at low R and low C, 100 C} 270 125 0 0 0.18 0.18 {}
+T {6 x 30/30: corner below 5 kHz at low R and low C, 100 C} 270 125 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -100 0 0 {name=MP9
 W=2
 L=0.35
