@@ -53,31 +53,28 @@ def startup():
     save(figure, "startup.png")
 
 
-def noise():
+def corner_curves(bench, run, values, log_y, ylabel, limit, name):
     figure, axis = plt.subplots(figsize=(6, 3.5))
+    plot = axis.loglog if log_y else axis.semilogx
     for corner in CORNERS:
-        data = table("noise", f"{corner}_iload_1m")
-        axis.loglog(np.real(data["frequency"]), np.real(data["onoise_spectrum"]) * 1e9, label=corner)
-    axis.axhline(60, color="k", linestyle=":", label="limit at 100 kHz")
+        data = table(bench, run.format(corner=corner))
+        plot(np.real(data["frequency"]), values(data), label=corner)
+    axis.axhline(limit[0], color="k", linestyle=":", label=limit[1])
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.set_ylabel(ylabel)
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
-    save(figure, "noise.png")
+    save(figure, name)
+
+
+def noise():
+    corner_curves("noise", "{corner}_iload_1m", lambda data: np.real(data["onoise_spectrum"]) * 1e9,
+                  True, "output noise (nV/rtHz)", (60, "limit at 100 kHz"), "noise.png")
 
 
 def psrr():
-    figure, axis = plt.subplots(figsize=(6, 3.5))
-    for corner in CORNERS:
-        data = table("psrr", f"{corner}_iload_5m")
-        ratio = np.abs(data["vout"] / data["vin"])
-        axis.semilogx(np.real(data["frequency"]), -20 * np.log10(ratio), label=corner)
-    axis.axhline(20, color="k", linestyle=":", label="limit at 1 MHz")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("PSRR at 5 mA (dB)")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
-    save(figure, "psrr.png")
+    corner_curves("psrr", "{corner}_iload_5m", lambda data: -20 * np.log10(np.abs(data["vout"] / data["vin"])),
+                  False, "PSRR at 5 mA (dB)", (20, "limit at 1 MHz"), "psrr.png")
 
 
 def loop():
