@@ -98,14 +98,14 @@ Flicker noise of the input pair dominated at 100 kHz. The pair is now 400/1.
 2.5 Static error at the load extremes
 -------------------------------------
 
-At 5 mA, M5 must carry Iload/N = 125 uA, so the pair steers
-I(inp) - 0.75 I(inn) = 125 uA of a 227 uA tail and needs tens of mV of input
-difference. The accuracy bench measures -56.5 mV at tt, -69.3 mV at ss_cold
-and -32.9 mV at ff_hot at 5 mA, and +12 to +22 mV at 0.1 mA. The
-specification's 40 mV limit is held at 1 mA by the locked rows. The project's
-own row at the load extremes is open in signoff/pending.
+With the plain pair and the 4:3:1 load, M5 must carry Iload/N = 125 uA at
+5 mA, so the pair steers I(inp) - 0.75 I(inn) = 125 uA of a 227 uA tail and
+needs tens of mV of input difference. The accuracy bench read -56.5 mV at
+tt, -69.3 mV at ss_cold and -32.9 mV at ff_hot at 5 mA, and +12 to +22 mV at
+0.1 mA. The specification's 40 mV limit is held at 1 mA by the locked rows,
+and the project's own row vout_error_load holds it at 0.1 and 5 mA.
 
-Attempts to remove the error are recorded below.
+The attempts are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -119,16 +119,51 @@ Attempts to remove the error are recorded below.
      - Block decks: -46.4 / -50.7 / -45.4 mV at 5 mA (tt, ss_cold, ff_hot).
        A larger tail alone gains only about 11 mV. Not adopted.
    * - 2
-     - Slow integrating path: the inp side split into M1 (200/1) and M6
-       (800/1, gate integ), and a 40 uA five-transistor OTA that compares
-       inp with inn and charges integ through about 450 pF of nfet_01v8 gate
-       capacitance
-     - Accuracy bench: -5.1 / +2.8 / +2.3 mV at 5 mA and -4.2 / +4.1 /
-       +3.1 mV at 0.1 mA. The psrr bench at ss_cold reads 18.8 dB (row
-       psrr_1m, limit 20 dB) with only 89.7 mV of VDS on the inp side,
-       because the constant-gm tail gives 8.0 uA per unit there. The output
-       also drifts 10.9 to 13.2 mV after the filter opens at ss_cold and
-       ff_hot. Not adopted, because it breaks a binding row.
+     - Slow integrating path: the inp side split into M1 (200/1, gate inp)
+       and M6 (800/1, gate integ), and a 40 uA five-transistor OTA that
+       compares inp with inn and charges integ through about 450 pF of
+       nfet_01v8 gate capacitance
+     - Accuracy bench: -5.1 / +2.8 / +2.3 mV at 5 mA. The psrr bench at
+       ss_cold read 18.8 dB (row psrr_1m, limit 20 dB) with 89.7 mV of VDS
+       on the inp side. Not adopted, because it broke a binding row.
+   * - 3
+     - Attempt 2 with a 27-unit tail, M2 200/1 and M1 100/1
+     - Every row met at every corner. Accuracy bench: -4.8 / +3.3 / +2.7 mV
+       at 5 mA and -3.9 / +4.4 / +3.4 mV at 0.1 mA. Adopted.
+
+In attempt 2 the real constant-gm tail gives only 8.0 uA per unit at
+ss_cold, and at 5 mA the pair keeps only Itail - Iload/N, about 36 uA. The
+pair devices at 400/1 and 200/1 ran deep in weak inversion with a low VGS,
+so the common source sat high and the inp side lost its VDS. Halving the
+pair raises its VGS, and three more tail units restore the loop gain at
+5 mA. The cost is 27 uA of quiescent current at tt (359 uA in all, against
+the specification's 380 uA).
+
+2.6 Integrator amplifier at the rail
+------------------------------------
+
+With a pfet_01v8 2/4 load the integrator's OTA needed about 1.5 V of VSG,
+collapsed to its lower rail and left integ at 0.27 V. A pfet_01v8 10/1 load
+worked but left about -9 mV of offset at ss_cold, from the drain voltage
+difference between its diode and integ. The load is now pfet_01v8_lvt 20/4,
+with an offset of 4.5 mV or less.
+
+2.7 Integrator noise against settling
+-------------------------------------
+
+Below the integrator's zero its own noise reaches the output. With a 10 uA
+OTA and 33 pF the output noise at 100 kHz was 41 to 48 nV/rtHz, and with
+660 pF the load step took 9.7 us to settle. Noise with settling under
+3.5 us needed the whole 40 uA, a 240/2 pair and about 450 pF. Degenerating
+M6 to save capacitor area pushed integ to 1.47 V on a 1.62 V input and was
+dropped.
+
+2.8 Narrower pair raised the noise
+----------------------------------
+
+Pairs of 50/1 or of L = 2 um gave the inp side its VDS but raised the noise
+at ff_hot to 33 to 36 nV/rtHz. The adopted 200/1 and 100/1 pair gives 22.6
+to 26.5 nV/rtHz on the noise bench.
 
 3 Calibration comparator
 ========================
@@ -184,8 +219,20 @@ capacitor hung on vref, whose source impedance is about 20 kOhm plus the
 bypass switch, so the half-step that enters when cal falls had settled only
 partly one cycle later. The rest then leaked through the filter resistor
 with a time constant of about 43 us. The filter is now 4 MOhm (40 units of
-0.35/100) and 10.8 pF (6 MIM units) with the same corner, and the move is
-0.18 mV at tt, -0.26 mV at ss_cold and 0.21 mV at ff_hot. The filter
+0.35/100) and 10.8 pF (6 MIM units) with the same corner, and with the plain
+amplifier the move was 0.18 mV at tt, -0.26 mV at ss_cold and 0.21 mV at
+ff_hot. The filter
 resistor's own noise at vflt doubles to 9.3 nV/rtHz at 100 kHz (tt, block
-deck), and the output noise on the noise bench stays between 18.7 and
+deck), and the output noise on the noise bench stayed between 18.7 and
 22.7 nV/rtHz.
+
+4.4 Integrator still settling when the filter opens
+---------------------------------------------------
+
+With the integrating path of note 2.5 the output moves 3.1 mV (tt), 5.0 mV
+(ss_cold) and 7.7 mV (ff_hot) after done rises, on the startup bench. The
+integrator's capacitor starts at 0 V and integ slews at about 0.02 V/us
+during the settling wait, so it is still about 20 mV short of its final
+level at done. The move stays inside the 1% band, so the start-up time is
+26.0 us at every corner, but it misses the 1 mV design target and is open in
+signoff/pending.

@@ -115,11 +115,11 @@ design.
        (about 66 mV at tt and more when hot). The 40 mV row is judged at
        1 mA alone, where the error is a few mV.
      - likely miss at 5 mA
-     - Held: the accuracy bench reads -56.5 mV (tt), -69.3 mV (ss_cold) and
-       -32.9 mV (ff_hot) at 5 mA. An integrating path removes it but broke
-       PSRR at ss_cold, so it is not adopted yet (design notes, section 2.5).
-     - project row vout_error_load at 0.1 and 5 mA (accuracy bench), open in
-       signoff/pending
+     - Held: with the plain pair the accuracy bench read -56.5 mV (tt),
+       -69.3 mV (ss_cold) and -32.9 mV (ff_hot) at 5 mA. A slow integrating
+       path in the amplifier now holds the error within 5 mV from 0.1 to
+       5 mA at every corner (design notes, section 2.5).
+     - project row vout_error_load at 0.1 and 5 mA (accuracy bench)
    * - R2.2
      - Bias start-up that never happens passes. At ss_cold with the 1 ms
        ramp a loop stuck at zero current ends at flat leakage, so its last

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {vitreg_erramp: error amplifier, NMOS pair, 4:3:1 load} -600 -520 0 0 0.4 0.4 {}
+T {vitreg_erramp: error amplifier, 4:3:1 load, integrating offset trim} -600 -520 0 0 0.4 0.4 {}
 C {iopin.sym} -560 -420 0 0 {name=p1 lab=vin}
 C {iopin.sym} -560 -390 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -560 -360 0 0 {name=p3 lab=ntail}
@@ -69,14 +69,14 @@ C {lab_pin.sym} 620 -250 0 0 {name=l17 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 660 -250 0 1 {name=l18 sig_type=std_logic lab=vin}
 T {1 x 60/0.25: diode, one pass unit, N = 40} 700 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2
-W=400
+W=200
 L=1
-nf=40
+nf=20
 mult=1
-ad=58
-as=60.9
-pd=411.6
-ps=432.2
+ad=29
+as=31.9
+pd=205.8
+ps=226.4
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -86,16 +86,16 @@ C {lab_pin.sym} 20 -30 0 1 {name=l19 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 20 30 0 1 {name=l20 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l21 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 0 0 1 {name=l22 sig_type=std_logic lab=gnd}
-T {400/1: weak inversion at 115 uA for gm, area for 1/f noise, VGS 0.62 to 0.73 V} 60 -45 0 0 0.2 0.2 {}
+T {200/1: weak inversion at 34 uA (5 mA, ss_cold) for gm. Narrower than 400 so its VGS lowers the tail and M1 and M6 keep 128 mV of VDS} 60 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M1
-W=400
+W=100
 L=1
-nf=40
+nf=10
 mult=1
-ad=58
-as=60.9
-pd=411.6
-ps=432.2
+ad=14.5
+as=17.4
+pd=102.9
+ps=123.5
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -105,12 +105,31 @@ C {lab_pin.sym} 340 -30 0 1 {name=l23 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 340 30 0 1 {name=l24 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 300 0 0 0 {name=l25 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 340 0 0 1 {name=l26 sig_type=std_logic lab=gnd}
-T {400/1: matched to M2 as its own instance} 380 -45 0 0 0.2 0.2 {}
+T {100/1: inp side, same current density as M2 when vout equals inp} 380 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=M6
+W=800
+L=1
+nf=80
+mult=1
+ad=116
+as=118.9
+pd=823.2
+ps=843.8
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 660 -30 0 1 {name=l27 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 660 30 0 1 {name=l28 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 620 0 0 0 {name=l29 sig_type=std_logic lab=integ}
+C {lab_pin.sym} 660 0 0 1 {name=l30 sig_type=std_logic lab=gnd}
+T {800/1: gate on the integrator, carries the load-dependent imbalance (up to 160 uA at 5 mA). Wide so it stays saturated at 0.13 V VDS (5 mA, ss_cold), which keeps PSRR} 700 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 230 0 0 {name=M0
 W=2
 L=1
 nf=1
-mult=24
+mult=27
 ad=0.58
 as=0.58
 pd=4.58
@@ -120,32 +139,170 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 180 200 0 1 {name=l27 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 180 260 0 1 {name=l28 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 140 230 0 0 {name=l29 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 180 230 0 1 {name=l30 sig_type=std_logic lab=gnd}
-T {24 x 2/1 ntail units: 240 uA tail at tt} 220 185 0 0 0.2 0.2 {}
+C {lab_pin.sym} 180 200 0 1 {name=l31 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 180 260 0 1 {name=l32 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 140 230 0 0 {name=l33 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 180 230 0 1 {name=l34 sig_type=std_logic lab=gnd}
+T {27 x 2/1 ntail units: 270 uA at tt, 216 uA at ss_cold. Above 24 so the pair keeps current beside the 150 uA that the gate side sinks at 5 mA (loop gain, PSRR)} 220 185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 230 0 0 {name=MI0
+W=2
+L=1
+nf=1
+mult=4
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 200 0 1 {name=l35 sig_type=std_logic lab=otail}
+C {lab_pin.sym} 1520 260 0 1 {name=l36 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1480 230 0 0 {name=l37 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1520 230 0 1 {name=l38 sig_type=std_logic lab=gnd}
+T {4 x 2/1 ntail units: 40 uA, sets the integrator noise} 1560 185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MI1
+W=240
+L=2
+nf=24
+mult=1
+ad=34.8
+as=37.7
+pd=247
+ps=267.5
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -30 0 1 {name=l39 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 1420 30 0 1 {name=l40 sig_type=std_logic lab=otail}
+C {lab_pin.sym} 1380 0 0 0 {name=l41 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1420 0 0 1 {name=l42 sig_type=std_logic lab=gnd}
+T {240/2: weak inversion for gm, area for 1/f noise at 100 kHz} 1460 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 0 0 0 {name=MI2
+W=240
+L=2
+nf=24
+mult=1
+ad=34.8
+as=37.7
+pd=247
+ps=267.5
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -30 0 1 {name=l43 sig_type=std_logic lab=integ}
+C {lab_pin.sym} 1720 30 0 1 {name=l44 sig_type=std_logic lab=otail}
+C {lab_pin.sym} 1680 0 0 0 {name=l45 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1720 0 0 1 {name=l46 sig_type=std_logic lab=gnd}
+T {240/2: matched to MI1} 1760 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -250 0 0 {name=MI3
+W=20
+L=4
+nf=1
+mult=1
+ad=5.8
+as=5.8
+pd=40.58
+ps=40.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -280 0 1 {name=l47 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1420 -220 0 1 {name=l48 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 1380 -250 0 0 {name=l49 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 1420 -250 0 1 {name=l50 sig_type=std_logic lab=vin}
+T {20/4 lvt: low VSG keeps MI1 saturated at 1.62 V, 0 C. Long L for low gm and offset} 1460 -295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -250 0 0 {name=MI4
+W=20
+L=4
+nf=1
+mult=1
+ad=5.8
+as=5.8
+pd=40.58
+ps=40.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -280 0 1 {name=l51 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 1720 -220 0 1 {name=l52 sig_type=std_logic lab=integ}
+C {lab_pin.sym} 1680 -250 0 0 {name=l53 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 1720 -250 0 1 {name=l54 sig_type=std_logic lab=vin}
+T {20/4 lvt: mirror onto the integrating node} 1760 -295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MC0
+W=20
+L=20
+nf=1
+mult=150
+ad=5.8
+as=5.8
+pd=40.58
+ps=40.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 470 0 1 {name=l55 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1520 530 0 1 {name=l56 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1480 500 0 0 {name=l57 sig_type=std_logic lab=integ}
+C {lab_pin.sym} 1520 500 0 1 {name=l58 sig_type=std_logic lab=gnd}
+T {150 x 20/20 gate: about 450 pF. Integrator zero near 80 kHz, a decade under crossover. Smaller raises the noise at 100 kHz, larger slows the 1 % settling} 1560 455 0 0 0.2 0.2 {}
 C {capa.sym} 960 -120 0 0 {name=C1
 m=1
 value=5f
 footprint=1206
 device="wire load"}
-C {lab_pin.sym} 960 -150 0 0 {name=l31 sig_type=std_logic lab=gate}
-C {lab_pin.sym} 960 -90 0 0 {name=l32 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 960 -150 0 0 {name=l59 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 960 -90 0 0 {name=l60 sig_type=std_logic lab=gnd}
 T {wire load} 980 -130 0 0 0.2 0.2 {}
 C {capa.sym} 1080 -120 0 0 {name=C2
 m=1
 value=3f
 footprint=1206
 device="wire load"}
-C {lab_pin.sym} 1080 -150 0 0 {name=l33 sig_type=std_logic lab=mirror}
-C {lab_pin.sym} 1080 -90 0 0 {name=l34 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1080 -150 0 0 {name=l61 sig_type=std_logic lab=mirror}
+C {lab_pin.sym} 1080 -90 0 0 {name=l62 sig_type=std_logic lab=gnd}
 T {wire load} 1100 -130 0 0 0.2 0.2 {}
 C {capa.sym} 1200 -120 0 0 {name=C3
 m=1
 value=3f
 footprint=1206
 device="wire load"}
-C {lab_pin.sym} 1200 -150 0 0 {name=l35 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1200 -90 0 0 {name=l36 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 1200 -150 0 0 {name=l63 sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1200 -90 0 0 {name=l64 sig_type=std_logic lab=gnd}
 T {wire load} 1220 -130 0 0 0.2 0.2 {}
+C {capa.sym} 1320 -120 0 0 {name=C4
+m=1
+value=5f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 1320 -150 0 0 {name=l65 sig_type=std_logic lab=integ}
+C {lab_pin.sym} 1320 -90 0 0 {name=l66 sig_type=std_logic lab=gnd}
+T {wire load} 1340 -130 0 0 0.2 0.2 {}
+C {capa.sym} 1440 -120 0 0 {name=C5
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 1440 -150 0 0 {name=l67 sig_type=std_logic lab=otail}
+C {lab_pin.sym} 1440 -90 0 0 {name=l68 sig_type=std_logic lab=gnd}
+T {wire load} 1460 -130 0 0 0.2 0.2 {}
+C {capa.sym} 1560 -120 0 0 {name=C6
+m=1
+value=2f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 1560 -150 0 0 {name=l69 sig_type=std_logic lab=diode}
+C {lab_pin.sym} 1560 -90 0 0 {name=l70 sig_type=std_logic lab=gnd}
+T {wire load} 1580 -130 0 0 0.2 0.2 {}
