@@ -58,34 +58,39 @@ ff_hot (ff, 1.98 V, 100 C, low R and C). The bench of each row is named.
 ==================================  ============  =======  =======  =======  =========
 parameter                           limit         tt       ss_cold  ff_hot   bench
 ==================================  ============  =======  =======  =======  =========
-output error, 1 mA, calibrated      +-40 mV       -4.6     +3.6     +7.2     startup
+output error, 1 mA, calibrated      +-40 mV       -4.1     +4.8     +3.6     startup
+(mV)
 calibration and settling after      60 us         26.0     26.0     26.0     startup
 1.62 V (us)
-quiescent current (uA)              380 (tt)      294      243      398      startup
+quiescent current (uA)              380 (tt)      359      296      488      startup
 calibrated code                                   19       14       31       startup
-noise at 100 kHz, 1 mA (nV/rtHz)    60            20.1     24.7     17.9     noise
-noise 10 kHz to 1 MHz (uVrms)       50 (stretch)  16.0     19.0     15.6     noise
-PSRR at 1 MHz, 5 mA (dB)            20 (30)       29.8     24.0     33.4     psrr
-input-device VDS at 5 mA, inp/inn                 411/560  165/351  715/830  psrr
+output move after done (mV)                       3.1      5.0      7.7      startup
+noise at 100 kHz, 1 mA (nV/rtHz)    60            23.2     26.5     22.6     noise
+noise 10 kHz to 1 MHz (uVrms)       50 (stretch)  19.1     21.2     19.7     noise
+PSRR at 1 MHz, 5 mA (dB)            20 (30)       29.9     23.2     33.5     psrr
+input-device VDS at 5 mA, inp/inn                 395/539  128/309  722/829  psrr
 (mV)
-phase margin at 0.1 mA (deg)        45            65.2     68.8     64.7     loop
-phase margin at 5 mA (deg)          45            90.9     97.6     85.2     loop
-crossover at 0.1 / 5 mA (MHz)                     2.4/4.6  2.1/2.4  2.8/7.6  loop
-undershoot, 0.5 to 4 mA (mV)        80            50.4     64.9     40.2     loadstep
+phase margin at 0.1 mA (deg)        45            63.7     66.8     63.9     loop
+phase margin at 5 mA (deg)          45            88.4     93.7     83.3     loop
+crossover at 0.1 / 5 mA (MHz)                     2.3/5.1  2.0/2.7  2.5/8.1  loop
+gate pole at 0.1 / 5 mA (MHz)                     4.8/60   4.7/48   5.3/55   loop
+undershoot, 0.5 to 4 mA (mV)        80            47.4     58.5     39.4     loadstep
 bias start-up, 10 us / 1 ms ramp    8 us          0 / 0    0 / 0    0 / 0    biasstart
 (us)
-output error at 0.1 mA (mV)         +-40 (own)    +12.1    +20.4    +22.5    accuracy
-output error at 5 mA (mV)           +-40 (own)    -56.5    -69.3    -32.9    accuracy
+output error at 0.1 mA (mV)         +-40 (own)    -3.9     +4.4     +3.4     accuracy
+output error at 5 mA (mV)           +-40 (own)    -4.8     +3.3     +2.7     accuracy
 ==================================  ============  =======  =======  =======  =========
 
-The quiescent current is specified at tt only. At ff_hot the constant-gm
-tail rises to 13.8 uA per unit, and the total reaches 398 uA.
+The quiescent current is specified at tt only. Of the 359 uA at tt the
+error amplifier's tail takes about 270 uA and its integrator 40 uA. At
+ff_hot the constant-gm tail rises to 13.8 uA per unit, and the total reaches
+488 uA.
 
 Under mismatch (10 fixed-seed samples at tt, startup bench) the calibrated
-error lies between -14.6 and +1.9 mV, and every sample found code 19. The
-reference at mid code (code 32, untrimmed bench) lies 201 mV above 1.10 V at
-tt, 291 mV at ss_cold and 19 mV at ff_hot, with a mismatch sigma of 7.5 mV
-at tt.
+error lies between -7.4 and +8.0 mV, the code is 19 or 20 and the quiescent
+current lies between 339 and 373 uA. The reference at mid code (code 32,
+untrimmed bench) lies 201 mV above 1.10 V at tt, 291 mV at ss_cold and
+19 mV at ff_hot, with a mismatch sigma of 7.5 mV at tt.
 
 4 Operation
 ===========
@@ -110,10 +115,13 @@ load that cannot take 1.4 V must wait for done.
 4.2 Load range
 --------------
 
-The error amplifier's pair steers Iload/N into M5, so the output moves with
-the load. It sits 12 to 22 mV above the reference at 0.1 mA and 33 to 69 mV
-below it at 5 mA. The calibration is exact near 1 mA. The error at 5 mA is
-outside the project's own 40 mV row and is open (section 6).
+The error amplifier's pair must steer Iload/N into M5, which alone would
+move the output by tens of mV between 0.1 and 5 mA. A slow integrating path
+removes that. An OTA compares vflt with vout and drives a third input
+device (M6) beside the inp device through about 450 pF, so at DC the output
+equals the filtered reference at any load. The output lies within 5 mV of
+1.10 V from 0.1 to 5 mA at every corner. The integrator's zero is near
+80 kHz, far below the 2 to 8 MHz crossover.
 
 5 Design choices
 ================
@@ -161,39 +169,41 @@ the mismatch spread of the reference (7.5 mV sigma) is about half a step.
 The output pole is dominant at every load. At 0.1 mA M5 and the pass device
 are in moderate inversion, so the gate pole falls to about 5 MHz. The output
 holds 2 nF of cap_mim_m3_1 (1100 units of 30 x 30 um, about 1 mm2), which
-gives 65 to 69 degrees at 0.1 mA. At 5 mA the gate pole moves to about
-60 MHz and the margin is above 85 degrees.
+gives 64 to 67 degrees at 0.1 mA. At 5 mA the gate pole moves to 48 to
+60 MHz and the margin is above 83 degrees.
 
 5.5 Headroom at 1.62 V
 ----------------------
 
-The pass device's gate is also the drain of the inp input device, so it must
-stay at least 100 mV above the pair's common source at 5 mA and ss_cold. The
-pass device is pfet_01v8 at L = 0.25 um (2400 um wide, N = 40 against M5).
-At L = 0.15 um its mirror ratio collapsed with drain-induced barrier
-lowering, and the loop stopped regulating at 5 mA. The input pair is
-nfet_01v8 (400/1) for a VGS of 0.62 to 0.73 V. At ss_cold and 5 mA the inp
-device keeps 165 mV and the inn device 351 mV.
+The pass device's gate is also the drain of the inp input devices, so it
+must stay at least 100 mV above the pair's common source at 5 mA and
+ss_cold. The pass device is pfet_01v8 at L = 0.25 um (2400 um wide, N = 40
+against M5). At L = 0.15 um its mirror ratio collapsed with drain-induced
+barrier lowering, and the loop stopped regulating at 5 mA. The input devices
+are nfet_01v8 (inn 200/1, inp 100/1 and the integrator's M6 800/1), sized
+for a VGS that keeps the common source low. At ss_cold and 5 mA the inp
+side keeps 128 mV and the inn device 309 mV.
 
 5.6 Noise
 ---------
 
-The filter (about 1 MOhm and 43 pF, corner 3.0 to 4.5 kHz) removes the
+The filter (about 4 MOhm and 10.8 pF, corner 3.0 to 4.5 kHz) removes the
 reference current's noise, which the trim drop would otherwise multiply.
-The 1 MOhm resistor leaves about 5 nV/rtHz at 100 kHz. The rest is the
-amplifier, its tail and the pass device. Noise figures come from ngspice
+The small capacitor lets vref settle within the calibration cycle while the
+filter is bypassed. The filter resistor leaves about 9 nV/rtHz at 100 kHz.
+The rest is the amplifier, its tail, the integrator and the pass device. Noise figures come from ngspice
 .noise on the calibrated operating point, because the logic can't run in
 .noise.
 
 6 Open items
 ============
 
-The open rows are listed in signoff/pending. The output error at 5 mA misses
-the project's 40 mV row. An integrating path that removes it (design notes,
-section 2.5) broke the PSRR row at ss_cold and is not adopted yet. The
-output still moves 2.0 mV after done rises at tt against a 1 mV target. The
-Verilog-A model, the logic bench and its flow, the layout of the reference
-core and the remaining planted faults are not built yet.
+The open items are listed in signoff/pending. Every binding transistor row
+is met on the schematic. The output still moves 3.1 to 7.7 mV after done
+rises, against a 1 mV design target, because the integrator is still
+settling from its start at 0 V. The Verilog-A model, the logic bench and its
+flow, the layout of the reference core and the remaining planted faults are
+not built yet.
 
 7 Plots
 =======

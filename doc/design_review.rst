@@ -49,7 +49,8 @@ fixed in the plan, and the table below gives the run that now covers it.
      - likely miss
      - Output capacitance sized at the light load and low cap corner, about
        2 nF.
-     - loop bench at 0.1 mA at every corner, printing crossover and DC gain
+     - loop bench at 0.1 mA at every corner, printing crossover, gate pole
+       and DC gain
    * - DR4
      - vout_error at ff_hot. The lvt pair moves 76 mV from ss to ff and
        about 1.2 mV/K per device, and the step shrinks with VGS1, so the hot

@@ -29,21 +29,21 @@ The figures below come from one `signoff run signoff/vitreg.toml` on the schemat
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| calibrated output error, 1 mA, logic acting | within 40 mV | -4.6 mV | +3.6 mV | +7.2 mV | startup |
-| the same, 10 mismatch samples at tt | within 40 mV | -14.6 to +1.9 mV | | | startup |
+| calibrated output error, 1 mA, logic acting | within 40 mV | -4.1 mV | +4.8 mV | +3.6 mV | startup |
+| the same, 10 mismatch samples at tt | within 40 mV | -7.4 to +8.0 mV | | | startup |
 | calibration done and output settled after 1.62 V | at most 60 us | 26.0 us | 26.0 us | 26.0 us | startup |
-| quiescent current, comparator idle | at most 380 uA (tt) | 294 uA | | | startup |
+| quiescent current, comparator idle | at most 380 uA (tt) | 359 uA | | | startup |
 | calibrated code | | 19 | 14 | 31 | startup |
-| output noise at 100 kHz, 1 mA | at most 60 nV/rtHz | 20.1 | 24.7 | 17.9 | noise |
-| output noise, 10 kHz to 1 MHz | at most 50 uVrms (stretch) | 16.0 | 19.0 | 15.6 | noise |
-| PSRR at 1 MHz, 5 mA | at least 20 dB (30 stretch) | 29.8 dB | 24.0 dB | 33.4 dB | psrr |
-| phase margin, 0.1 mA / 5 mA | at least 45 deg | 65 / 91 | 69 / 98 | 65 / 85 | loop |
-| undershoot, 0.5 to 4 mA in 100 ns | at most 80 mV | 50.4 mV | 64.9 mV | 40.2 mV | loadstep |
+| output noise at 100 kHz, 1 mA | at most 60 nV/rtHz | 23.2 | 26.5 | 22.6 | noise |
+| output noise, 10 kHz to 1 MHz | at most 50 uVrms (stretch) | 19.1 | 21.2 | 19.7 | noise |
+| PSRR at 1 MHz, 5 mA | at least 20 dB (30 stretch) | 29.9 dB | 23.2 dB | 33.5 dB | psrr |
+| phase margin, 0.1 mA / 5 mA | at least 45 deg | 64 / 88 | 67 / 94 | 64 / 83 | loop |
+| undershoot, 0.5 to 4 mA in 100 ns | at most 80 mV | 47.4 mV | 58.5 mV | 39.4 mV | loadstep |
 | bias start-up after 1.62 V, 10 us and 1 ms ramps | at most 8 us | 0 / 0 us | 0 / 0 us | 0 / 0 us | biasstart |
 | reference at mid code minus 1.10 V (untrimmed) | reported | +201 mV | +291 mV | +19 mV | untrimmed |
-| output error at 0.1 mA / 5 mA (own row) | within 40 mV | +12.1 / -56.5 mV | +20.4 / -69.3 mV | +22.5 / -32.9 mV | accuracy |
+| output error at 0.1 mA / 5 mA (own row) | within 40 mV | -3.9 / -4.8 mV | +4.4 / +3.3 mV | +3.4 / +2.7 mV | accuracy |
 
-The sign-off verdict is SIGNOFF OPEN. Every row that is not met yet, and every part that is not built yet (the Verilog-A model, the logic bench, reset test and flow, the layout of the reference core and three of the four planted faults), stands in [signoff/pending](signoff/pending) with its figure or reason. The output error at 5 mA is the open circuit row.
+The sign-off verdict is SIGNOFF OPEN. Every binding transistor row is met at every corner. The PSRR stretch row (30 dB) is missed at tt and ss_cold and gates nothing. Every part that is not built yet (the Verilog-A model, the logic bench, reset test and flow, the layout of the reference core and three of the four planted faults) stands in [signoff/pending](signoff/pending) with its reason, as does one design target that is missed (the output moves 3 to 8 mV after the filter opens, against 1 mV).
 
 ## Sign-off
 
