@@ -13,6 +13,7 @@ measured, is an error and exits non-zero.
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -265,11 +266,22 @@ def noise_figures(table, at=1e5, band=(1e4, 1e6)):
 # Command line
 # ------------------------------------------------------------------------------
 
-def environment(name, default=None):
-    value = os.environ.get(f"SIGNOFF_{name.upper()}", default)
+SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number such as 10u, 1m, 1meg or 1.62."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?\s*", text.lower())
+    if not match:
+        raise MeasureError(f"'{text}' is not a number")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
     if value is None:
         raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
-    return float(str(value).replace("u", "e-6").replace("m", "e-3"))
+    return spice_number(value)
 
 
 def main(argv):

@@ -57,6 +57,17 @@ def test_missing_column_fails():
         m.column({"time": np.zeros(3)}, "vout")
 
 
+@pytest.mark.parametrize("text,value", [("10u", 1e-5), ("1m", 1e-3), ("1meg", 1e6), ("1.62", 1.62), ("2e-3", 2e-3)])
+def test_spice_number(text, value):
+    assert m.spice_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "1x", "1.6.2"])
+def test_spice_number_fails_on_garbled_text(text):
+    with pytest.raises(m.MeasureError):
+        m.spice_number(text)
+
+
 # ------------------------------------------------------------------------------
 # Settling
 # ------------------------------------------------------------------------------
