@@ -20,11 +20,12 @@ rcode0 code0 0   1k
 
 xdut vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
 
-* Next stages: the amplifier tail (24 units), the comparator tail (2 units)
-* and the input gates on vref and vflt. The tails' drains sit at their
-* common-source level, as in the amplifier and the comparator, so that the
-* probe reads the bias and not the load's own drain modulation.
-xtail  ntaild  ntail 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=24
+* Next stages: the amplifier tail and its integrator (27 and 4 units), the
+* comparator tail (2 units) and the input gates on vref and vflt. The tails'
+* drains sit at their common-source level, as in the amplifier and the
+* comparator, so that the probe reads the bias and not the load's own drain
+* modulation.
+xtail  ntaild  ntail 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=31
 xcomp  nbiasd  nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 vtail  ntaild  0 0.45
 vcomp  nbiasd  0 0.45
@@ -38,7 +39,7 @@ cvflt  vflt    0 0.5p
 save xdut.sense vtail#branch
 run
 let iloop = v(xdut.sense) / 64.5e3
-let itail = -vtail#branch / 24
+let itail = -vtail#branch / 31
 set wr_singlescale
 set wr_vecnames
 wrdata biasstart.txt iloop itail

@@ -18,8 +18,6 @@ let vds_inn = (v(xdut.xamp.mirror) - v(xdut.xamp.tail)) * 1000
 echo "vds_inp_mv = $&vds_inp"
 echo "vds_inn_mv = $&vds_inn"
 ac dec 20 1k 100meg
-
-
 set wr_singlescale
 set wr_vecnames
 wrdata psrr.txt vin vout
