@@ -3,9 +3,9 @@
 * ------------------------------------------------------------------------------
 
 * $ROOT is the project root. signoff replaces it in this file too when a deck
-* includes it. A deck run by hand needs a copy with $ROOT written out.
-
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+* includes it. A deck run by hand needs a copy with $ROOT written out. The
+* standard cells come from the configuration's [spice] include, which expands
+* $PDK_ROOT.
 
 .subckt vitreg_logic vin gnd clk rst_n cmp code5 code4 code3 code2 code1 code0 cal done
 
