@@ -73,16 +73,15 @@ C {lab_pin.sym} -420 200 0 0 {name=l18 sig_type=std_logic lab=mid}
 C {lab_pin.sym} -380 200 0 1 {name=l19 sig_type=std_logic lab=trim}
 T {matched to MA} -330 175 0 0 0.18 0.18 {}
 T {Noise filter} 200 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 200 -100 0 0 {name=RF[39:0]
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 -100 0 0 {name=RF[39:0]
 L=100
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 200 -130 0 1 {name=l20 sig_type=std_logic lab=vref,rflt[38:0]}
 C {lab_pin.sym} 200 -70 0 1 {name=l21 sig_type=std_logic lab=rflt[38:0],vflt}
 C {lab_pin.sym} 180 -100 0 0 {name=l22 sig_type=std_logic lab=gnd}
-T {40 x 0.35/100 in series, about 4 MOhm: a small CF keeps vref fast while bypassed} 270 -125 0 0 0.18 0.18 {}
+T {40 x 0.35/100 in series, 4.0 MOhm (100 kOhm a unit in the sign-off models): a small CF keeps vref fast while bypassed} 270 -125 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 150 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {lab_pin.sym} 200 120 0 1 {name=l23 sig_type=std_logic lab=vflt}
 C {lab_pin.sym} 200 180 0 1 {name=l24 sig_type=std_logic lab=gnd}
@@ -106,24 +105,3 @@ C {lab_pin.sym} 520 -70 0 1 {name=l26 sig_type=std_logic lab=vflt}
 C {lab_pin.sym} 480 -100 0 0 {name=l27 sig_type=std_logic lab=done}
 C {lab_pin.sym} 520 -100 0 1 {name=l28 sig_type=std_logic lab=vin}
 T {2/0.35 bypass: conducts while done is low, off with done at vin} 570 -125 0 0 0.18 0.18 {}
-C {capa.sym} -700 400 0 0 {name=CW1
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} -700 370 0 1 {name=l29 sig_type=std_logic lab=vref}
-C {lab_pin.sym} -700 430 0 1 {name=l30 sig_type=std_logic lab=gnd}
-C {capa.sym} -600 400 0 0 {name=CW2
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} -600 370 0 1 {name=l31 sig_type=std_logic lab=mid}
-C {lab_pin.sym} -600 430 0 1 {name=l32 sig_type=std_logic lab=gnd}
-C {capa.sym} -500 400 0 0 {name=CW3
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} -500 370 0 1 {name=l33 sig_type=std_logic lab=vflt}
-C {lab_pin.sym} -500 430 0 1 {name=l34 sig_type=std_logic lab=gnd}
