@@ -34,11 +34,12 @@ cvflt  vflt    0 0.5p
 
 .tran 10n {1.1*tramp+20u}
 
-* The loop current is read as the voltage on R over its typical 64.5 kOhm.
+* The loop current is read as the voltage on R over its typical 64.8 kOhm
+* (80 units of 810 Ohm).
 .control
 save xdut.sense vtail#branch
 run
-let iloop = v(xdut.sense) / 64.5e3
+let iloop = v(xdut.sense) / 64.8e3
 let itail = -vtail#branch / 31
 set wr_singlescale
 set wr_vecnames

@@ -82,16 +82,15 @@ C {lab_pin.sym} -680 -170 0 1 {name=l27 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} -720 -200 0 0 {name=l28 sig_type=std_logic lab=diode}
 C {lab_pin.sym} -680 -200 0 1 {name=l29 sig_type=std_logic lab=gnd}
 T {4/1 follower: MP1 is a diode through it. Its drain stays one VGS above pbias, so M2 keeps its VDS at 1.62 V, ss, 0 C} -630 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} -700 20 0 0 {name=RL[1:0]
-W=0.35
+C {sky130_fd_pr/res_high_po_0p35.sym} -700 20 0 0 {name=RL[1:0]
 L=100
-model=res_high_po
+model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -700 -10 0 1 {name=l30 sig_type=std_logic lab=pbias,rl[0]}
 C {lab_pin.sym} -700 50 0 1 {name=l31 sig_type=std_logic lab=rl[0],gnd}
 C {lab_pin.sym} -720 20 0 0 {name=l32 sig_type=std_logic lab=gnd}
-T {follower load, 2 x 0.35/100, 2 to 5 uA} -630 -5 0 0 0.18 0.18 {}
+T {follower load, 2 x 0.35/100 (100 kOhm each, the drawn 0.35 um width), 2 to 5 uA} -630 -5 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -400 0 0 0 {name=M2
 W=16
 L=1
@@ -130,16 +129,15 @@ C {lab_pin.sym} -80 30 0 1 {name=l38 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} -120 0 0 0 {name=l39 sig_type=std_logic lab=sense}
 C {lab_pin.sym} -80 0 0 1 {name=l40 sig_type=std_logic lab=gnd}
 T {4/2 lvt: VGS1 near 0.65 V at 10 uA sets I = VGS1/R} -30 -25 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} -400 150 0 0 {name=RB[79:0]
-W=2
-L=3.75
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} -400 150 0 0 {name=RB[79:0]
+L=2.31
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -400 120 0 1 {name=l41 sig_type=std_logic lab=sense,rb[78:0]}
 C {lab_pin.sym} -400 180 0 1 {name=l42 sig_type=std_logic lab=rb[78:0],gnd}
 C {lab_pin.sym} -420 150 0 0 {name=l43 sig_type=std_logic lab=gnd}
-T {R: 80 units of 2/3.75 in series, the trim unit, so the step ratio tracks} -330 125 0 0 0.18 0.18 {}
+T {R: 80 units of 1.41/2.31 (810 Ohm at tt) in series, the trim unit, so the step ratio tracks. 1.41 um is a width the kit draws, and L = 2.31 keeps the unit of the 2/3.75 design} -330 125 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -700 300 0 0 {name=CC model=cap_mim_m3_1 W=22 L=22 MF=2 spiceprefix=X}
 C {lab_pin.sym} -700 270 0 1 {name=l44 sig_type=std_logic lab=diode}
 C {lab_pin.sym} -700 330 0 1 {name=l45 sig_type=std_logic lab=pbias}
@@ -298,16 +296,15 @@ C {lab_pin.sym} -380 630 0 1 {name=l75 sig_type=std_logic lab=tsource}
 C {lab_pin.sym} -420 600 0 0 {name=l76 sig_type=std_logic lab=sense_tail}
 C {lab_pin.sym} -380 600 0 1 {name=l77 sig_type=std_logic lab=gnd}
 T {128/4: 8 times MN5, source degenerated} -330 575 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} -400 750 0 0 {name=RT[36:0]
-W=2
-L=3.75
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} -400 750 0 0 {name=RT[36:0]
+L=2.31
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} -400 720 0 1 {name=l78 sig_type=std_logic lab=tsource,rt[35:0]}
 C {lab_pin.sym} -400 780 0 1 {name=l79 sig_type=std_logic lab=rt[35:0],gnd}
 C {lab_pin.sym} -420 750 0 0 {name=l80 sig_type=std_logic lab=gnd}
-T {37 units: sets gm of the core} -330 725 0 0 0.18 0.18 {}
+T {37 trim units: sets gm of the core} -330 725 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=MN7
 W=2
 L=1
@@ -328,20 +325,18 @@ C {lab_pin.sym} 180 600 0 0 {name=l83 sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 220 600 0 1 {name=l84 sig_type=std_logic lab=gnd}
 T {2/1 unit diode, 10 uA at tt} 270 575 0 0 0.18 0.18 {}
 T {Trim segment} 900 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -200 0 0 {name=RF[1:0]
-W=2
-L=3.75
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 -200 0 0 {name=RF[1:0]
+L=2.31
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 900 -230 0 1 {name=l85 sig_type=std_logic lab=trim,rf[0]}
 C {lab_pin.sym} 900 -170 0 1 {name=l86 sig_type=std_logic lab=rf[0],tap0}
 C {lab_pin.sym} 880 -200 0 0 {name=l87 sig_type=std_logic lab=gnd}
-T {fixed part, 2 units} 970 -225 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 900 -60 0 0 {name=RS0
-W=2
-L=3.75
-model=res_high_po
+T {fixed part, 2 trim units: tt calibrates near code 20} 970 -225 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 -60 0 0 {name=RS0
+L=2.31
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 900 -90 0 1 {name=l88 sig_type=std_logic lab=tap0}
@@ -404,10 +399,9 @@ C {lab_pin.sym} 1520 5 0 1 {name=l100 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1480 -25 0 0 {name=l101 sig_type=std_logic lab=code0}
 C {lab_pin.sym} 1520 -25 0 1 {name=l102 sig_type=std_logic lab=gnd}
 T {inverter: a set bit opens its switch} 1570 -50 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po.sym} 900 80 0 0 {name=RS1[1:0]
-W=2
-L=3.75
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 80 0 0 {name=RS1[1:0]
+L=2.31
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 900 50 0 1 {name=l103 sig_type=std_logic lab=tap1,rs1[0]}
@@ -468,10 +462,9 @@ C {lab_pin.sym} 1520 85 0 1 {name=l114 sig_type=std_logic lab=on1}
 C {lab_pin.sym} 1520 145 0 1 {name=l115 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1480 115 0 0 {name=l116 sig_type=std_logic lab=code1}
 C {lab_pin.sym} 1520 115 0 1 {name=l117 sig_type=std_logic lab=gnd}
-C {sky130_fd_pr/res_high_po.sym} 900 220 0 0 {name=RS2[3:0]
-W=2
-L=3.75
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 220 0 0 {name=RS2[3:0]
+L=2.31
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 900 190 0 1 {name=l118 sig_type=std_logic lab=tap2,rs2[2:0]}
@@ -532,10 +525,9 @@ C {lab_pin.sym} 1520 225 0 1 {name=l129 sig_type=std_logic lab=on2}
 C {lab_pin.sym} 1520 285 0 1 {name=l130 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1480 255 0 0 {name=l131 sig_type=std_logic lab=code2}
 C {lab_pin.sym} 1520 255 0 1 {name=l132 sig_type=std_logic lab=gnd}
-C {sky130_fd_pr/res_high_po.sym} 900 360 0 0 {name=RS3[7:0]
-W=2
-L=3.75
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 360 0 0 {name=RS3[7:0]
+L=2.31
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 900 330 0 1 {name=l133 sig_type=std_logic lab=tap3,rs3[6:0]}
@@ -596,10 +588,9 @@ C {lab_pin.sym} 1520 365 0 1 {name=l144 sig_type=std_logic lab=on3}
 C {lab_pin.sym} 1520 425 0 1 {name=l145 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1480 395 0 0 {name=l146 sig_type=std_logic lab=code3}
 C {lab_pin.sym} 1520 395 0 1 {name=l147 sig_type=std_logic lab=gnd}
-C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RS4[15:0]
-W=2
-L=3.75
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 500 0 0 {name=RS4[15:0]
+L=2.31
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 900 470 0 1 {name=l148 sig_type=std_logic lab=tap4,rs4[14:0]}
@@ -660,10 +651,9 @@ C {lab_pin.sym} 1520 505 0 1 {name=l159 sig_type=std_logic lab=on4}
 C {lab_pin.sym} 1520 565 0 1 {name=l160 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1480 535 0 0 {name=l161 sig_type=std_logic lab=code4}
 C {lab_pin.sym} 1520 535 0 1 {name=l162 sig_type=std_logic lab=gnd}
-C {sky130_fd_pr/res_high_po.sym} 900 640 0 0 {name=RS5[31:0]
-W=2
-L=3.75
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 640 0 0 {name=RS5[31:0]
+L=2.31
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 900 610 0 1 {name=l163 sig_type=std_logic lab=tap5,rs5[30:0]}
@@ -724,10 +714,9 @@ C {lab_pin.sym} 1520 645 0 1 {name=l174 sig_type=std_logic lab=on5}
 C {lab_pin.sym} 1520 705 0 1 {name=l175 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1480 675 0 0 {name=l176 sig_type=std_logic lab=code5}
 C {lab_pin.sym} 1520 675 0 1 {name=l177 sig_type=std_logic lab=gnd}
-C {sky130_fd_pr/res_high_po.sym} 900 780 0 0 {name=RH[1:0]
-W=2
-L=3.75
-model=res_high_po
+C {sky130_fd_pr/res_high_po_1p41.sym} 900 780 0 0 {name=RH[1:0]
+L=2.31
+model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 900 750 0 1 {name=l178 sig_type=std_logic lab=tap6,tap6}
@@ -753,80 +742,3 @@ C {lab_pin.sym} 1220 810 0 1 {name=l182 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1180 780 0 0 {name=l183 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 1220 780 0 1 {name=l184 sig_type=std_logic lab=gnd}
 T {shorts the half step while cal is high} 1270 755 0 0 0.18 0.18 {}
-C {capa.sym} -700 1100 0 0 {name=CW1
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} -700 1070 0 1 {name=l185 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} -700 1130 0 1 {name=l186 sig_type=std_logic lab=gnd}
-C {capa.sym} -610 1100 0 0 {name=CW2
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} -610 1070 0 1 {name=l187 sig_type=std_logic lab=diode}
-C {lab_pin.sym} -610 1130 0 1 {name=l188 sig_type=std_logic lab=gnd}
-C {capa.sym} -520 1100 0 0 {name=CW3
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} -520 1070 0 1 {name=l189 sig_type=std_logic lab=kick}
-C {lab_pin.sym} -520 1130 0 1 {name=l190 sig_type=std_logic lab=gnd}
-C {capa.sym} -430 1100 0 0 {name=CW4
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} -430 1070 0 1 {name=l191 sig_type=std_logic lab=sense}
-C {lab_pin.sym} -430 1130 0 1 {name=l192 sig_type=std_logic lab=gnd}
-C {capa.sym} -340 1100 0 0 {name=CW5
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} -340 1070 0 1 {name=l193 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} -340 1130 0 1 {name=l194 sig_type=std_logic lab=gnd}
-C {capa.sym} -250 1100 0 0 {name=CW6
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} -250 1070 0 1 {name=l195 sig_type=std_logic lab=ntail}
-C {lab_pin.sym} -250 1130 0 1 {name=l196 sig_type=std_logic lab=gnd}
-C {capa.sym} -160 1100 0 0 {name=CW7
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} -160 1070 0 1 {name=l197 sig_type=std_logic lab=kick_tail}
-C {lab_pin.sym} -160 1130 0 1 {name=l198 sig_type=std_logic lab=gnd}
-C {capa.sym} -70 1100 0 0 {name=CW8
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} -70 1070 0 1 {name=l199 sig_type=std_logic lab=sense_tail}
-C {lab_pin.sym} -70 1130 0 1 {name=l200 sig_type=std_logic lab=gnd}
-C {capa.sym} 20 1100 0 0 {name=CW9
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 20 1070 0 1 {name=l201 sig_type=std_logic lab=tsource}
-C {lab_pin.sym} 20 1130 0 1 {name=l202 sig_type=std_logic lab=gnd}
-C {capa.sym} 110 1100 0 0 {name=CW10
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 110 1070 0 1 {name=l203 sig_type=std_logic lab=tdrain}
-C {lab_pin.sym} 110 1130 0 1 {name=l204 sig_type=std_logic lab=gnd}
-C {capa.sym} 200 1100 0 0 {name=CW11
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 200 1070 0 1 {name=l205 sig_type=std_logic lab=trim}
-C {lab_pin.sym} 200 1130 0 1 {name=l206 sig_type=std_logic lab=gnd}

@@ -165,17 +165,3 @@ C {lab_pin.sym} 420 -550 0 1 {name=l36 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 380 -580 0 0 {name=l37 sig_type=std_logic lab=start}
 C {lab_pin.sym} 420 -580 0 1 {name=l38 sig_type=std_logic lab=gnd}
 T {1/0.5: pulls the tail generator's PMOS gate down} 470 -605 0 0 0.18 0.18 {}
-C {capa.sym} 700 -700 0 0 {name=CW1
-m=1
-value=2f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 700 -730 0 1 {name=l39 sig_type=std_logic lab=start}
-C {lab_pin.sym} 700 -670 0 1 {name=l40 sig_type=std_logic lab=gnd}
-C {capa.sym} 800 -700 0 0 {name=CW2
-m=1
-value=1f
-footprint=1206
-device="wire load"}
-C {lab_pin.sym} 800 -730 0 1 {name=l41 sig_type=std_logic lab=detect}
-C {lab_pin.sym} 800 -670 0 1 {name=l42 sig_type=std_logic lab=gnd}
