@@ -13,7 +13,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 REFCORE  := vitreg_startup vitreg_bias vitreg_refstage
 COSIM    := build/cosim/vitreg_cal_cosim.so
 
-.PHONY: all netlists cosim setup calibrate test check pending clean
+.PHONY: all netlists cosim layout layout-picture setup calibrate test check pending clean
 
 all: netlists build/cells/vitreg_ref.spice $(COSIM)
 
@@ -49,6 +49,34 @@ $(COSIM): rtl/vitreg_cal_cosim.v rtl/vitreg_cal.sv
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen $(CURDIR)/rtl/vitreg_cal_cosim.v $(CURDIR)/rtl/vitreg_cal.sv
 	test -f $@
+
+# ------------------------------------------------------------------------------
+# Layout of the reference core
+# ------------------------------------------------------------------------------
+
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := layout/vitreg_ref_bias.tcl layout/vitreg_ref_stage.tcl layout/vitreg_ref.tcl
+PICTURE := doc/img/vitreg_ref_layout.png
+
+layout: build/layout/vitreg_ref.mag
+
+# Always rebuilt from the scripts (seconds), and the old cells go first, so a
+# script that stops early never leaves a stale cell behind.
+build/layout/vitreg_ref.mag: FORCE
+	@mkdir -p build/layout
+	rm -f build/layout/*.mag build/layout/*.pins build/layout/magic.log
+	cd build/layout && for script in $(LAYOUTS); do \
+	  $(MAGIC) ../../$$script </dev/null >> magic.log 2>&1 || exit 1; done
+	@for cell in ref_bias ref_stage vitreg_ref; do \
+	  test -f build/layout/$$cell.mag || { echo "no $$cell.mag, see build/layout/magic.log"; exit 1; }; done
+
+# KLayout's Python draws the picture from a GDS that Magic writes.
+layout-picture: layout
+	cd build/layout && echo "load vitreg_ref; gds write vitreg_ref.gds; quit -noprompt" | $(MAGIC) >> magic.log 2>&1
+	@mkdir -p doc/img
+	$${PYTHON_EXE:-python3} layout/vitreg_ref_png.py build/layout/vitreg_ref.gds $(PICTURE) 900 560
+
+FORCE:
 
 # ------------------------------------------------------------------------------
 # Runs and tests
