@@ -25,9 +25,9 @@ VDD_MIN = 1.62
 # and of the tail generator's output unit, from the reference core's
 # operating points at each corner.
 BIAS_CURRENTS = {
-    "tt":      {"iloop": 9.92e-6, "itail": 9.87e-6},
-    "ss_cold": {"iloop": 9.16e-6, "itail": 8.02e-6},
-    "ff_hot":  {"iloop": 10.59e-6, "itail": 13.81e-6},
+    "tt":      {"iloop": 9.91e-6,  "itail": 9.54e-6},
+    "ss_cold": {"iloop": 10.23e-6, "itail": 7.77e-6},
+    "ff_hot":  {"iloop": 9.43e-6,  "itail": 13.30e-6},
 }
 
 
