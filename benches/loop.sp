@@ -6,7 +6,8 @@
 .include benches/core_fixture.inc
 
 .param iload = 5m
-rload   vout    0  {1.1/iload}
+* No load reads as 1 GOhm
+rload   vout    0  {1.1/max(iload, 1.1n)}
 
 * Loop broken at fb: the inductor holds the operating point, the capacitor
 * injects the test signal above a few hertz.

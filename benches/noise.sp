@@ -7,7 +7,8 @@
 
 .param iload = 1m
 vtie  vout fb 0
-rload vout 0 {1.1/iload}
+* No load reads as 1 GOhm
+rload vout 0 {1.1/max(iload, 1.1n)}
 
 .control
 option sparse

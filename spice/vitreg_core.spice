@@ -10,7 +10,7 @@
 
 xref  vin gnd cal done nbias ntail vref vflt
 +     code5 code4 code3 code2 code1 code0     vitreg_ref
-xamp  vin gnd ntail vflt fb gate              vitreg_erramp
+xamp  vin gnd ntail done vref vflt fb gate    vitreg_erramp
 xpass vin gnd gate vout                       vitreg_pass
 xcomp vin gnd nbias vref vbg cal cmp          vitreg_comp
 

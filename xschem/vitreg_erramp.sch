@@ -8,6 +8,8 @@ T {vitreg_erramp: error amplifier, 4:3:1 load, integrating offset trim} -600 -52
 C {iopin.sym} -560 -420 0 0 {name=p1 lab=vin}
 C {iopin.sym} -560 -390 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -560 -360 0 0 {name=p3 lab=ntail}
+C {ipin.sym} -560 -240 0 0 {name=p7 lab=done}
+C {ipin.sym} -560 -210 0 0 {name=p8 lab=vref}
 C {ipin.sym} -560 -330 0 0 {name=p4 lab=inp}
 C {ipin.sym} -560 -300 0 0 {name=p5 lab=inn}
 C {opin.sym} -560 -270 0 0 {name=p6 lab=gate}
@@ -306,3 +308,218 @@ device="wire load"}
 C {lab_pin.sym} 1560 -150 0 0 {name=l69 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 1560 -90 0 0 {name=l70 sig_type=std_logic lab=gnd}
 T {wire load} 1580 -130 0 0 0.2 0.2 {}
+T {Fast integrator, on until done rises} 2000 -400 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MF1
+W=240
+L=2
+nf=24
+mult=1
+ad=34.8
+as=37.7
+pd=246.96
+ps=267.54
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -30 0 1 {name=lMF1d sig_type=std_logic lab=fdiode}
+C {lab_pin.sym} 2120 30 0 1 {name=lMF1s sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 2080 0 0 0 {name=lMF1g sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2120 0 0 1 {name=lMF1b sig_type=std_logic lab=gnd}
+T {240/2 as MI1. Input on vref, so that its gate charge at turn-off stays off the filter} 2160 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MF2
+W=240
+L=2
+nf=24
+mult=1
+ad=34.8
+as=37.7
+pd=246.96
+ps=267.54
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -30 0 1 {name=lMF2d sig_type=std_logic lab=fout}
+C {lab_pin.sym} 2420 30 0 1 {name=lMF2s sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 2380 0 0 0 {name=lMF2g sig_type=std_logic lab=inn}
+C {lab_pin.sym} 2420 0 0 1 {name=lMF2b sig_type=std_logic lab=gnd}
+T {240/2: matched to MF1} 2460 -45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -250 0 0 {name=MF3
+W=20
+L=4
+nf=1
+mult=6
+ad=5.8
+as=5.8
+pd=40.58
+ps=40.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 -280 0 1 {name=lMF3d sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2120 -220 0 1 {name=lMF3s sig_type=std_logic lab=fdiode}
+C {lab_pin.sym} 2080 -250 0 0 {name=lMF3g sig_type=std_logic lab=fdiode}
+C {lab_pin.sym} 2120 -250 0 1 {name=lMF3b sig_type=std_logic lab=vin}
+T {6 x 20/4 lvt: MI3 units at the same density} 2160 -295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -250 0 0 {name=MF4
+W=20
+L=4
+nf=1
+mult=6
+ad=5.8
+as=5.8
+pd=40.58
+ps=40.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 -280 0 1 {name=lMF4d sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2420 -220 0 1 {name=lMF4s sig_type=std_logic lab=fout}
+C {lab_pin.sym} 2380 -250 0 0 {name=lMF4g sig_type=std_logic lab=fdiode}
+C {lab_pin.sym} 2420 -250 0 1 {name=lMF4b sig_type=std_logic lab=vin}
+T {6 x 20/4 lvt: mirror onto fout} 2460 -295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 230 0 0 {name=MF5
+W=10
+L=0.15
+nf=1
+mult=1
+ad=2.9
+as=2.9
+pd=20.58
+ps=20.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2270 200 0 1 {name=lMF5d sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 2270 260 0 1 {name=lMF5s sig_type=std_logic lab=fsink}
+C {lab_pin.sym} 2230 230 0 0 {name=lMF5g sig_type=std_logic lab=fast}
+C {lab_pin.sym} 2270 230 0 1 {name=lMF5b sig_type=std_logic lab=gnd}
+T {10/0.15: tail switch} 2310 185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 460 0 0 {name=MF0
+W=2
+L=1
+nf=1
+mult=24
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2270 430 0 1 {name=lMF0d sig_type=std_logic lab=fsink}
+C {lab_pin.sym} 2270 490 0 1 {name=lMF0s sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2230 460 0 0 {name=lMF0g sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 2270 460 0 1 {name=lMF0b sig_type=std_logic lab=gnd}
+T {24 x 2/1 ntail units: 240 uA, six times the integrator's gm while done is low} 2310 415 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 -130 0 0 {name=MS1
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -160 0 1 {name=lMS1d sig_type=std_logic lab=integ}
+C {lab_pin.sym} 2720 -100 0 1 {name=lMS1s sig_type=std_logic lab=fout}
+C {lab_pin.sym} 2680 -130 0 0 {name=lMS1g sig_type=std_logic lab=fast}
+C {lab_pin.sym} 2720 -130 0 1 {name=lMS1b sig_type=std_logic lab=gnd}
+T {1/0.15 pair: opens before the fast tail collapses, so the} 2760 -175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -330 0 0 {name=MS2
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 -360 0 1 {name=lMS2d sig_type=std_logic lab=fout}
+C {lab_pin.sym} 2720 -300 0 1 {name=lMS2s sig_type=std_logic lab=integ}
+C {lab_pin.sym} 2680 -330 0 0 {name=lMS2g sig_type=std_logic lab=done}
+C {lab_pin.sym} 2720 -330 0 1 {name=lMS2b sig_type=std_logic lab=vin}
+T {mirror's gate charge never reaches integ} 2760 -375 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 230 0 0 {name=MB2
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 200 0 1 {name=lMB2d sig_type=std_logic lab=fast}
+C {lab_pin.sym} 2720 260 0 1 {name=lMB2s sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 2680 230 0 0 {name=lMB2g sig_type=std_logic lab=done}
+C {lab_pin.sym} 2720 230 0 1 {name=lMB2b sig_type=std_logic lab=gnd}
+T {inverter on done} 2760 185 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 60 0 0 {name=MB3
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2720 30 0 1 {name=lMB3d sig_type=std_logic lab=vin}
+C {lab_pin.sym} 2720 90 0 1 {name=lMB3s sig_type=std_logic lab=fast}
+C {lab_pin.sym} 2680 60 0 0 {name=lMB3g sig_type=std_logic lab=done}
+C {lab_pin.sym} 2720 60 0 1 {name=lMB3b sig_type=std_logic lab=vin}
+T {inverter on done} 2760 15 0 0 0.2 0.2 {}
+C {capa.sym} 2000 700 0 0 {name=C7
+m=1
+value=3f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 2000 670 0 0 {name=lw7a sig_type=std_logic lab=fout}
+C {lab_pin.sym} 2000 730 0 0 {name=lw7b sig_type=std_logic lab=gnd}
+T {wire load} 2020 690 0 0 0.2 0.2 {}
+C {capa.sym} 2120 700 0 0 {name=C8
+m=1
+value=3f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 2120 670 0 0 {name=lw8a sig_type=std_logic lab=ftail}
+C {lab_pin.sym} 2120 730 0 0 {name=lw8b sig_type=std_logic lab=gnd}
+T {wire load} 2140 690 0 0 0.2 0.2 {}
+C {capa.sym} 2240 700 0 0 {name=C9
+m=1
+value=3f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 2240 670 0 0 {name=lw9a sig_type=std_logic lab=fdiode}
+C {lab_pin.sym} 2240 730 0 0 {name=lw9b sig_type=std_logic lab=gnd}
+T {wire load} 2260 690 0 0 0.2 0.2 {}

@@ -48,3 +48,12 @@ device="wire load"}
 C {lab_pin.sym} 440 -150 0 0 {name=l49 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 440 -90 0 0 {name=l50 sig_type=std_logic lab=gnd}
 T {wire load} 460 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 600 0 0 0 {name=RB[10:0]
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 600 -30 0 1 {name=l51 sig_type=std_logic lab=vout,bleed[9:0]}
+C {lab_pin.sym} 600 30 0 1 {name=l52 sig_type=std_logic lab=bleed[9:0],gnd}
+C {lab_pin.sym} 580 0 0 0 {name=l53 sig_type=std_logic lab=gnd}
+T {11 x 0.35/100 in series, 1.1 MOhm: 1 uA at no load, 500 times the pass device's 1.8 nA off-state leakage at ff_hot} 670 -25 0 0 0.2 0.2 {}
