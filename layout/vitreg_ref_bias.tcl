@@ -210,7 +210,6 @@ proc track_clashes {} {
             if {$a >= $b} continue
             lassign [split $a ,] ca na
             lassign [split $b ,] cb nb
-            if {$na eq $nb} continue
             if {abs($track($a) - $track($b)) > 0.47} continue
             set xa [lsort -real $span($a)]
             set xb [lsort -real $span($b)]
@@ -230,7 +229,7 @@ proc track_clashes {} {
 # The resistor array and the mirror capacitor form the west column, the
 # MOSFET rows the east column, and the lanes between them carry the nets
 # that join the two.
-set ytop      146.62
+set ytop      118.22
 set unit_l    2.31
 set col_pitch 1.89
 set columns   25
@@ -400,15 +399,15 @@ lane rt_b    [expr {$link_x + 1.0}]  {c2 c3}
 lane trim_c  [expr {$link_x + 1.0}]  {c5 c6}
 lane trim_b  [expr {$link_x + 2.0}]  {c2 c4}
 
-# The dummies' gnd reaches the pin channel under the rows, below every
-# array track
+# The west column's gnd (dummies, switch row) meets the rows' gnd in the pin
+# channel, below every other track
 set array_gnd_x [expr {$link_x + 2.0}]
 
 # ------------------------------------------------------------------------------
 # MOSFET rows
 # ------------------------------------------------------------------------------
 
-set mos_x [expr {$link_x + 14.5}]
+set mos_x [expr {$link_x + 27.5}]
 array set generator {
     p   sky130_fd_pr__pfet_01v8
     n   sky130_fd_pr__nfet_01v8
@@ -418,9 +417,10 @@ array set nets {}
 
 # Devices left to right with their diffusion bottoms on y; each entry is
 # {instance type w l a b gate}, and a bare number widens the next gap
-proc row {y devices} {
+proc row {y devices {start {}}} {
     global mos_x generator nets shape
-    set x [expr {$mos_x + 0.8}]
+    if {$start eq ""} { set start $mos_x }
+    set x [expr {$start + 0.8}]
     set gap 0.5
     foreach device $devices {
         if {[llength $device] == 1} {
@@ -535,12 +535,7 @@ set yb [expr {$y - 1.6 - 16}]
 set right(nb) [row $yb $row_nb]
 set strip(nb) [expr {$yb - 0.6}]
 set upper(nb) [expr {$yb + 17.0}]
-set y [channel cn2 [expr {$yb - 1.0}] {sense diode tdrain kick_tail pbias vin gnd kick detect start nbias ntail
-                                       on0 on1 on2 on3 on4 on5 cal code0 code1 code2 code3 code4 code5}]
-set yb [expr {$y - 0.7 - 10}]
-set right(nc) [row $yb $row_nc]
-set strip(nc) [expr {$yb - 0.6}]
-set y [channel cn3 [expr {$yb - 1.0}] {tap0 tap1 tap2 tap3 tap4 tap5 tap6 gnd on0 on1 on2 on3 on4 on5}]
+set y [channel cn2 [expr {$yb - 1.0}] {sense diode tdrain kick_tail pbias vin gnd kick detect start nbias ntail}]
 set pitch 1.2
 set y [channel cx $y {vin gnd vref trim}]
 set pitch 0.6
@@ -551,10 +546,18 @@ wire_row $row_pb cp1 cp2
 wire_row $row_pc cp2 cp3
 wire_row $row_na cp3 cn1
 wire_row $row_nb cn1 cn2
-wire_row $row_nc cn2 cn3
+
+# Trim switches and their inverters under the array, beside their taps
+set y [channel cs0 $array_bottom {on0 on1 on2 on3 on4 on5 cal code0 code1 code2 code3 code4 code5}]
+set yb [expr {$y - 0.7 - 10}]
+set right(nc) [row $yb $row_nc 0]
+set strip(nc) [expr {$yb - 0.6}]
+set y [channel cs1 [expr {$yb - 1.0}] {gnd tap0 tap1 tap2 tap3 tap4 tap5 tap6 on0 on1 on2 on3 on4 on5}]
+set switch_bottom $y
+wire_row $row_nc cs0 cs1
 
 set mos_right 0
-foreach r {pa pb pc na nb nc} {
+foreach r {pa pb pc na nb} {
     if {$right($r) > $mos_right} { set mos_right $right($r) }
 }
 
@@ -564,9 +567,10 @@ foreach r {pa pb pc na nb nc} {
 foreach {r chan} {pa cp1 pb cp2 pc cp3} {
     tapstrip n $mos_x $right($r) $strip($r) $chan vin
 }
-foreach {r chan} {na cn1 nb cn2 nc cn3} {
+foreach {r chan} {na cn1 nb cn2} {
     tapstrip p $mos_x $right($r) $strip($r) $chan gnd
 }
+tapstrip p 0 $right(nc) $strip(nc) cs1 gnd
 foreach {r chan} {pa cp0 pb cp1} {
     tapstrip n $mos_x $right($r) $upper($r) $chan vin
 }
@@ -593,20 +597,22 @@ set rl_foot [expr {$rl_top - $rl_span}]
 rect metal1 [expr {$rl_left - 0.125}] [expr {$rl_foot + 0.03}] [expr {$rl_right + 0.125}] [expr {$rl_foot + 2.135}]
 set east [expr {$rl_right + 0.175 + 1.0}]
 
-# CC: two 22 x 22 MIM units under the array. Both plates leave on metal4,
-# the top plate (diode) over its north edge, the bottom plate from the
-# kit's via strip on its east edge.
+# CC: two 22 x 22 MIM units over the west half of the array, where nothing
+# else is drawn above metal2. Every row has its west half under the plates,
+# so R and the trim segment see the same cover. Both plates leave on
+# metal4, the top plate (diode) over its north edge, the bottom plate from
+# the kit's via strip on its east edge.
 set cap_straps {}
-set y [expr {$array_bottom - 1.0}]
+set y [expr {$ytop - 2.0}]
 foreach cap {cca ccb} {
-    set y0 [expr {$y - 22.4}]
+    set y0 [expr {$y - 23.8}]
     place $cap sky130_fd_pr__cap_mim_m3_1 metal3 0 $y0 {w 22 l 22 nx 1 ny 1}
     rect metal4 2.0 [expr {$y0 + 21.0}] 3.0 [expr {$y0 + 23.8}]
     lappend cap_straps diode [expr {$y0 + 23.3}] 2.0
     lappend cap_straps pbias [expr {$y0 + 11.2}] 23.4
-    set y [expr {$y0 - 3.0}]
+    set y [expr {$y0 - 0.5}]
 }
-set cell_bottom [expr {min($y + 1.5, $mos_bottom) - 1.0}]
+set cell_bottom [expr {min($switch_bottom, $mos_bottom) - 1.0}]
 
 proc via34 {x y} {
     rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
@@ -621,29 +627,45 @@ proc via34 {x y} {
 # Nets between the array and the rows, east of the links. The rows' tracks
 # reach west only as far as these lanes, and the array's tracks east only as
 # far as theirs, so the two never meet at one height.
+set pins_south {nbias ntail code5 code4 code3 code2 code1 code0 cal}
 set x [expr {$link_x + 3.0}]
+array set lane_x {}
 foreach {net chans} {
     trim    {c1 cx}
-    tap0    {c1 cn3}
-    tap1    {c2 cn3}
-    tap2    {c2 cn3}
-    tap3    {c2 cn3}
-    tap4    {c2 cn3}
-    tap5    {c4 cn3}
-    tap6    {c7 cn3}
+    tap0    {c1 cs1}
+    tap1    {c2 cs1}
+    tap2    {c2 cs1}
+    tap3    {c2 cs1}
+    tap4    {c2 cs1}
+    tap5    {c4 cs1}
+    tap6    {c7 cs1}
+    code5   {cp2 cs0}
+    code4   {cp2 cs0}
+    code3   {cp2 cs0}
+    code2   {cp2 cs0}
+    code1   {cp2 cs0}
+    code0   {cp2 cs0}
+    cal     {cs0}
+    on0     {cp3 cs0 cs1}
+    on1     {cp3 cs0 cs1}
+    on2     {cp3 cs0 cs1}
+    on3     {cp3 cs0 cs1}
+    on4     {cp3 cs0 cs1}
+    on5     {cp3 cs0 cs1}
     sense   {c0 cn1 cn2}
     tsource {c2 cn1}
-    gnd     {cp0 cp2 cp3 cn1 cn2 cn3 cx}
+    gnd     {cp0 cp2 cp3 cn1 cn2 cx}
 } {
-    lane $net $x $chans
+    set extra {}
+    if {$net in $pins_south} { lappend extra [expr {$cell_bottom + 0.2}] }
+    lane $net $x $chans $extra
+    set lane_x($net) $x
     set x [expr {$x + 1.0}]
 }
-lane gnd $array_gnd_x {c9 cx}
+lane gnd $array_gnd_x {c9 cs1 cx}
 
 # Nets of the rows; those with a south pin run down to the cell's edge
-set pins_south {nbias ntail code5 code4 code3 code2 code1 code0 cal}
 set x [expr {$mos_x + 0.6}]
-array set lane_x {}
 foreach {net chans} {
     vin        {cp0 cp1 cp2 cp3 cn2 cx}
     pbias      {cp0 cn2}
@@ -656,19 +678,6 @@ foreach {net chans} {
     tdrain     {cn1 cn2}
     nbias      {cp1 cn1 cn2}
     ntail      {cp2 cn1 cn2}
-    code5      {cp2 cn2}
-    code4      {cp2 cn2}
-    code3      {cp2 cn2}
-    code2      {cp2 cn2}
-    code1      {cp2 cn2}
-    code0      {cp2 cn2}
-    on0        {cp3 cn2 cn3}
-    on1        {cp3 cn2 cn3}
-    on2        {cp3 cn2 cn3}
-    on3        {cp3 cn2 cn3}
-    on4        {cp3 cn2 cn3}
-    on5        {cp3 cn2 cn3}
-    cal        {cn2}
 } {
     set extra {}
     if {$net in $pins_south} { lappend extra [expr {$cell_bottom + 0.2}] }
