@@ -351,7 +351,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -250 0 0 {name=MF3
 W=20
 L=4
 nf=1
-mult=6
+mult=12
 ad=5.8
 as=5.8
 pd=40.58
@@ -365,12 +365,12 @@ C {lab_pin.sym} 2120 -280 0 1 {name=lMF3d sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2120 -220 0 1 {name=lMF3s sig_type=std_logic lab=fdiode}
 C {lab_pin.sym} 2080 -250 0 0 {name=lMF3g sig_type=std_logic lab=fdiode}
 C {lab_pin.sym} 2120 -250 0 1 {name=lMF3b sig_type=std_logic lab=vin}
-T {6 x 20/4 lvt: MI3 units at the same density} 2160 -295 0 0 0.2 0.2 {}
+T {12 x 20/4 lvt: MI3 units at the same density} 2160 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -250 0 0 {name=MF4
 W=20
 L=4
 nf=1
-mult=6
+mult=12
 ad=5.8
 as=5.8
 pd=40.58
@@ -384,7 +384,7 @@ C {lab_pin.sym} 2420 -280 0 1 {name=lMF4d sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2420 -220 0 1 {name=lMF4s sig_type=std_logic lab=fout}
 C {lab_pin.sym} 2380 -250 0 0 {name=lMF4g sig_type=std_logic lab=fdiode}
 C {lab_pin.sym} 2420 -250 0 1 {name=lMF4b sig_type=std_logic lab=vin}
-T {6 x 20/4 lvt: mirror onto fout} 2460 -295 0 0 0.2 0.2 {}
+T {12 x 20/4 lvt: mirror onto fout} 2460 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2250 230 0 0 {name=MF5
 W=10
 L=0.15
@@ -403,12 +403,12 @@ C {lab_pin.sym} 2270 200 0 1 {name=lMF5d sig_type=std_logic lab=ftail}
 C {lab_pin.sym} 2270 260 0 1 {name=lMF5s sig_type=std_logic lab=fsink}
 C {lab_pin.sym} 2230 230 0 0 {name=lMF5g sig_type=std_logic lab=fast}
 C {lab_pin.sym} 2270 230 0 1 {name=lMF5b sig_type=std_logic lab=gnd}
-T {10/0.15: tail switch} 2310 185 0 0 0.2 0.2 {}
+T {10/0.15: tail switch, off once done rises} 2310 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2250 460 0 0 {name=MF0
 W=2
 L=1
 nf=1
-mult=24
+mult=48
 ad=0.58
 as=0.58
 pd=4.58
@@ -422,7 +422,7 @@ C {lab_pin.sym} 2270 430 0 1 {name=lMF0d sig_type=std_logic lab=fsink}
 C {lab_pin.sym} 2270 490 0 1 {name=lMF0s sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2230 460 0 0 {name=lMF0g sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 2270 460 0 1 {name=lMF0b sig_type=std_logic lab=gnd}
-T {24 x 2/1 ntail units: 240 uA, six times the integrator's gm while done is low} 2310 415 0 0 0.2 0.2 {}
+T {48 x 2/1 ntail units: 480 uA while done is low, so integ follows the half-step before the filter opens} 2310 415 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -130 0 0 {name=MS1
 W=1
 L=0.15
@@ -441,7 +441,7 @@ C {lab_pin.sym} 2720 -160 0 1 {name=lMS1d sig_type=std_logic lab=integ}
 C {lab_pin.sym} 2720 -100 0 1 {name=lMS1s sig_type=std_logic lab=fout}
 C {lab_pin.sym} 2680 -130 0 0 {name=lMS1g sig_type=std_logic lab=fast}
 C {lab_pin.sym} 2720 -130 0 1 {name=lMS1b sig_type=std_logic lab=gnd}
-T {1/0.15 pair: opens before the fast tail collapses, so the} 2760 -175 0 0 0.2 0.2 {}
+T {1/0.15 with MS2: opens before the fast tail collapses, so the mirror's gate charge never reaches integ} 2760 -175 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -330 0 0 {name=MS2
 W=1
 L=0.15
@@ -460,7 +460,7 @@ C {lab_pin.sym} 2720 -360 0 1 {name=lMS2d sig_type=std_logic lab=fout}
 C {lab_pin.sym} 2720 -300 0 1 {name=lMS2s sig_type=std_logic lab=integ}
 C {lab_pin.sym} 2680 -330 0 0 {name=lMS2g sig_type=std_logic lab=done}
 C {lab_pin.sym} 2720 -330 0 1 {name=lMS2b sig_type=std_logic lab=vin}
-T {mirror's gate charge never reaches integ} 2760 -375 0 0 0.2 0.2 {}
+T {1/0.15: pfet half of the switch, conducts at 1.62 V} 2760 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 230 0 0 {name=MB2
 W=1
 L=0.15
@@ -479,7 +479,7 @@ C {lab_pin.sym} 2720 200 0 1 {name=lMB2d sig_type=std_logic lab=fast}
 C {lab_pin.sym} 2720 260 0 1 {name=lMB2s sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2680 230 0 0 {name=lMB2g sig_type=std_logic lab=done}
 C {lab_pin.sym} 2720 230 0 1 {name=lMB2b sig_type=std_logic lab=gnd}
-T {inverter on done} 2760 185 0 0 0.2 0.2 {}
+T {2/0.15: inverter on done} 2760 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 60 0 0 {name=MB3
 W=2
 L=0.15
@@ -498,7 +498,7 @@ C {lab_pin.sym} 2720 30 0 1 {name=lMB3d sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2720 90 0 1 {name=lMB3s sig_type=std_logic lab=fast}
 C {lab_pin.sym} 2680 60 0 0 {name=lMB3g sig_type=std_logic lab=done}
 C {lab_pin.sym} 2720 60 0 1 {name=lMB3b sig_type=std_logic lab=vin}
-T {inverter on done} 2760 15 0 0 0.2 0.2 {}
+T {1/0.15: inverter on done} 2760 15 0 0 0.2 0.2 {}
 C {capa.sym} 2000 700 0 0 {name=C7
 m=1
 value=3f
