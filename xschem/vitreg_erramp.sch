@@ -479,7 +479,7 @@ C {lab_pin.sym} 2720 200 0 1 {name=lMB2d sig_type=std_logic lab=fast}
 C {lab_pin.sym} 2720 260 0 1 {name=lMB2s sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2680 230 0 0 {name=lMB2g sig_type=std_logic lab=done}
 C {lab_pin.sym} 2720 230 0 1 {name=lMB2b sig_type=std_logic lab=gnd}
-T {2/0.15: inverter on done} 2760 185 0 0 0.2 0.2 {}
+T {1/0.15: inverter on done} 2760 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 60 0 0 {name=MB3
 W=2
 L=0.15
@@ -498,7 +498,7 @@ C {lab_pin.sym} 2720 30 0 1 {name=lMB3d sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2720 90 0 1 {name=lMB3s sig_type=std_logic lab=fast}
 C {lab_pin.sym} 2680 60 0 0 {name=lMB3g sig_type=std_logic lab=done}
 C {lab_pin.sym} 2720 60 0 1 {name=lMB3b sig_type=std_logic lab=vin}
-T {1/0.15: inverter on done} 2760 15 0 0 0.2 0.2 {}
+T {2/0.15: inverter on done, pfet half} 2760 15 0 0 0.2 0.2 {}
 C {capa.sym} 2000 700 0 0 {name=C7
 m=1
 value=3f
