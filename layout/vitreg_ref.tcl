@@ -67,44 +67,69 @@ load vitreg_ref
 
 lassign [place ref_bias xbias 0 0] bx1 by1 bx2 by2
 
-# The stage sits right of the bias, bottoms aligned, with one vertical track
-# for each shared net in the channel between them.
+# The stage sits right of the bias, with one vertical track for each shared
+# net in the channel between them.
 set channel [expr {2 * $margin + [llength $shared] * $pitch}]
 load ref_stage
 select top cell
 lassign [lmap value [box values] {micron $value}] sx1 sy1 sx2 sy2
 load vitreg_ref
-set stage_x [expr {$bx2 + $channel - $sx1}]
-set stage_y [expr {$by1 - $sy1}]
-place ref_stage xstage $stage_x $stage_y
 
-set bias  [read_pins ref_bias.pins 0 0]
+# The stage's shared pins are kept above the bias's, so that no wire into
+# the stage passes a via of a wire out of the bias.
+set bias [read_pins ref_bias.pins 0 0]
+set lowest  1e9
+set highest -1e9
+foreach net $shared {
+    lassign [dict get $bias $net] layer x1 y1 x2 y2
+    set highest [expr {max($highest, $y2)}]
+}
+set stage [read_pins ref_stage.pins 0 0]
+foreach net $shared {
+    lassign [dict get $stage $net] layer x1 y1 x2 y2
+    set lowest [expr {min($lowest, $y1)}]
+}
+set stage_x [expr {$bx2 + $channel - $sx1}]
+set stage_y [expr {max($by1 - $sy1, $highest + $margin - $lowest)}]
+place ref_stage xstage $stage_x $stage_y
 set stage [read_pins ref_stage.pins $stage_x $stage_y]
 
 # ------------------------------------------------------------------------------
 # Shared nets
 # ------------------------------------------------------------------------------
 
-# Each shared net leaves the bias on its pin's layer (east pins straight into
-# the channel, north and south pins out past the cell and then along metal2),
-# climbs a metal4 track in the channel, and enters the stage's west pin on
-# that pin's layer.
+# Each shared net leaves the bias on its pin's layer, climbs a metal4 track in
+# the channel, comes back along metal3 and enters the stage's west pin, in
+# metal2 for the last micron where the pin is metal2. East pins run straight
+# into the channel; north and south pins first run out past the cell.
+proc span {y1 y2 half} {
+    if {$y2 - $y1 > 4 * $half} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        return [list [expr {$y - $half}] [expr {$y + $half}]]
+    }
+    return [list $y1 $y2]
+}
+
 set track [expr {$bx2 + $margin + $pitch / 2.0}]
+set entry [expr {$stage_x + $sx1 - 1.0}]
 set escape 0
+set half [expr {$wire / 2.0}]
 foreach net $shared {
     lassign [dict get $bias $net]  blayer px1 py1 px2 py2
     lassign [dict get $stage $net] slayer qx1 qy1 qx2 qy2
-    set half [expr {$wire / 2.0}]
+    set distances [list [expr {$bx2 - $px2}] [expr {$px1 - $bx1}] \
+                        [expr {$by2 - $py2}] [expr {$py1 - $by1}]]
+    set side [lsearch -real $distances [tcl::mathfunc::min {*}$distances]]
 
-    set sy [expr {($qy1 + $qy2) / 2.0}]
-    if {abs($px2 - $bx2) < 0.01} {
+    if {$side == 0} {
         set by [expr {($py1 + $py2) / 2.0}]
-        rect $blayer $px1 [expr {$by - $half}] [expr {$track + $half}] [expr {$by + $half}]
+        lassign [span $py1 $py2 $half] wy1 wy2
+        rect $blayer $px1 $wy1 [expr {$track + $half}] $wy2
         stack $blayer metal4 $track $by
     } else {
         set bx [expr {($px1 + $px2) / 2.0}]
         incr escape
-        if {abs($py2 - $by2) < 0.01} {
+        if {$side == 2} {
             set by [expr {$by2 + $margin + $escape * $pitch}]
             rect $blayer [expr {$bx - $half}] $py1 [expr {$bx + $half}] [expr {$by + $half}]
         } else {
@@ -115,14 +140,18 @@ foreach net $shared {
         rect metal2 $bx [expr {$by - $half}] [expr {$track + $half}] [expr {$by + $half}]
         stack metal2 metal4 $track $by
     }
-    rect metal4 [expr {$track - $half}] $by [expr {$track + $half}] $sy
-    rect metal4 [expr {$track - $half}] [expr {$by - $half}] [expr {$track + $half}] [expr {$by + $half}]
-    rect metal4 [expr {$track - $half}] [expr {$sy - $half}] [expr {$track + $half}] [expr {$sy + $half}]
-    stack metal4 $slayer $track $sy
-    if {$qy2 - $qy1 > 2 * $wire} {
-        rect $slayer [expr {$track - $half}] [expr {$sy - $half}] $qx2 [expr {$sy + $half}]
+
+    set sy [expr {($qy1 + $qy2) / 2.0}]
+    rect metal4 [expr {$track - $half}] [expr {min($by, $sy) - $half}] \
+                [expr {$track + $half}] [expr {max($by, $sy) + $half}]
+    stack metal4 metal3 $track $sy
+    lassign [span $qy1 $qy2 $half] wy1 wy2
+    if {$slayer eq "metal3"} {
+        rect metal3 [expr {$track - $half}] [expr {$sy - $half}] $qx2 [expr {$sy + $half}]
     } else {
-        rect $slayer [expr {$track - $half}] $qy1 $qx2 $qy2
+        rect metal3 [expr {$track - $half}] [expr {$sy - $half}] $entry [expr {$sy + $half}]
+        stack metal3 $slayer $entry $sy
+        rect $slayer [expr {$entry - 0.25}] $wy1 $qx2 $wy2
     }
     set track [expr {$track + $pitch}]
 }
