@@ -74,7 +74,7 @@ build/layout/vitreg_ref.mag: FORCE
 layout-picture: layout
 	cd build/layout && echo "load vitreg_ref; gds write vitreg_ref.gds; quit -noprompt" | $(MAGIC) >> magic.log 2>&1
 	@mkdir -p doc/img
-	$${PYTHON_EXE:-python3} layout/vitreg_ref_png.py build/layout/vitreg_ref.gds $(PICTURE) 900 560
+	$${PYTHON_EXE:-python3} layout/vitreg_ref_png.py build/layout/vitreg_ref.gds $(PICTURE) 900 420
 
 FORCE:
 

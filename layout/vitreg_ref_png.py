@@ -27,7 +27,8 @@ def render(gds, png, width=WIDTH, height=HEIGHT, cell=None):
     if cell:
         view.active_cellview().cell_name = cell
     view.max_hier()
-    view.zoom_fit()
+    box = view.active_cellview().cell.dbbox()
+    view.zoom_box(box.enlarged(0.03 * box.width(), 0.08 * box.height()))
     view.save_image(png, width, height)
 
 
