@@ -14,14 +14,14 @@ C {ipin.sym} -560 -330 0 0 {name=p4 lab=inp}
 C {ipin.sym} -560 -300 0 0 {name=p5 lab=inn}
 C {opin.sym} -560 -270 0 0 {name=p6 lab=gate}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=M3
-W=60
-L=0.25
+W=90
+L=0.3
 nf=12
 mult=4
-ad=8.7
-as=10.15
-pd=63.48
-ps=74.06
+ad=13.05
+as=15.225
+pd=93.48
+ps=109.06
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -31,16 +31,16 @@ C {lab_pin.sym} 20 -280 0 1 {name=l7 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 20 -220 0 1 {name=l8 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} -20 -250 0 0 {name=l9 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 20 -250 0 1 {name=l10 sig_type=std_logic lab=vin}
-T {4 x 60/0.25: diode on the inn side, pass unit and length} 60 -295 0 0 0.2 0.2 {}
+T {4 x 90/0.3: diode on the inn side, pass unit and length} 60 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -250 0 0 {name=M4
-W=60
-L=0.25
+W=90
+L=0.3
 nf=12
 mult=3
-ad=8.7
-as=10.15
-pd=63.48
-ps=74.06
+ad=13.05
+as=15.225
+pd=93.48
+ps=109.06
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -50,16 +50,16 @@ C {lab_pin.sym} 340 -280 0 1 {name=l11 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 340 -220 0 1 {name=l12 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 300 -250 0 0 {name=l13 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 340 -250 0 1 {name=l14 sig_type=std_logic lab=vin}
-T {3 x 60/0.25: 3/4 of the inn-side current onto gate} 380 -295 0 0 0.2 0.2 {}
+T {3 x 90/0.3: 3/4 of the inn-side current onto gate} 380 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -250 0 0 {name=M5
-W=60
-L=0.25
+W=90
+L=0.3
 nf=12
 mult=1
-ad=8.7
-as=10.15
-pd=63.48
-ps=74.06
+ad=13.05
+as=15.225
+pd=93.48
+ps=109.06
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -69,7 +69,7 @@ C {lab_pin.sym} 660 -280 0 1 {name=l15 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 660 -220 0 1 {name=l16 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 620 -250 0 0 {name=l17 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 660 -250 0 1 {name=l18 sig_type=std_logic lab=vin}
-T {1 x 60/0.25: diode, one pass unit, N = 40} 700 -295 0 0 0.2 0.2 {}
+T {1 x 90/0.3: diode, one pass unit, N = 40} 700 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M2
 W=200
 L=1
@@ -88,7 +88,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l19 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 20 30 0 1 {name=l20 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l21 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 20 0 0 1 {name=l22 sig_type=std_logic lab=gnd}
-T {200/1: weak inversion at 34 uA (5 mA, ss_cold) for gm. Narrower than 400 so its VGS lowers the tail and M1 and M6 keep 128 mV of VDS} 60 -45 0 0 0.2 0.2 {}
+T {200/1: weak inversion at 34 uA (5 mA, ss_cold) for gm. Narrower than 400 so its VGS lowers the tail and M1 and M6 keep 121 mV of VDS} 60 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=M1
 W=100
 L=1
@@ -126,7 +126,7 @@ C {lab_pin.sym} 660 -30 0 1 {name=l27 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 660 30 0 1 {name=l28 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 620 0 0 0 {name=l29 sig_type=std_logic lab=integ}
 C {lab_pin.sym} 660 0 0 1 {name=l30 sig_type=std_logic lab=gnd}
-T {800/1: gate on the integrator, carries the load-dependent imbalance (up to 160 uA at 5 mA). Wide so it stays saturated at 0.13 V VDS (5 mA, ss_cold), which keeps PSRR} 700 -45 0 0 0.2 0.2 {}
+T {800/1: gate on the integrator, carries the load-dependent imbalance (up to 160 uA at 5 mA). Wide so it stays saturated at 0.12 V VDS (5 mA, ss_cold), which keeps PSRR} 700 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 160 230 0 0 {name=M0
 W=2
 L=1

@@ -10,14 +10,14 @@ C {iopin.sym} -560 -390 0 0 {name=p38 lab=gnd}
 C {ipin.sym} -560 -360 0 0 {name=p39 lab=gate}
 C {opin.sym} -560 -330 0 0 {name=p40 lab=vout}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=MP
-W=60
-L=0.25
+W=90
+L=0.3
 nf=12
 mult=40
-ad=8.7
-as=10.15
-pd=63.48
-ps=74.06
+ad=13.05
+as=15.225
+pd=93.48
+ps=109.06
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
@@ -27,11 +27,11 @@ C {lab_pin.sym} 20 -280 0 1 {name=l41 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 20 -220 0 1 {name=l42 sig_type=std_logic lab=vout}
 C {lab_pin.sym} -20 -250 0 0 {name=l43 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 -250 0 1 {name=l44 sig_type=std_logic lab=vin}
-T {40 x 60/0.25: 2400 um, 5 mA at ss_cold with 0.09 V overdrive. L = 0.25 for output resistance (PSRR) and N tracking} 60 -295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=30 L=30 MF=1100 spiceprefix=X}
+T {40 x 90/0.3: 3600 um, 5 mA at ss_cold with 121 mV left for the inp side. L = 0.3 for output resistance (PSRR at 1 MHz), the width for headroom} 60 -295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=30 L=30 MF=1300 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l45 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 0 30 0 0 {name=l46 sig_type=std_logic lab=gnd}
-T {1100 x 30x30 um: about 2.0 nF, 0.99 mm2, PM at 0.1 mA} 40 40 0 0 0.2 0.2 {}
+T {1300 x 30x30 um: about 2.4 nF, 1.17 mm2, PM at 0.1 mA with the larger gate} 40 40 0 0 0.2 0.2 {}
 C {capa.sym} 320 -120 0 0 {name=C1
 m=1
 value=20f
