@@ -204,14 +204,14 @@ C {lab_pin.sym} 1680 0 0 0 {name=l45 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1720 0 0 1 {name=l46 sig_type=std_logic lab=gnd}
 T {240/2: matched to MI1} 1760 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -250 0 0 {name=MI3
-W=20
-L=4
+W=60
+L=12
 nf=1
 mult=1
-ad=5.8
-as=5.8
-pd=40.58
-ps=40.58
+ad=17.4
+as=17.4
+pd=120.58
+ps=120.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -221,16 +221,16 @@ C {lab_pin.sym} 1420 -280 0 1 {name=l47 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1420 -220 0 1 {name=l48 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 1380 -250 0 0 {name=l49 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 1420 -250 0 1 {name=l50 sig_type=std_logic lab=vin}
-T {20/4 lvt: low VSG keeps MI1 saturated at 1.62 V, 0 C. Long L for low gm and offset} 1460 -295 0 0 0.2 0.2 {}
+T {60/12 lvt: W/L of 5 keeps the low VSG that leaves MI1 saturated at 1.62 V, 0 C. The area sets the offset that the output keeps after done} 1460 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -250 0 0 {name=MI4
-W=20
-L=4
+W=60
+L=12
 nf=1
 mult=1
-ad=5.8
-as=5.8
-pd=40.58
-ps=40.58
+ad=17.4
+as=17.4
+pd=120.58
+ps=120.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
@@ -240,7 +240,7 @@ C {lab_pin.sym} 1720 -280 0 1 {name=l51 sig_type=std_logic lab=vin}
 C {lab_pin.sym} 1720 -220 0 1 {name=l52 sig_type=std_logic lab=integ}
 C {lab_pin.sym} 1680 -250 0 0 {name=l53 sig_type=std_logic lab=diode}
 C {lab_pin.sym} 1720 -250 0 1 {name=l54 sig_type=std_logic lab=vin}
-T {20/4 lvt: mirror onto the integrating node} 1760 -295 0 0 0.2 0.2 {}
+T {60/12 lvt: mirror onto the integrating node} 1760 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 500 0 0 {name=MC0
 W=20
 L=20
@@ -310,14 +310,14 @@ C {lab_pin.sym} 1560 -90 0 0 {name=l70 sig_type=std_logic lab=gnd}
 T {wire load} 1580 -130 0 0 0.2 0.2 {}
 T {Fast integrator, on until done rises} 2000 -400 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MF1
-W=240
+W=480
 L=2
-nf=24
+nf=48
 mult=1
-ad=34.8
-as=37.7
-pd=246.96
-ps=267.54
+ad=69.6
+as=72.5
+pd=493.92
+ps=514.5
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -325,18 +325,18 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2120 -30 0 1 {name=lMF1d sig_type=std_logic lab=fdiode}
 C {lab_pin.sym} 2120 30 0 1 {name=lMF1s sig_type=std_logic lab=ftail}
-C {lab_pin.sym} 2080 0 0 0 {name=lMF1g sig_type=std_logic lab=vref}
+C {lab_pin.sym} 2080 0 0 0 {name=lMF1g sig_type=std_logic lab=fref}
 C {lab_pin.sym} 2120 0 0 1 {name=lMF1b sig_type=std_logic lab=gnd}
-T {240/2 as MI1. Input on vref, so that its gate charge at turn-off stays off the filter} 2160 -45 0 0 0.2 0.2 {}
+T {480/2, L as MI1 so that both amplifiers keep the same systematic offset. Gate on vref through MG1 and MG2} 2160 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=MF2
-W=240
+W=480
 L=2
-nf=24
+nf=48
 mult=1
-ad=34.8
-as=37.7
-pd=246.96
-ps=267.54
+ad=69.6
+as=72.5
+pd=493.92
+ps=514.5
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
@@ -346,12 +346,12 @@ C {lab_pin.sym} 2420 -30 0 1 {name=lMF2d sig_type=std_logic lab=fout}
 C {lab_pin.sym} 2420 30 0 1 {name=lMF2s sig_type=std_logic lab=ftail}
 C {lab_pin.sym} 2380 0 0 0 {name=lMF2g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2420 0 0 1 {name=lMF2b sig_type=std_logic lab=gnd}
-T {240/2: matched to MF1} 2460 -45 0 0 0.2 0.2 {}
+T {480/2: matched to MF1} 2460 -45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -250 0 0 {name=MF3
 W=20
 L=4
 nf=1
-mult=12
+mult=24
 ad=5.8
 as=5.8
 pd=40.58
@@ -365,12 +365,12 @@ C {lab_pin.sym} 2120 -280 0 1 {name=lMF3d sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2120 -220 0 1 {name=lMF3s sig_type=std_logic lab=fdiode}
 C {lab_pin.sym} 2080 -250 0 0 {name=lMF3g sig_type=std_logic lab=fdiode}
 C {lab_pin.sym} 2120 -250 0 1 {name=lMF3b sig_type=std_logic lab=vin}
-T {12 x 20/4 lvt: MI3 units at the same density} 2160 -295 0 0 0.2 0.2 {}
+T {24 x 20/4 lvt: the density of MI3} 2160 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -250 0 0 {name=MF4
 W=20
 L=4
 nf=1
-mult=12
+mult=24
 ad=5.8
 as=5.8
 pd=40.58
@@ -384,7 +384,7 @@ C {lab_pin.sym} 2420 -280 0 1 {name=lMF4d sig_type=std_logic lab=vin}
 C {lab_pin.sym} 2420 -220 0 1 {name=lMF4s sig_type=std_logic lab=fout}
 C {lab_pin.sym} 2380 -250 0 0 {name=lMF4g sig_type=std_logic lab=fdiode}
 C {lab_pin.sym} 2420 -250 0 1 {name=lMF4b sig_type=std_logic lab=vin}
-T {12 x 20/4 lvt: mirror onto fout} 2460 -295 0 0 0.2 0.2 {}
+T {24 x 20/4 lvt: mirror onto fout} 2460 -295 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2250 230 0 0 {name=MF5
 W=10
 L=0.15
@@ -408,7 +408,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2250 460 0 0 {name=MF0
 W=2
 L=1
 nf=1
-mult=48
+mult=96
 ad=0.58
 as=0.58
 pd=4.58
@@ -422,45 +422,45 @@ C {lab_pin.sym} 2270 430 0 1 {name=lMF0d sig_type=std_logic lab=fsink}
 C {lab_pin.sym} 2270 490 0 1 {name=lMF0s sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 2230 460 0 0 {name=lMF0g sig_type=std_logic lab=ntail}
 C {lab_pin.sym} 2270 460 0 1 {name=lMF0b sig_type=std_logic lab=gnd}
-T {48 x 2/1 ntail units: 480 uA while done is low, so integ follows the half-step before the filter opens} 2310 415 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 -130 0 0 {name=MS1
-W=1
+T {96 x 2/1 ntail units: 960 uA while done is low, so the output has followed the half-step when the filter opens} 2310 415 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -130 0 0 {name=MS1
+W=4
 L=0.15
 nf=1
 mult=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
+ad=1.16
+as=1.16
+pd=8.58
+ps=8.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2720 -160 0 1 {name=lMS1d sig_type=std_logic lab=integ}
 C {lab_pin.sym} 2720 -100 0 1 {name=lMS1s sig_type=std_logic lab=fout}
 C {lab_pin.sym} 2680 -130 0 0 {name=lMS1g sig_type=std_logic lab=fast}
 C {lab_pin.sym} 2720 -130 0 1 {name=lMS1b sig_type=std_logic lab=gnd}
-T {1/0.15 with MS2: opens before the fast tail collapses, so the mirror's gate charge never reaches integ} 2760 -175 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -330 0 0 {name=MS2
-W=1
-L=0.15
+T {4/0.15 lvt with MS2: opens before the fast tail collapses. Standard devices at 1/0.15 left 40 kOhm at ss_cold, about the amplifier's own output resistance} 2760 -175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -330 0 0 {name=MS2
+W=8
+L=0.35
 nf=1
 mult=1
-ad=0.29
-as=0.29
-pd=2.58
-ps=2.58
+ad=2.32
+as=2.32
+pd=16.58
+ps=16.58
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {lab_pin.sym} 2720 -360 0 1 {name=lMS2d sig_type=std_logic lab=fout}
 C {lab_pin.sym} 2720 -300 0 1 {name=lMS2s sig_type=std_logic lab=integ}
 C {lab_pin.sym} 2680 -330 0 0 {name=lMS2g sig_type=std_logic lab=done}
 C {lab_pin.sym} 2720 -330 0 1 {name=lMS2b sig_type=std_logic lab=vin}
-T {1/0.15: pfet half of the switch, conducts at 1.62 V} 2760 -375 0 0 0.2 0.2 {}
+T {8/0.35 lvt: pfet half, 1.5 kOhm at ss_cold} 2760 -375 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 230 0 0 {name=MB2
 W=1
 L=0.15
@@ -523,3 +523,49 @@ device="wire load"}
 C {lab_pin.sym} 2240 670 0 0 {name=lw9a sig_type=std_logic lab=fdiode}
 C {lab_pin.sym} 2240 730 0 0 {name=lw9b sig_type=std_logic lab=gnd}
 T {wire load} 2260 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3100 -130 0 0 {name=MG1
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3120 -160 0 1 {name=lMG1d sig_type=std_logic lab=vref}
+C {lab_pin.sym} 3120 -100 0 1 {name=lMG1s sig_type=std_logic lab=fref}
+C {lab_pin.sym} 3080 -130 0 0 {name=lMG1g sig_type=std_logic lab=fast}
+C {lab_pin.sym} 3120 -130 0 1 {name=lMG1b sig_type=std_logic lab=gnd}
+T {2/0.15 lvt with MG2: MF1's gate leaves vref before the fast tail collapses, so the rise of ftail lands on fref and not on vref and the filter} 3160 -175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3100 -330 0 0 {name=MG2
+W=2
+L=0.35
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 3120 -360 0 1 {name=lMG2d sig_type=std_logic lab=fref}
+C {lab_pin.sym} 3120 -300 0 1 {name=lMG2s sig_type=std_logic lab=vref}
+C {lab_pin.sym} 3080 -330 0 0 {name=lMG2g sig_type=std_logic lab=done}
+C {lab_pin.sym} 3120 -330 0 1 {name=lMG2b sig_type=std_logic lab=vin}
+T {2/0.35 lvt: pfet half, 5 kOhm into MF1's gate at ss_cold} 3160 -375 0 0 0.2 0.2 {}
+C {capa.sym} 2360 700 0 0 {name=C10
+m=1
+value=3f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 2360 670 0 0 {name=lw10a sig_type=std_logic lab=fref}
+C {lab_pin.sym} 2360 730 0 0 {name=lw10b sig_type=std_logic lab=gnd}
+T {wire load} 2380 690 0 0 0.2 0.2 {}
