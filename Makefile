@@ -7,6 +7,7 @@ PYTHON   ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD    := $(CURDIR)/build
 CONFIG   := signoff/vitreg.toml
+CONFIGS  := signoff/vitreg_ref.toml signoff/vitreg.toml
 
 LEAVES   := vitreg_startup vitreg_bias vitreg_refstage vitreg_erramp vitreg_pass vitreg_comp
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -15,7 +16,7 @@ COSIM    := build/cosim/vitreg_cal_cosim.so
 
 .PHONY: all netlists cosim layout layout-picture setup calibrate test check pending clean
 
-all: netlists build/cells/vitreg_ref.spice $(COSIM)
+all: netlists build/cells/vitreg_ref.spice $(COSIM) layout
 
 # ------------------------------------------------------------------------------
 # xschem netlists
@@ -92,10 +93,12 @@ calibrate: setup all
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# Tests, then the whole sign-off run and the list of open items
+# Tests, then every sign-off configuration whole and the list of open items.
+# Both configurations run even when the first fails.
 check: test all
-	signoff run $(CONFIG)
-	@$(MAKE) --no-print-directory pending
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 pending:
 	@echo "Open items (signoff/pending):"
