@@ -64,6 +64,30 @@ At W/L = 40/4 and 10 uA the two lvt diodes took about 1.0 V, which left no
 trim range below 1.10 V. The pair is now 800/1 at 20 uA, in deep weak
 inversion, and takes about 0.79 V at tt.
 
+1.8 Resistor devices as the layout draws them
+---------------------------------------------
+
+The kit's Magic generators draw res_high_po only at 0.35, 0.69, 1.41, 2.85
+and 5.73 um, and Magic extracts such bodies as the per-width devices
+(sky130_fd_pr__res_high_po_1p41 and so on). The schematics used the generic
+device at W = 2 and W = 0.35, so the extraction would not have matched. The
+bias, tail and trim units are now sky130_fd_pr__res_high_po_1p41 at
+L = 2.31 um, and the follower load, the filter and the output bleed are
+sky130_fd_pr__res_high_po_0p35 at L = 100 um. A one-resistor cell drawn by
+the generator extracted as sky130_fd_pr__res_high_po_1p41 with l = 2.31.
+
+The kit's stand-alone per-width model files are behavioural resistors. In a
+one-resistor .noise deck on the kit's ngspice library a 1p41 unit of
+L = 20 um made no noise until ``set enable_noisy_r`` was read (then
+8.98 nV/rtHz, equal to 4kTR), and a 0p35 unit of L = 100 um read 111.8 kOhm
+against 98.1 kOhm for the generic 0.35/100. The model set that the sign-off
+simulations load defines each per-width device as the generic res_high_po
+at its width, so a 1p41 unit of L = 2.31 um reads 810 Ohm at tt (the former
+2/3.75 unit within 0.1% at every corner) and the filter keeps 40 units of
+0.35/100 (4.02 MOhm at tt). The step, the filter corner and the corner codes
+therefore did not move. Both configurations still set enable_noisy_r, and
+the resnoise bench holds the noise of each device to 4kTR at every corner.
+
 2 Regulation loop
 =================
 
@@ -165,6 +189,138 @@ Pairs of 50/1 or of L = 2 um gave the inp side its VDS but raised the noise
 at ff_hot to 33 to 36 nV/rtHz. The adopted 200/1 and 100/1 pair gives 22.6
 to 26.5 nV/rtHz on the noise bench.
 
+2.9 Integrator tracking the half step
+-------------------------------------
+
+The output move after done (note 4.4) was not the integrator still slewing
+from 0 V. At tt, integ sat settled at 987 mV one cycle before cal fell. integ
+holds M6's gate against ground while M6's source (the tail) follows vflt, so
+every reference step needs integ to move by the step, 8.6 mV for the 7.5 mV
+half step once body effect is counted. With a time constant of about 2 us it
+was still 6 mV short when done rose.
+
+The attempts at the cause are listed in the following table. Figures are
+done_step_mv on the startup bench (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - attempt
+     - change
+     - result
+   * - 1
+     - The integrator capacitor's channel on the tail, then M6's body on
+       the tail as well
+     - 0.95 mV and then 0.29 mV at tt, but M6 then acts as a current source
+       at high frequency. The loop transconductance seen from fb at 5 mA
+       halved: PSRR 22.7 dB, undershoot 64.9 mV and noise 28.7 nV/rtHz at
+       tt. Not adopted.
+   * - 2
+     - 120 uA more in the integrator's own tail while done is low, then
+       switched load units as well
+     - The extra tail starved the lvt 20/4 load, so integ slewed more
+       slowly. With switched loads, turning them off at done moved MI1's
+       channel charge into the filter capacitor, because MI1's gate is on
+       vflt, and vflt stepped +8.7 mV at tt. Not adopted.
+   * - 3
+     - A second, fast integrator amplifier (input on vref, 240/2 pair,
+       48 ntail units, 480 uA) that drives integ while done is low, through
+       a 1/0.15 transmission gate that opens ahead of its tail's collapse
+     - +0.50 mV (tt), -1.68 mV (ss_cold), +0.51 mV (ff_hot), and -1.15 to
+       +1.01 mV over the 10 mismatch samples at tt. Kept as the base of
+       attempt 4.
+   * - 4
+     - Attempt 3 with the handover mended: lvt output switch (4/0.15 nfet,
+       8/0.35 pfet), a second lvt switch between vref and the fast pair's
+       gate that opens before the fast tail collapses, the fast pair 480/2
+       on 96 tail units (960 uA while done is low), and the main
+       integrator's load 60/12
+     - +0.13 mV (tt), -0.34 mV (ss_cold), +0.34 mV (ff_hot), and -0.51 to
+       +0.48 mV (sigma 0.29 mV) over the 10 mismatch samples. Every other
+       row held at every corner. Adopted.
+
+In attempt 3, turned off by its tail alone, the fast amplifier passed its
+mirror's gate charge into integ (+4.7 mV), and a 1.2 us RC fade only delayed
+the same charge. The transmission gate removed it. A 1440/2 input pair,
+matching MI1's current density, kicked vref by 50 mV at turn-off, which
+leaked through the filter (0.96 mV at tt), so the pair is 240/2.
+
+The -1.68 mV left at ss_cold has three parts. About 0.9 mV is the loop's lag
+behind vref's own settling, because vref is still falling about 2 mV/us at
+done (the last bit and the half step land on one edge). About 0.28 mV is the
+difference between the two amplifiers' offsets (2.44 against 2.72 mV). About
+-0.55 mV is vflt moving after done, from the bypass switch's charge
+injection decaying with the filter's 43 us time constant and from vref's
+tail. The mismatch spread (sigma 0.58 mV) comes from the random offset
+difference between the fast and the main integrator amplifiers.
+
+Transients with the internal nodes saved showed why attempt 3 lagged. Its
+1/0.15 output switch conducted poorly with integ near 1 V: at ss_cold the
+nfet was off and the pfet gave 40 kOhm, about the fast amplifier's own
+output resistance, so the bandwidth from vref to the output was 235 kHz and
+the output trailed vref by about 1.2 mV at done. When the fast tail opened,
+ftail rose 0.3 V and MF1's gate capacitance pulled vref up by as much as
+190 mV (tt), part of which reached vflt through the filter resistor. In
+attempt 4 the lvt switch has 1.5 kOhm at ss_cold, and the peak on vref is
++16 mV (tt). The fast pair keeps MI1's length, so the two systematic offsets
+stay together. A main pair of 480/4 lowered the random offset to
+sigma 0.21 mV in block decks, but the systematic difference became +0.66 mV
+at ss_cold and -0.57 mV at ff_hot, so it was not drawn into the schematic.
+Most of what remains is vflt following vref, which is still 0.27 to 0.53 mV
+from its final level when done rises, because vref settles with a time
+constant of about 0.3 us into the bypassed filter capacitor.
+
+2.10 Output drifted up with no load
+-----------------------------------
+
+With the output loaded only by 1 GOhm, the output rose to 1.48 V at ff_hot.
+The pass device's off-state current at VSG = 0 is 1.8 nA at ff_hot (0.03 nA
+at tt and 0.02 nA at ss_cold), more than the 1.1 nA that 1 GOhm draws. A
+bleed of 11 res_high_po_0p35 units of L = 100 um (about 1.0 uA) now sits at
+the output. The output stays within 4.7 mV of vbg at no load on the accuracy
+bench and the phase margin is at least 55 degrees there on the loop bench.
+
+2.11 PSRR stretch row at ss_cold
+--------------------------------
+
+The psrr bench read 29.9 dB (tt), 23.2 dB (ss_cold) and 33.5 dB (ff_hot) at
+1 MHz and 5 mA, against the specification's 20 dB and its 30 dB stretch row.
+The pass device's output conductance at 5 mA sets it. The attempts are
+listed in the following table (schematic, figures at tt / ss_cold / ff_hot).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - attempt
+     - change
+     - PSRR at 1 MHz (dB), phase margin at 0.1 mA (deg)
+     - result
+   * - 1
+     - Pass device and M3 to M5 at L = 0.35 um, W = 84 um a unit, 2.0 nF
+     - 32.8 / 21.7 / 36.2 dB, 46.4 / 50.8 / 45.0 deg
+     - ss_cold lost 1.5 dB, because the inp side kept only 92 mV of VDS,
+       and the margin row was nearly spent. Not adopted.
+   * - 2
+     - L = 0.35 um, W = 120 um, 2.0 nF
+     - 32.6 / 24.6 / 35.9 dB, 41.1 / 45.2 / 39.7 deg
+     - Breaks the phase margin row. Not adopted.
+   * - 3
+     - Attempt 2 with 2.7 nF (1500 units)
+     - 32.6 / 24.7 / 35.9 dB, 46.9 / 51.2 / 45.4 deg
+     - Meets every row with 0.4 degrees to spare at ff_hot. Not adopted.
+   * - 4
+     - L = 0.3 um, W = 90 um, 2.4 nF (1300 units)
+     - 31.9 / 24.6 / 35.3 dB, 53.2 / 57.3 / 52.3 deg
+     - No row lost, and the load step and the noise improved slightly.
+       Adopted.
+
+The stretch row is met at tt and ff_hot and missed at ss_cold. About 5.4 dB
+more there needs roughly 1.9 times the pair's transconductance against the
+pass device's output conductance, which fits neither the 20 uA left in the
+quiescent budget nor the 121 mV of VDS left on the inp side at ss_cold.
+
 3 Calibration comparator
 ========================
 
@@ -236,3 +392,66 @@ during the settling wait, so it is still about 20 mV short of its final
 level at done. The move stays inside the 1% band, so the start-up time is
 26.0 us at every corner, but it misses the 1 mV design target and is open in
 signoff/pending.
+
+4.5 Bias start-up bench under-loaded ntail
+------------------------------------------
+
+The biasstart bench loaded ntail with 31 units, the amplifier's tail and
+integrator. With the fast integrator of note 2.9, ntail drives 96 more units
+while done is low, and vref drives the fast integrator's 480/2 input device.
+The bench now loads ntail with 127 units and vref with that device. The
+figure stayed within 0.03 us at every corner and both ramps.
+
+5 Layout
+========
+
+5.1 Generator calls with an instance name
+-----------------------------------------
+
+``magic::gencell`` with an instance name, run with no window, printed "Box
+tool must be present" and left the device out of the cell. Each device of
+the stage cell is made with ``magic::gencell_makecell`` and placed by its
+centre with ``getcell``.
+
+5.2 Latch-up tap distance
+-------------------------
+
+With a tap strip only under each 16 um row of the bias cell, Magic reported
+22 LU.3 and 18 LU.2 errors, because the tops of the diffusions were more than
+15 um from a tap. A second strip is placed over each 16 um row, beyond the
+gate contacts.
+
+5.3 Same-net tracks too close
+-----------------------------
+
+After the switch row moved under the resistor array, its gnd track and the
+MOS rows' gnd track ended 0.38 um apart, which gave 14 metal2 spacing errors
+and a via2 spacing error. The bias script's clash check now compares tracks
+of the same net too, and gnd is the first track of the switch channel.
+
+5.4 gnd shorted to sense
+------------------------
+
+The switch channel's gnd track first ran east to the rows' gnd lane and
+crossed the rows' sense track between the two columns, so LVS found sense
+merged into gnd. The west column's gnd (array dummies and switch row) now
+joins the rows' gnd in the pin channel under every other track, through its
+own lane next to the array.
+
+5.5 Shared nets shorted at the top
+----------------------------------
+
+The first top cell took a bias pin as an east pin only if it touched the
+bias cell's bounding box. The bias pins end 0.2 um inside the box, where the
+well extends past them, so all four were taken as south pins, escaped
+downward in one column, and LVS found vin, gnd and vref shorted. The nearest
+edge of the box now decides the pin's side.
+
+5.6 Stage wires passing bias vias
+---------------------------------
+
+The stage's gnd and trim pins sat at the heights of the bias cell's shared
+pins, so a metal3 wire into the stage would have passed 0.2 um from a
+bias-side via pad, against the 0.3 um metal3 spacing rule. The stage is
+raised so that its lowest shared pin is 3 um above the highest bias pin, and
+wires return to the stage on metal3 and drop to metal2 just outside it.
