@@ -23,11 +23,18 @@ VDD_MIN = 1.62
 
 # Conducting currents of the Vth/R loop (read through R at its typical value)
 # and of the tail generator's output unit, from the reference core's
-# operating points at each corner.
+# operating points at each corner. The crossed corners of make crossings take
+# theirs from the settled end of a 1 ms ramp.
 BIAS_CURRENTS = {
-    "tt":      {"iloop": 9.91e-6,  "itail": 9.54e-6},
-    "ss_cold": {"iloop": 10.23e-6, "itail": 7.77e-6},
-    "ff_hot":  {"iloop": 9.43e-6,  "itail": 13.30e-6},
+    "tt":           {"iloop": 9.91e-6,  "itail": 9.54e-6},
+    "ss_cold":      {"iloop": 10.23e-6, "itail": 7.77e-6},
+    "ff_hot":       {"iloop": 9.43e-6,  "itail": 13.30e-6},
+    "ss_hot":       {"iloop": 9.64e-6,  "itail": 10.0e-6},
+    "ss_cold_high": {"iloop": 10.3e-6,  "itail": 7.85e-6},
+    "ff_hot_low":   {"iloop": 9.39e-6,  "itail": 13.4e-6},
+    "ff_cold_low":  {"iloop": 9.91e-6,  "itail": 10.5e-6},
+    "ss_low_rc":    {"iloop": 10.7e-6,  "itail": 10.6e-6},
+    "ff_high_rc":   {"iloop": 8.82e-6,  "itail": 9.91e-6},
 }
 
 

@@ -455,3 +455,17 @@ pins, so a metal3 wire into the stage would have passed 0.2 um from a
 bias-side via pad, against the 0.3 um metal3 spacing rule. The stage is
 raised so that its lowest shared pin is 3 um above the highest bias pin, and
 wires return to the stage on metal3 and drop to metal2 just outside it.
+
+5.7 PSRR lost 2 dB after extraction
+-----------------------------------
+
+With the extracted reference core the psrr bench read 29.9 dB at tt, against
+31.9 dB on the schematic. In scratch copies of the extracted netlist,
+removing every capacitor of the core gave 31.9 dB, and removing only those
+on kick_tail, the gate of the tail generator's PMOS mirror, gave the same.
+No single coupling dominates: kick_tail sees about 50 fF to ntail, gnd,
+vref, sense_tail and pbias, each worth 0.3 to 0.6 dB, so the tail current
+carries more of the supply ripple. A MOS capacitor from kick_tail to vin
+recovered only 0.5 dB with four 16/4 units and 0.9 dB with eight, so none
+was added. The binding row keeps 3.8 dB of margin at ss_cold, and the
+stretch row is missed at tt (29.9 dB) as well as at ss_cold.

@@ -130,3 +130,110 @@ design.
        each final current lies within 30% of its conducting value at that
        corner, taken from the reference core's operating points.
      - unit test with a dead-bias waveform; biasstart at every corner
+
+3 Review of the first transistor design
+=======================================
+
+The first whole-circuit design was reviewed with its netlists, logic,
+benches, notes and the sign-off start-up transients at all three corners.
+Each finding below was fixed in the design, and the table gives the run that
+now covers it. Figures are from the whole-circuit benches on the extracted
+reference core unless the schematic is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R3.1
+     - Startup bench: the output moved 3.1 mV (tt), 5.0 mV (ss_cold) and
+       7.7 mV (ff_hot) after done rose, and -4.6 to +3.2 mV under mismatch
+       at tt, against a 1 mV design target.
+     - design target missed
+     - A fast integrator amplifier drives integ while done is low and hands
+       over through lvt switches (design notes 2.9). The schematic read
+       +0.13 / -0.34 / +0.34 mV, and -0.51 to +0.48 mV over 10 samples.
+     - own rows done_step (every corner) and done_step_mismatch (10 fixed
+       seeds) on startup.done_step_mv, within 1 mV
+   * - R3.2
+     - No load: at ff_hot with 1 GOhm the output drifted to 1.48 V, because
+       the pass device's leakage had nothing to sink it.
+     - does not regulate
+     - A bleed of 11 res_high_po_0p35 units (about 1.0 uA) at the output,
+       counted in the quiescent current (design notes 2.10).
+     - own rows vout_error_noload (accuracy bench) and phase_margin_noload
+       (loop bench) at iload = 0, every corner
+   * - R3.3
+     - psrr bench: 23.2 dB at ss_cold (3.2 dB of margin), and the 30 dB
+       stretch row missed at tt and ss_cold.
+     - thin margin, stretch row missed
+     - Four recorded attempts (design notes 2.11); the adopted pass device
+       and mirror at 90/0.3 with 2.4 nF gave 31.9 / 24.6 / 35.3 dB on the
+       schematic. The extracted core reads 29.9 / 23.8 / 33.7 dB (design
+       notes 5.7). The stretch row stays in signoff/pending.
+     - psrr_1m and psrr_1m_stretch at every corner
+   * - R3.4
+     - Quiescent current 359 uA at tt against 380 uA (373 uA in one
+       mismatch sample), so any added current spends the margin.
+     - thin margin
+     - The bleed adds about 1 uA. The fast integrator and its switches draw
+       nothing after done. The datasheet gives the mismatch spread.
+     - quiescent row at tt and its 10-sample spread (startup bench)
+   * - R3.5
+     - spice/vitreg_logic.spice included the standard cells' SPICE by an
+       absolute path.
+     - portability
+     - The library comes from $PDK_ROOT through the configuration's
+       [spice] include.
+     - CI and make calibrate on a clean clone
+   * - R3.6
+     - The kit's generators draw res_high_po only at five widths, which
+       extract as the per-width devices, while the schematics used the
+       generic device at W = 0.35 and W = 2. The kit's stand-alone
+       per-width model is silent in .noise without enable_noisy_r.
+     - blocks the layout, hides noise
+     - Schematics use res_high_po_1p41 (L = 2.31 um) and res_high_po_0p35
+       (L = 100 um), checked with signoff extract on a one-resistor cell.
+       Both configurations set enable_noisy_r. In the model set that
+       sign-off loads, each per-width device is the generic device at its
+       width, so the step, filter corner and codes did not move (design
+       notes 1.8).
+     - LVS of vitreg_ref; resnoise bench (rows resistor_noise_unit and
+       resistor_noise_load, noise over 4kTR within 5%); untrimmed bench
+       codes 19 / 13 / 30
+
+4 Review of the remaining plan
+==============================
+
+A reading of the remaining work against the design and the tools'
+documentation reported four faults. The two that bear on the drawn
+reference core are below. The other two (the model's own PSRR row and the
+logic bench's corner) belong to the model and the logic, which are not built
+yet and stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R4.1
+     - Resistor device names and noise after extraction, as R3.6.
+     - blocks LVS, hides noise
+     - As R3.6.
+     - As R3.6.
+   * - R4.2
+     - A fault that patches a built source (layout script, schematic, RTL)
+       without a build key simulates the old build, so nothing fails.
+     - blocks the check
+     - The layout fault has build = "make layout", which rebuilds the cells
+       from the patched script in the fault copy. The model and logic
+       faults will carry their own build keys.
+     - faults check of signoff/vitreg_ref.toml (LVS fails on the copy)
