@@ -5,13 +5,7 @@
 units internal
 snap internal
 
-# Coordinates are in microns, Magic's internal grid is 5 nm.
-proc grid {value} { return [expr {int(round($value * 200.0))}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
+source [file join [file dirname [info script]] vitreg_ref_common.tcl]
 
 # Cuts with their metal enclosures, centred on (x, y)
 proc mcon {x y} {

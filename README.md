@@ -51,14 +51,16 @@ The project needs the `signoff` command, which is installed on the design machin
 
 ## Use
 
-Two commands do all the set-up on a fresh machine, each installing the Python packages it needs and building the netlists and the logic library first.
+Two commands do all the set-up on a fresh machine, each installing the Python packages it needs and building the netlists, the layout of the reference core and the logic library first.
 
 | command | what it does |
 |---|---|
 | `make calibrate` | whole-circuit calibration at the typical corner (startup bench), printing the code, the output error and the start-up time |
-| `make check` | unit tests, then `signoff run signoff/vitreg.toml` and the pending list |
+| `make check` | unit tests, then `signoff run` of signoff/vitreg_ref.toml (the drawn reference core) and of signoff/vitreg.toml (the regulator), and the pending list |
+| `make crossings` | the shortest benches of each block at six crossed corners outside the sign-off set, recorded in doc/crossings.txt (too long for CI) |
+| `make layout-picture` | the PNG of the reference core's layout in doc/img |
 
-CI runs `bash .ci/run`, which installs the system and Python packages it uses and then calls `make check`. The design tools must be on the PATH: ngspice 45 (with Verilator for d_cosim), xschem, Verilator and signoff, with the SKY130 PDK under `$PDK_ROOT`.
+CI runs `bash .ci/run`, which installs the system and Python packages it uses and then calls `make check`. The design tools must be on the PATH: ngspice 45 (with Verilator for d_cosim), xschem, Verilator, Magic, netgen, KLayout and signoff, with the SKY130 PDK under `$PDK_ROOT`.
 
 ## Repository
 
@@ -67,9 +69,10 @@ The folders hold the following.
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics: vitreg_startup, vitreg_bias, vitreg_refstage, vitreg_erramp, vitreg_pass, vitreg_comp |
+| layout/ | Magic Tcl scripts of the reference core (ref_bias, ref_stage and the top cell vitreg_ref) and the layout picture script |
 | spice/ | levels above: vitreg_ref, vitreg_core, vitreg, and vitreg_logic (d_cosim and kit standard cells) |
 | rtl/ | calibration logic vitreg_cal and its d_cosim wrapper |
-| benches/ | ngspice decks and the measurement script |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| benches/ | ngspice decks, the measurement script and the crossed-corner configuration |
+| signoff/ | sign-off configurations of the regulator and of the drawn reference core, the locked limits and the pending list |
 | tests/ | unit tests, and planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes and plots |
