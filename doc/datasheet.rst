@@ -10,14 +10,15 @@ vitreg: low-noise on-chip LDO for PLL/VCO
 =============
 
 vitreg is a capacitor-less linear regulator in SKY130 that supplies a clock
-PLL and its VCO at about 1.10 V from a 1.62 to 1.98 V input. Its reference is
-a threshold-voltage reference. A self-biased Vth/R loop sets a current
-I = VGS1/R, and a copy of it flows through two large diode-connected
-nfet_01v8_lvt devices in series and a switched res_high_po trim segment
-below them, so that VREF = VGSa + VGSb + I x Rtrim(code). A low-pass filter
-of res_high_po and cap_mim_m3_1 removes the reference's noise above a few
-kHz. The error amplifier and the pass device form a unity-gain buffer with
-no divider, so VOUT follows VREF directly.
+PLL and its VCO at about 1.10 V from a 1.62 to 1.98 V input, at loads from
+zero to 5 mA. Its reference is a threshold-voltage reference. A self-biased
+Vth/R loop sets a current I = VGS1/R, and a copy of it flows through two
+large diode-connected nfet_01v8_lvt devices in series and a switched
+res_high_po trim segment below them, so that
+VREF = VGSa + VGSb + I x Rtrim(code). A low-pass filter of res_high_po and
+cap_mim_m3_1 removes the reference's noise above a few kHz. The error
+amplifier and the pass device form a unity-gain buffer with no divider, so
+VOUT follows VREF directly.
 
 At power-up a successive-approximation search compares VREF with a 1.10 V
 bandgap input (vbg) and sets the 6-bit trim code. The search takes 25 cycles
@@ -25,9 +26,15 @@ of a 1 MHz clock after reset, during which the filter is bypassed and the
 comparator is enabled. The code and a done flag are pins, so sibling
 regulators can share the code.
 
-Every figure in this datasheet is from the schematic netlists (junction areas
-and estimated wire loads, no layout yet), from one
-``signoff run signoff/vitreg.toml`` unless another run is named.
+The reference core (start-up, Vth/R bias with its trim segment, diode-pair
+reference stage) is drawn in Magic, and every whole-circuit figure below is
+simulated with its extracted netlist (capacitance only). The error amplifier,
+the pass device and the comparator are schematic netlists with junction areas
+and estimated wire loads. Unless another run is named, the figures come from
+the CI run of ``make check`` at commit 0f9d7bc, which ran
+``signoff run signoff/vitreg_ref.toml`` (SIGNOFF PASS) and
+``signoff run signoff/vitreg.toml`` (SIGNOFF OPEN, on the model, logic and
+flow items only).
 
 2 Pins
 ======
@@ -41,7 +48,7 @@ pin           direction   function
 vin           supply      input, 1.62 to 1.98 V
 gnd           supply      ground
 vbg           analog in   1.10 V bandgap voltage, read during calibration
-vout          analog out  regulated output, about 1.10 V, 0.1 to 5 mA
+vout          analog out  regulated output, about 1.10 V, 0 to 5 mA
 clk           digital in  1 MHz calibration clock
 rst_n         digital in  power-on reset, active low, released above 1.62 V
 code[5:0]     digital out calibrated trim code
@@ -53,44 +60,58 @@ done          digital out calibration complete
 
 The figures below were measured at the three corners of the specification:
 tt (tt process, 1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and
-ff_hot (ff, 1.98 V, 100 C, low R and C). The bench of each row is named.
+ff_hot (ff, 1.98 V, 100 C, low R and C). The bench of each row is named, and
+the last column gives the margin to the limit at the worst corner.
 
-==================================  ============  =======  =======  =======  =========
-parameter                           limit         tt       ss_cold  ff_hot   bench
-==================================  ============  =======  =======  =======  =========
-output error, 1 mA, calibrated      +-40 mV       -4.1     +4.8     +3.6     startup
+==================================  ============  =======  =======  =======  =========  ========
+parameter                           limit         tt       ss_cold  ff_hot   bench      margin
+==================================  ============  =======  =======  =======  =========  ========
+output error, 1 mA, calibrated      +-40 mV       +2.2     -6.6     -2.0     startup    33.4 mV
 (mV)
-calibration and settling after      60 us         26.0     26.0     26.0     startup
+calibration and settling after      60 us         26.0     26.0     26.0     startup    34.0 us
 1.62 V (us)
-quiescent current (uA)              380 (tt)      359      296      488      startup
-calibrated code                                   19       14       31       startup
-output move after done (mV)                       3.1      5.0      7.7      startup
-noise at 100 kHz, 1 mA (nV/rtHz)    60            23.2     26.5     22.6     noise
-noise 10 kHz to 1 MHz (uVrms)       50 (stretch)  19.1     21.2     19.7     noise
-PSRR at 1 MHz, 5 mA (dB)            20 (30)       29.9     23.2     33.5     psrr
-input-device VDS at 5 mA, inp/inn                 395/539  128/309  722/829  psrr
+quiescent current (uA)              380 (tt)      363      299      493      startup    17 uA
+calibrated code                                   19       13       30       startup
+output move after done (mV)         +-1 (own)     +0.16    +0.06    -0.63    startup    0.37 mV
+noise at 100 kHz, 1 mA (nV/rtHz)    60            22.2     24.8     21.9     noise      35.2
+noise 10 kHz to 1 MHz (uVrms)       50 (stretch)  18.2     19.7     18.9     noise      30.3
+PSRR at 1 MHz, 5 mA (dB)            20            29.9     23.8     33.7     psrr       3.8 dB
+PSRR at 1 MHz, 5 mA (dB)            30 (stretch)  29.9     23.8     33.7     psrr       missed
+input-device VDS at 5 mA, inp/inn                 373/507  132/295  700/802  psrr
 (mV)
-phase margin at 0.1 mA (deg)        45            63.7     66.8     63.9     loop
-phase margin at 5 mA (deg)          45            88.4     93.7     83.3     loop
-crossover at 0.1 / 5 mA (MHz)                     2.3/5.1  2.0/2.7  2.5/8.1  loop
-gate pole at 0.1 / 5 mA (MHz)                     4.8/60   4.7/48   5.3/55   loop
-undershoot, 0.5 to 4 mA (mV)        80            47.4     58.5     39.4     loadstep
-bias start-up, 10 us / 1 ms ramp    8 us          0 / 0    0 / 0    0 / 0    biasstart
+phase margin at 0.1 mA (deg)        45            53.8     57.6     52.8     loop       7.8 deg
+phase margin at 5 mA (deg)          45            86.7     91.4     80.9     loop       35.9 deg
+phase margin at no load (deg)       45 (own)      60.8     63.2     54.6     loop       9.6 deg
+crossover at 0.1 / 5 mA (MHz)                     2.1/4.5  1.7/2.6  2.3/7.0  loop
+gate pole at 0.1 / 5 mA (MHz)                     2.9/41   2.8/35   3.1/38   loop
+undershoot, 0.5 to 4 mA (mV)        80            45.8     55.3     38.6     loadstep   24.7 mV
+bias start-up, 10 us / 1 ms ramp    8 us          0 / 0    0.03/0   0 / 0    biasstart  7.97 us
 (us)
-output error at 0.1 mA (mV)         +-40 (own)    -3.9     +4.4     +3.4     accuracy
-output error at 5 mA (mV)           +-40 (own)    -4.8     +3.3     +2.7     accuracy
-==================================  ============  =======  =======  =======  =========
+output error at no load (mV)        +-40 (own)    +2.6     -6.1     -2.4     accuracy   33.9 mV
+output error at 0.1 mA (mV)         +-40 (own)    +2.4     -6.2     -2.6     accuracy   33.8 mV
+output error at 5 mA (mV)           +-40 (own)    +1.7     -7.1     -3.3     accuracy   32.9 mV
+resistor noise over 4kTR            0.95 to 1.05  1.00     1.00     1.00     resnoise   0.05
+(own)
+==================================  ============  =======  =======  =======  =========  ========
 
-The quiescent current is specified at tt only. Of the 359 uA at tt the
-error amplifier's tail takes about 270 uA and its integrator 40 uA. At
-ff_hot the constant-gm tail rises to 13.8 uA per unit, and the total reaches
-488 uA.
+The quiescent current is specified at tt only. Of the 363 uA at tt the
+error amplifier's tail takes about 270 uA, its integrator 40 uA and the
+output bleed about 1 uA. At ff_hot the constant-gm tail rises to about
+13.3 uA per unit, and the total reaches 493 uA. During calibration the fast
+integrator adds about 960 uA, which ends when done rises.
 
 Under mismatch (10 fixed-seed samples at tt, startup bench) the calibrated
-error lies between -7.4 and +8.0 mV, the code is 19 or 20 and the quiescent
-current lies between 339 and 373 uA. The reference at mid code (code 32,
-untrimmed bench) lies 201 mV above 1.10 V at tt, 291 mV at ss_cold and
-19 mV at ff_hot, with a mismatch sigma of 7.5 mV at tt.
+error lies between -4.2 and +4.1 mV (margin 35.8 mV), the output move after
+done between -0.48 and +0.62 mV (margin 0.38 mV), the code is 18 or 19 and
+the quiescent current lies between 351 and 377 uA (sigma 9.5 uA). The
+reference at mid code (code 32, untrimmed bench) lies 211 mV above 1.10 V at
+tt, 299 mV at ss_cold and 28 mV at ff_hot, with a mismatch sigma of 5.4 mV
+at tt.
+
+The drawn reference core alone (signoff/vitreg_ref.toml, extracted) starts
+within 1% of its final bias currents no later than 0.03 us after the input
+reaches 1.62 V, at every corner and for both the 10 us and the 1 ms ramp,
+against the specification's 8 us.
 
 4 Operation
 ===========
@@ -108,20 +129,30 @@ powers the comparator down and inserts the half-step segment, so the
 truncating search ends within half a step of VBG. One cycle later done rises
 and the filter bypass opens. The code holds until the next reset.
 
+While done is low a fast integrator amplifier drives the error amplifier's
+slow integrating node, so that node follows every trim step and the half
+step within the cycle. At done it hands over through lvt switches that open
+before its tail collapses, and the output moves by less than 1 mV when the
+filter opens.
+
 Note that the output follows the reset code during the settling wait, about
-200 mV (tt) to 290 mV (ss_cold) above its final level for about 13 us. A
+210 mV (tt) to 300 mV (ss_cold) above its final level for about 13 us. A
 load that cannot take 1.4 V must wait for done.
 
 4.2 Load range
 --------------
 
+The regulator holds its output from no load to 5 mA. A bleed of about 1 uA
+(11 res_high_po_0p35 units) sinks the pass device's off-state leakage, which
+reaches 1.8 nA at ff_hot, so a powered-down PLL leaves the output in
+regulation.
+
 The error amplifier's pair must steer Iload/N into M5, which alone would
-move the output by tens of mV between 0.1 and 5 mA. A slow integrating path
-removes that. An OTA compares vflt with vout and drives a third input
+move the output by tens of mV between no load and 5 mA. A slow integrating
+path removes that. An OTA compares vflt with vout and drives a third input
 device (M6) beside the inp device through about 450 pF, so at DC the output
-equals the filtered reference at any load. The output lies within 5 mV of
-1.10 V from 0.1 to 5 mA at every corner. The integrator's zero is near
-80 kHz, far below the 2 to 8 MHz crossover.
+equals the filtered reference at any load. The output lies within 8 mV of
+1.10 V from no load to 5 mA at every corner.
 
 5 Design choices
 ================
@@ -130,15 +161,15 @@ equals the filtered reference at any load. The output lies within 5 mV of
 -------------
 
 The Vth/R loop uses an nfet_01v8_lvt M1 (4/2, VGS1 = 0.64 V at tt) over a
-64.5 kOhm res_high_po resistor of 80 units, which gives 9.9 uA at tt. The
+64.8 kOhm res_high_po resistor of 80 units, which gives 9.9 uA at tt. The
 loop's PMOS diode is built with a follower, because at ss_cold the
 pfet_01v8 needs about 1.3 V of VSG and a plain diode would leave pbias below
 VGS1. The reference stage mirrors 20 uA into the diode pair.
 
 The pair is nfet_01v8_lvt, 800/1 each, in deep weak inversion with each body
-tied to its own source in a deep n-well. Two standard or long lvt devices
-took about 1.0 V, which left no room for the trim below 1.10 V. The 800/1
-pair takes about 0.79 V at tt and keeps its flicker noise low.
+tied to its own source in its own isolated p-well. Two standard or long lvt
+devices took about 1.0 V, which left no room for the trim below 1.10 V. The
+800/1 pair takes about 0.79 V at tt and keeps its flicker noise low.
 
 5.2 Series trim
 ---------------
@@ -146,70 +177,142 @@ pair takes about 0.79 V at tt and keeps its flicker noise low.
 The trim segment is in series with the pair at ground and carries the
 reference current, so one step is I x Runit = 2 x VGS1 x Runit/R. It is a
 resistor ratio times a gate voltage and does not move with the sheet
-resistance corner, because R and the trim use one res_high_po unit (W = 2 um,
-L = 3.75 um, about 800 Ohm). At ground the nfet switches (40/0.15) have full
-gate drive and stay far below one unit in resistance, so every code is
-monotonic. The segment holds a fixed part of 2 units, binary parts of 1 to
-32 units, and a half-step part of 2 units in parallel that is shorted while
-cal is high.
+resistance corner, because R, the tail generator's resistor and the trim use
+one res_high_po_1p41 unit (L = 2.31 um, 810 Ohm at tt), interleaved in one
+array. At ground the nfet switches (40/0.15) have full gate drive and stay
+far below one unit in resistance, so every code is monotonic. The segment
+holds a fixed part of 2 units, binary parts of 1 to 32 units, and a
+half-step part of 2 units in parallel that is shorted while cal is high.
 
 5.3 Trim width
 --------------
 
 The kit shifts the lvt threshold by about 19 mV per device between the ss
 and ff corners, and the pair's VGS falls about 1.2 mV/K per device, so the
-untrimmed reference spans about 300 mV over the corners. Six bits of 15.7 mV
-at tt (14.9 mV at ss_cold, 15.1 mV at ff_hot) cover it. The code needed is 19
-at tt, 14 at ss_cold and 31 at ff_hot, inside the 4 to 59 design range, and
-the mismatch spread of the reference (7.5 mV sigma) is about half a step.
+untrimmed reference spans about 300 mV over the corners. Six bits of
+16.2 mV at tt (16.6 mV at ss_cold, 15.7 mV at ff_hot, schematic step decks)
+cover it. The code needed is 19 at tt, 13 at ss_cold and 30 at ff_hot, and
+11 to 35 over the crossed corners of section 7, inside the 4 to 59 design
+range. The mismatch spread of the reference (5.4 mV sigma) is about a third
+of a step.
 
 5.4 Output capacitance and stability
 ------------------------------------
 
 The output pole is dominant at every load. At 0.1 mA M5 and the pass device
-are in moderate inversion, so the gate pole falls to about 5 MHz. The output
-holds 2 nF of cap_mim_m3_1 (1100 units of 30 x 30 um, about 1 mm2), which
-gives 64 to 67 degrees at 0.1 mA. At 5 mA the gate pole moves to 48 to
-60 MHz and the margin is above 83 degrees.
+are in moderate inversion, so the gate pole falls to about 3 MHz. The output
+holds 2.4 nF of cap_mim_m3_1 (1300 units of 30 x 30 um, about 1.2 mm2),
+which gives 52.8 to 57.6 degrees at 0.1 mA. At 5 mA the gate pole moves to
+35 to 41 MHz and the margin is above 80 degrees.
 
 5.5 Headroom at 1.62 V
 ----------------------
 
 The pass device's gate is also the drain of the inp input devices, so it
 must stay at least 100 mV above the pair's common source at 5 mA and
-ss_cold. The pass device is pfet_01v8 at L = 0.25 um (2400 um wide, N = 40
-against M5). At L = 0.15 um its mirror ratio collapsed with drain-induced
-barrier lowering, and the loop stopped regulating at 5 mA. The input devices
-are nfet_01v8 (inn 200/1, inp 100/1 and the integrator's M6 800/1), sized
-for a VGS that keeps the common source low. At ss_cold and 5 mA the inp
-side keeps 128 mV and the inn device 309 mV.
+ss_cold. The pass device is pfet_01v8 at L = 0.3 um (40 units of 90/0.3,
+N = 40 against M5). At L = 0.15 um its mirror ratio collapsed with
+drain-induced barrier lowering and the loop stopped regulating at 5 mA, and
+the longer device also raises the PSRR. The input devices are nfet_01v8
+(inn 200/1, inp 100/1 and the integrator's M6 800/1), sized for a VGS that
+keeps the common source low. At ss_cold and 5 mA the inp side keeps 132 mV
+and the inn device 295 mV.
 
 5.6 Noise
 ---------
 
-The filter (about 4 MOhm and 10.8 pF, corner 3.0 to 4.5 kHz) removes the
-reference current's noise, which the trim drop would otherwise multiply.
-The small capacitor lets vref settle within the calibration cycle while the
-filter is bypassed. The filter resistor leaves about 9 nV/rtHz at 100 kHz.
-The rest is the amplifier, its tail, the integrator and the pass device. Noise figures come from ngspice
-.noise on the calibrated operating point, because the logic can't run in
-.noise.
+The filter (4.02 MOhm and 10.9 pF at tt, corner 3.0 to 4.5 kHz over the
+corners) removes the reference current's noise, which the trim drop would
+otherwise multiply. The small capacitor lets vref settle within the
+calibration cycle while the filter is bypassed. The filter resistor leaves
+about 9 nV/rtHz at 100 kHz. The rest is the amplifier, its tail, the
+integrator and the pass device. Noise figures come from ngspice .noise on
+the calibrated operating point, because the logic can't run in .noise, and
+every resistor device of the design makes its thermal noise there (resnoise
+bench).
 
-6 Open items
+6 Layout of the reference core
+==============================
+
+The reference core is drawn by three Magic Tcl scripts in layout/, which
+place the kit's device generators and join them with straight metal. It is
+316.7 x 128.5 um (40 707 um2) and holds 3.13 pF of extracted wiring
+capacitance. It has no DRC error in Magic's rules or in the kit's KLayout
+deck, and it matches its schematic in netgen.
+
+.. image:: img/vitreg_ref_layout.png
+
+The bias cell (west) holds the resistor array and the MOS rows. R, the tail
+generator's resistor and the trim segment come from one res_high_po_1p41
+unit in one orientation, interleaved by rows, so that the centroid rows of R
+and the trim segment lie within 0.1 row of each other, with dummy rows and
+columns at the edges. The loop's PMOS mirror (MP1, MP2, MP4 and the two
+halves of MP8) is interdigitated from one 16/2 unit with a dummy at each
+end. The stage cell (east) holds the lvt pair, each device in its own
+isolated p-well (deep n-well, n-well ring on vin, p-tap ring on its own
+body), the filter resistor (42 res_high_po_0p35 units with end dummies), the
+filter capacitor array and the bypass switch.
+
+The matching is shown by the mismatch runs on the extracted netlist, which
+are set beside the schematic's in the following table. Each sigma is taken
+from 10 samples, so it is known to about 25%.
+
+==========================================  ===============  ===============
+figure (tt, 10 fixed-seed samples)          schematic        extracted
+==========================================  ===============  ===============
+reference at mid code, sigma (mV)           7.0              5.4
+calibrated output error, range (mV)         -7.6 to +9.4     -4.2 to +4.1
+output move after done, range (mV)          -0.51 to +0.48   -0.48 to +0.62
+==========================================  ===============  ===============
+
+The schematic figures come from startup and untrimmed bench runs with
+``signoff sim --samples 10`` on the schematic netlists before the layout key
+was set. The extraction moves the calibrated output by about +6.5 mV at tt,
+which the trim search absorbs, and costs about 2 dB of PSRR at 1 MHz
+through the coupling of the tail generator's gate (design notes 5.7).
+
+7 Crossed corners
+=================
+
+The shortest benches of each block (biasstart, untrimmed, accuracy, loop and
+psrr) were run by ``make crossings`` at six crossings of the specified ranges
+outside the sign-off set, on the extracted reference core. The rows as
+printed are in doc/crossings.txt. Every binding row and every own row held
+at every crossing, and only the PSRR stretch row was missed, as summarised
+in the following table.
+
+============  =======  =====  =====  ======  ======  ======  ========  ==========
+crossing      process  vdd    temp   R, C    code    PSRR    PM 0.1    error 5 mA
+                       (V)    (C)                    (dB)    mA (deg)  (mV)
+============  =======  =====  =====  ======  ======  ======  ========  ==========
+ss_hot        ss       1.62   100    high    26      28.6    57.9      +0.9
+ss_cold_high  ss       1.98   0      high    13      28.1    53.4      -1.0
+ff_hot_low    ff       1.62   100    low     31      31.4    55.8      +0.9
+ff_cold_low   ff       1.62   0      low     18      28.4    54.5      -1.5
+ss_low_rc     ss       1.62   0      low     11      28.1    53.3      -6.3
+ff_high_rc    ff       1.98   100    high    35      30.9    56.3      +5.9
+============  =======  =====  =====  ======  ======  ======  ========  ==========
+
+The bias start-up stayed within 1.9 us of the input reaching 1.62 V at every
+crossing and both ramps, and the phase margin with no load was at least
+51.4 degrees.
+
+8 Open items
 ============
 
 The open items are listed in signoff/pending. Every binding transistor row
-is met on the schematic. The output still moves 3.1 to 7.7 mV after done
-rises, against a 1 mV design target, because the integrator is still
-settling from its start at 0 V. The Verilog-A model, the logic bench and its
-flow, the layout of the reference core and the remaining planted faults are
-not built yet.
+is met on the extracted reference core at every corner and under mismatch.
+The PSRR stretch row (30 dB) is missed at tt (29.9 dB) and ss_cold (23.8 dB)
+after four recorded attempts on the schematic (design notes 2.11). The
+Verilog-A model, the logic bench, reset test and flow, and the model and
+logic faults are not built yet.
 
-7 Plots
+9 Plots
 =======
 
-The plots in doc/img are generated by doc/make_plots.py from the sign-off
-run's tables.
+The plots in doc/img are generated by doc/make_plots.py from the tables of
+the CI run named in section 1, and the layout picture by
+``make layout-picture``.
 
 .. image:: img/startup.png
 .. image:: img/noise.png

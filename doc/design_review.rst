@@ -157,6 +157,8 @@ reference core unless the schematic is named.
      - A fast integrator amplifier drives integ while done is low and hands
        over through lvt switches (design notes 2.9). The schematic read
        +0.13 / -0.34 / +0.34 mV, and -0.51 to +0.48 mV over 10 samples.
+       With the extracted core the CI run at commit 0f9d7bc read +0.16 /
+       +0.06 / -0.63 mV, and -0.48 to +0.62 mV over 10 samples.
      - own rows done_step (every corner) and done_step_mismatch (10 fixed
        seeds) on startup.done_step_mv, within 1 mV
    * - R3.2
@@ -173,8 +175,8 @@ reference core unless the schematic is named.
      - thin margin, stretch row missed
      - Four recorded attempts (design notes 2.11); the adopted pass device
        and mirror at 90/0.3 with 2.4 nF gave 31.9 / 24.6 / 35.3 dB on the
-       schematic. The extracted core reads 29.9 / 23.8 / 33.7 dB (design
-       notes 5.7). The stretch row stays in signoff/pending.
+       schematic. The extracted core reads 29.9 / 23.8 / 33.7 dB in the CI
+       run at commit 0f9d7bc (design notes 5.7). The stretch row stays in signoff/pending.
      - psrr_1m and psrr_1m_stretch at every corner
    * - R3.4
      - Quiescent current 359 uA at tt against 380 uA (373 uA in one

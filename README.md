@@ -1,6 +1,6 @@
 # vitreg
 
-vitreg is a fully on-chip, capacitor-less low-noise LDO regulator in SKY130 for the supply of a clock PLL and its VCO. It runs from 1.62 to 1.98 V, delivers about 1.10 V at 0.1 to 5 mA over 0 to 100 C, and holds its output noise at 100 kHz under 60 nV/rtHz. Its reference is not a bandgap. A Vth/R current drives two large diode-connected nfet_01v8_lvt devices in series over a switched res_high_po trim segment, and a unity-gain error amplifier with a pfet_01v8 pass device copies that reference to the output, so no feedback divider adds noise. At power-up a successive-approximation search against a 1.10 V input (vbg) sets the 6-bit trim code, which is also brought out for sibling regulators. The design follows *A Novel Fully On-Chip CMOS Low-Dropout Linear Regulator with Ultra Low Noise* (Mao, He and Yan, Chinese Journal of Semiconductors, 2008), Sections 3 and 4.
+vitreg is a fully on-chip, capacitor-less low-noise LDO regulator in SKY130 for the supply of a clock PLL and its VCO. It runs from 1.62 to 1.98 V, delivers about 1.10 V at 0 to 5 mA over 0 to 100 C, and holds its output noise at 100 kHz under 60 nV/rtHz. Its reference is not a bandgap. A Vth/R current drives two large diode-connected nfet_01v8_lvt devices in series over a switched res_high_po trim segment, and a unity-gain error amplifier with a pfet_01v8 pass device copies that reference to the output, so no feedback divider adds noise. At power-up a successive-approximation search against a 1.10 V input (vbg) sets the 6-bit trim code, which is also brought out for sibling regulators. The design follows *A Novel Fully On-Chip CMOS Low-Dropout Linear Regulator with Ultra Low Noise* (Mao, He and Yan, Chinese Journal of Semiconductors, 2008), Sections 3 and 4.
 
 ## Block diagram
 
@@ -11,7 +11,7 @@ vitreg is a fully on-chip, capacitor-less low-noise LDO regulator in SKY130 for 
   │ vitreg_   │   │ vitreg_    ├───────►│ vitreg_refstage │   │ vitreg_    │
   │ startup   ├──►│ bias       │  trim  │ lvt diode pair  │   │ pass       │
   └───────────┘   │ Vth/R loop │◄──────►│ RC filter with  │   │ pfet_01v8, │
-                  │ constant-gm│        │ bypass switch   │   │ 2 nF MIM   ├──► vout
+                  │ constant-gm│        │ bypass switch   │   │ 2.4 nF MIM ├──► vout
   code[5:0] ─────►│ trim       │        └──┬───────────┬──┘   └─────▲──────┘
   cal ───────────►│ segment    │       vref│       vflt│            │ gate
                   └──┬──────┬──┘           │           │      ┌─────┴──────┐
@@ -25,29 +25,31 @@ vitreg is a fully on-chip, capacitor-less low-noise LDO regulator in SKY130 for 
 
 ## Results
 
-The figures below come from one `signoff run signoff/vitreg.toml` on the schematic netlists (junction areas and estimated wire loads, no layout yet) at the three locked corners: tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 100 C, low R and C). Each row names the bench that made it. The whole table, with every corner, is in the datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
+The figures below come from the CI run of `make check` at commit 0f9d7bc: `signoff run signoff/vitreg.toml` at the three locked corners, tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 100 C, low R and C). The reference core is simulated from its extracted layout (capacitance only), and the error amplifier, pass device and comparator from their schematic netlists with junction areas and estimated wire loads. signoff's own table labels these rows "schematic", because not every block is drawn. Each row names the bench that made it. The whole table, with margins, is in the datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| calibrated output error, 1 mA, logic acting | within 40 mV | -4.1 mV | +4.8 mV | +3.6 mV | startup |
-| the same, 10 mismatch samples at tt | within 40 mV | -7.4 to +8.0 mV | | | startup |
+| calibrated output error, 1 mA, logic acting | within 40 mV | +2.2 mV | -6.6 mV | -2.0 mV | startup |
+| the same, 10 mismatch samples at tt | within 40 mV | -4.2 to +4.1 mV | | | startup |
 | calibration done and output settled after 1.62 V | at most 60 us | 26.0 us | 26.0 us | 26.0 us | startup |
-| quiescent current, comparator idle | at most 380 uA (tt) | 359 uA | | | startup |
-| calibrated code | | 19 | 14 | 31 | startup |
-| output noise at 100 kHz, 1 mA | at most 60 nV/rtHz | 23.2 | 26.5 | 22.6 | noise |
-| output noise, 10 kHz to 1 MHz | at most 50 uVrms (stretch) | 19.1 | 21.2 | 19.7 | noise |
-| PSRR at 1 MHz, 5 mA | at least 20 dB (30 stretch) | 29.9 dB | 23.2 dB | 33.5 dB | psrr |
-| phase margin, 0.1 mA / 5 mA | at least 45 deg | 64 / 88 | 67 / 94 | 64 / 83 | loop |
-| undershoot, 0.5 to 4 mA in 100 ns | at most 80 mV | 47.4 mV | 58.5 mV | 39.4 mV | loadstep |
-| bias start-up after 1.62 V, 10 us and 1 ms ramps | at most 8 us | 0 / 0 us | 0 / 0 us | 0 / 0 us | biasstart |
-| reference at mid code minus 1.10 V (untrimmed) | reported | +201 mV | +291 mV | +19 mV | untrimmed |
-| output error at 0.1 mA / 5 mA (own row) | within 40 mV | -3.9 / -4.8 mV | +4.4 / +3.3 mV | +3.4 / +2.7 mV | accuracy |
+| quiescent current, comparator idle | at most 380 uA (tt) | 363 uA | | | startup |
+| the same, 10 mismatch samples at tt (reported) | | 351 to 377 uA | | | startup |
+| calibrated code | | 19 | 13 | 30 | startup |
+| output move after the filter opens (own row) | within 1 mV | +0.16 mV | +0.06 mV | -0.63 mV | startup |
+| output noise at 100 kHz, 1 mA | at most 60 nV/rtHz | 22.2 | 24.8 | 21.9 | noise |
+| output noise, 10 kHz to 1 MHz | at most 50 uVrms (stretch) | 18.2 | 19.7 | 18.9 | noise |
+| PSRR at 1 MHz, 5 mA | at least 20 dB (30 stretch) | 29.9 dB | 23.8 dB | 33.7 dB | psrr |
+| phase margin, no load / 0.1 mA / 5 mA | at least 45 deg | 61 / 54 / 87 | 63 / 58 / 91 | 55 / 53 / 81 | loop |
+| undershoot, 0.5 to 4 mA in 100 ns | at most 80 mV | 45.8 mV | 55.3 mV | 38.6 mV | loadstep |
+| bias start-up after 1.62 V, 10 us and 1 ms ramps | at most 8 us | 0 / 0 us | 0.03 / 0 us | 0 / 0 us | biasstart |
+| reference at mid code minus 1.10 V (untrimmed) | reported | +211 mV | +299 mV | +28 mV | untrimmed |
+| output error at no load / 0.1 mA / 5 mA (own rows) | within 40 mV | +2.6 / +2.4 / +1.7 mV | -6.1 / -6.2 / -7.1 mV | -2.4 / -2.6 / -3.3 mV | accuracy |
 
-The sign-off verdict is SIGNOFF OPEN. Every binding transistor row is met at every corner. The PSRR stretch row (30 dB) is missed at tt and ss_cold and gates nothing. Every part that is not built yet (the Verilog-A model, the logic bench, reset test and flow, the layout of the reference core and three of the four planted faults) stands in [signoff/pending](signoff/pending) with its reason, as does one design target that is missed (the output moves 3 to 8 mV after the filter opens, against 1 mV).
+The drawn reference core has its own configuration, signoff/vitreg_ref.toml, which ended in SIGNOFF PASS in the same CI run: no DRC error in Magic or in the kit's KLayout deck, an LVS match, start-up within 0.03 us of the input reaching 1.62 V at every corner and both ramps on the extracted netlist, and the layout fault caught. The regulator's verdict is SIGNOFF OPEN. Every binding transistor row is met at every corner and under mismatch. The PSRR stretch row (30 dB) is missed at tt and ss_cold and gates nothing. The parts that are not built yet (the Verilog-A model, the logic bench, reset test and flow, and the model and logic faults) stand in [signoff/pending](signoff/pending) with their reasons.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the design machine. It runs the benches at every corner, holds each figure to the specification's limits (a locked copy in `signoff/vitreg.limits.toml`), plants the faults in `tests/faults/` and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command, which is installed on the design machine. It runs the benches at every corner, holds each figure to the specification's limits (locked copies in `signoff/vitreg.limits.toml` and `signoff/vitreg_ref.limits.toml`), plants the faults in `tests/faults/` and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 
