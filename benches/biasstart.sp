@@ -23,10 +23,10 @@ xdut vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vi
 * Next stages while done is low: the amplifier tail, its integrator and its
 * fast integrator (27, 4 and 96 units), the comparator tail (2 units), the
 * fast integrator's 480/2 input device on vref (its gate switch conducts
-* while done is low and is left out), and the main pair's gate on
-* vflt. The tails' drains sit at their common-source level, as in the
-* amplifier and the comparator, so that the probe reads the bias and not the
-* load's own drain modulation.
+* while done is low and is left out), and the main pair's gate on vflt. The
+* tails' drains sit at their common-source level, as in the amplifier and the
+* comparator, so that the probe reads the bias and not the load's own drain
+* modulation.
 xtail  ntaild  ntail 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=127
 xcomp  nbiasd  nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 xfast  vin     vref  nfast 0 sky130_fd_pr__nfet_01v8 W=480 L=2 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5

@@ -22,8 +22,8 @@ from scipy.integrate import trapezoid
 VDD_MIN = 1.62
 
 # Conducting currents of the Vth/R loop (read through R at its typical value)
-# and of the tail generator's output unit, from the reference core's
-# operating points at each corner. The crossed corners of make crossings take
+# and of the tail generator's output unit, as the biasstart bench reads them
+# once settled at each corner. The crossed corners of make crossings take
 # theirs from the settled end of a 1 ms ramp.
 BIAS_CURRENTS = {
     "tt":           {"iloop": 9.91e-6,  "itail": 9.54e-6},
