@@ -14,9 +14,9 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 REFCORE  := vitreg_startup vitreg_bias vitreg_refstage
 COSIM    := build/cosim/vitreg_cal_cosim.so
 
-.PHONY: all netlists cosim layout layout-picture setup calibrate test check crossings pending clean
+.PHONY: all netlists cosim model layout layout-picture setup calibrate test check crossings pending clean
 
-all: netlists build/cells/vitreg_ref.spice $(COSIM) layout
+all: netlists build/cells/vitreg_ref.spice $(COSIM) model layout
 
 # ------------------------------------------------------------------------------
 # xschem netlists
@@ -50,6 +50,18 @@ $(COSIM): rtl/vitreg_cal_cosim.v rtl/vitreg_cal.sv
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice vlnggen $(CURDIR)/rtl/vitreg_cal_cosim.v $(CURDIR)/rtl/vitreg_cal.sv
 	test -f $@
+
+# ------------------------------------------------------------------------------
+# Verilog-A model of the core
+# ------------------------------------------------------------------------------
+
+OSDI := build/model/vitreg.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/vitreg.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ------------------------------------------------------------------------------
 # Layout of the reference core

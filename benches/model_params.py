@@ -1,0 +1,805 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_params.py                   regulator model parameters from block runs
+# ------------------------------------------------------------------------------
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
+CORE_FIXTURE = "benches/core_fixture.inc"
+CORE_NETLIST = "spice/vitreg_core.spice"
+OSDI = os.path.join(ROOT, "build", "model", "vitreg.osdi")
+
+ONE_MEG = 1.0e6
+OMEGA = 2 * math.pi * ONE_MEG
+LOW_FREQUENCY = 1.0e3
+LOAD_CURRENT = 5.0e-3
+TEMPERATURE_STEP = 25.0
+DVTH_STEP = 0.01
+
+NFET = "msky130_fd_pr__nfet_01v8"
+PFET = "msky130_fd_pr__pfet_01v8"
+
+
+class ModelError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+PRINTED = re.compile(rf"^(\S+)\s*=\s*({NUMBER})(?:\s*,\s*({NUMBER}))?\s*$")
+
+
+def parse_printed(text):
+    """Values printed as 'name = value' or 'name = real,imaginary'."""
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line.strip())
+        if not match:
+            continue
+        name = match.group(1).lower()
+        value = float(match.group(2))
+        if match.group(3) is not None:
+            value = complex(value, float(match.group(3)))
+        values[name] = value
+    return values
+
+
+def take(values, name):
+    key = name.lower()
+    if key not in values:
+        raise ModelError(f"no value printed for {name}")
+    value = values[key]
+    if isinstance(value, complex):
+        if not (math.isfinite(value.real) and math.isfinite(value.imag)):
+            raise ModelError(f"{name} is not finite")
+    elif not math.isfinite(value):
+        raise ModelError(f"{name} is not finite")
+    return value
+
+
+def take_real(values, name):
+    value = take(values, name)
+    return value.real if isinstance(value, complex) else value
+
+
+def spiceinit(folder, osdi=False):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+             "set ngbehavior=hsa", f"setcs sourcepath = ( $sourcepath '{ROOT}' )",
+             "set enable_noisy_r"]
+    if osdi:
+        if not os.path.isfile(OSDI):
+            raise ModelError(f"{OSDI} is missing, run make model")
+        lines.append(f"osdi {OSDI}")
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def run_deck(folder, name, text, osdi=False):
+    """Run one deck in `folder` and return what it printed."""
+    spiceinit(folder, osdi)
+    deck = os.path.join(folder, f"{name}.sp")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    with open(log, "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise ModelError(f"{name}: ngspice exited {result.returncode}, see {log}")
+    for line in output.splitlines():
+        lower = line.lower()
+        if lower.startswith("error") or "simulation(s) aborted" in lower or "no convergence" in lower \
+                or "timestep too small" in lower or "could not find" in lower:
+            raise ModelError(f"{name}: {line.strip()} (see {log})")
+    return parse_printed(output)
+
+
+def environment():
+    names = {"header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST", "vdd": "SIGNOFF_VDD",
+             "temp": "SIGNOFF_TEMP", "vbg": "SIGNOFF_VBG"}
+    settings = {}
+    for key, variable in names.items():
+        value = os.environ.get(variable)
+        if not value:
+            raise ModelError(f"{variable} is not set")
+        settings[key] = value
+    for key in ("vdd", "temp", "vbg"):
+        try:
+            settings[key] = float(settings[key])
+        except ValueError:
+            raise ModelError(f"{names[key]} is not a number: {settings[key]}") from None
+    for key in ("header", "netlist"):
+        if not os.path.isfile(settings[key]):
+            raise ModelError(f"{names[key]} names no file: {settings[key]}")
+    return settings
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+CORE_NODES = {
+    "vin": "vin", "vout": "vout", "gate": "xdut.gate", "vflt": "xdut.vflt",
+    "vref": "xdut.vref", "ntail": "xdut.ntail", "integ": "xdut.xamp.integ",
+    "mirror": "xdut.xamp.mirror", "tail": "xdut.xamp.tail",
+}
+
+
+def core_fixture(folder, core_file):
+    """The core fixture with its core netlist swapped for `core_file`."""
+    with open(os.path.join(ROOT, CORE_FIXTURE)) as handle:
+        text = handle.read()
+    if f".include {CORE_NETLIST}" not in text:
+        raise ModelError(f"{CORE_FIXTURE} no longer includes {CORE_NETLIST}")
+    text = text.replace(f".include {CORE_NETLIST}", f".include {core_file}")
+    path = os.path.join(folder, "core_fixture_model.inc")
+    with open(path, "w") as handle:
+        handle.write(text)
+    return path
+
+
+def psrr_deck(settings, title, fixture, extra="", nodes=True):
+    """The psrr bench's circuit: calibrated code, 5 mA, done high, ripple on vin."""
+    probes = " ".join(f"v({node})" for node in CORE_NODES.values()) if nodes else "v(vin) v(vout)"
+    return f"""* {title}
+.include {settings['header']}
+{extra}
+.include {fixture}
+
+.param iload = {LOAD_CURRENT}
+vtie  vout fb 0
+rload vout 0 {{1.1/max(iload, 1.1n)}}
+
+.control
+alterparam acin = 1
+reset
+op
+print {probes}
+print i(vsupply)
+echo "calibrated_code = $trial"
+ac dec 20 1k 100meg
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt vin vout
+.endc
+.end
+"""
+
+
+def corner_lines(header):
+    """The corner's .temp, .param and .option lines of the signoff header,
+    without the kit's models, which the behavioural core does not use."""
+    with open(header) as handle:
+        lines = [line.rstrip() for line in handle
+                 if line.lower().startswith((".temp", ".param", ".option"))]
+    if not any(line.lower().startswith(".temp") for line in lines):
+        raise ModelError(f"{header} sets no temperature")
+    return "\n".join(lines)
+
+
+def model_psrr_deck(settings, folder, parameters):
+    """The psrr bench's circuit around the Verilog-A core."""
+    fixture = core_fixture(folder, os.path.join(ROOT, "model", "vitreg_core_model.spice"))
+    extra = corner_lines(settings["header"]) + f"\n.include {parameters}"
+    deck = psrr_deck(settings, "vitreg model psrr", fixture, nodes=False)
+    return deck.replace(f".include {settings['header']}", extra)
+
+
+def core_deck(settings):
+    return psrr_deck(settings, "vitreg model parameters: core operating point",
+                     os.path.join(ROOT, CORE_FIXTURE), extra=f".include {settings['netlist']}")
+
+
+def amplifier_deck(settings, op):
+    """vitreg_erramp alone, every port held at the core's operating point."""
+    held = {"vin": op["vin"], "ntail": op["ntail"], "vref": op["vref"], "inp": op["vflt"],
+            "inn": op["vout"], "gate": op["gate"]}
+    sources = "\n".join(f"v{port:<6} {port:<6} 0 dc {value:.10g} ac 0" for port, value in held.items())
+    probes = []
+    for device, model in (("xm0", NFET), ("xm1", NFET), ("xm2", NFET), ("xm3", PFET),
+                          ("xm4", PFET), ("xm5", PFET), ("xm6", NFET), ("xmi0", NFET),
+                          ("xmi2", NFET), ("xmi4", "msky130_fd_pr__pfet_01v8_lvt")):
+        for quantity in ("id", "gm", "gds"):
+            probes.append(f"@m.xamp.{device}.{model}[{quantity}]")
+    drives = []
+    for port in held:
+        drives.append(f"""alter v{port} acmag = 1
+ac lin 1 {ONE_MEG:g} {ONE_MEG:g}
+echo "drive {port}"
+print i(vgate) i(vinp) v(xamp.integ) v(xamp.mirror) v(xamp.tail)
+alter v{port} acmag = 0""")
+    return f"""* vitreg model parameters: error amplifier block
+.include {settings['header']}
+.include {settings['netlist']}
+
+{sources}
+vdone  done   0 dc {settings['vdd']:.10g}
+xamp vin 0 ntail done vref inp inn gate vitreg_erramp
+
+.control
+op
+echo "drive op"
+print {' '.join(probes[:15])}
+print {' '.join(probes[15:])}
+print v(xamp.integ) v(xamp.mirror) v(xamp.tail)
+{chr(10).join(drives)}
+alter vdone dc = 0
+op
+echo "drive fast"
+print @m.xamp.xmf2.{NFET}[gm] @m.xamp.xmi2.{NFET}[gm]
+.endc
+.end
+"""
+
+
+def pass_deck(settings, op):
+    held = {"vin": op["vin"], "gate": op["gate"], "vout": op["vout"]}
+    sources = "\n".join(f"v{port:<5} {port:<5} 0 dc {value:.10g} ac 0" for port, value in held.items())
+    device = f"@m.xpass.xmp.{PFET}"
+    drives = []
+    for port in held:
+        for frequency in (LOW_FREQUENCY, ONE_MEG):
+            drives.append(f"""alter v{port} acmag = 1
+ac lin 1 {frequency:g} {frequency:g}
+echo "drive {port} {frequency:g}"
+print i(vvin) i(vgate) i(vvout)
+alter v{port} acmag = 0""")
+    return f"""* vitreg model parameters: pass device block
+.include {settings['header']}
+.include {settings['netlist']}
+
+{sources}
+xpass vin 0 gate vout vitreg_pass
+
+.control
+op
+echo "drive op"
+print {device}[id] {device}[gm] {device}[gds] i(vvout)
+{chr(10).join(drives)}
+.endc
+.end
+"""
+
+
+def offset_netlist(folder, netlist):
+    """A copy of the cells with gate sources on M1 and on the lvt pair.
+
+    M1 is found as the lvt device with gate sense and drain kick, and the pair
+    as the diode-connected lvt devices on vref and the stage midpoint, in the
+    extracted netlist and the schematic alike.
+    """
+    with open(netlist) as handle:
+        lines = handle.read().splitlines()
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+
+    output = []
+    inside = None
+    found = {"m1": 0, "pair": 0}
+    pair_gates = set()
+    for line in joined:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1].lower()
+        if words and words[0].lower() == ".ends":
+            if pair_gates and inside:
+                for gate in sorted(pair_gates):
+                    output.append(f"vdvthpair_{gate} {gate} {gate}_dvth dc {{dvth_pair_probe}}")
+                pair_gates = set()
+            inside = None
+        if len(words) >= 6 and words[0][0].lower() == "x" and "nfet_01v8_lvt" in words[5].lower():
+            drain, gate, source = words[1], words[2], words[3]
+            if gate == "sense" and drain == "kick":
+                words[2] = "sense_dvth"
+                output.append(" ".join(words))
+                output.append("vdvthm1 sense sense_dvth dc {dvth_m1_probe}")
+                found["m1"] += 1
+                continue
+            if gate in ("vref", "mid", "xrefstage_mid") and (gate == drain or gate == source):
+                words[2] = f"{gate}_dvth"
+                pair_gates.add(gate)
+                output.append(" ".join(words))
+                found["pair"] += 1
+                continue
+        output.append(line)
+    if found["m1"] != 1 or found["pair"] < 2:
+        raise ModelError(f"offset copy found {found['m1']} M1 and {found['pair']} pair devices")
+    path = os.path.join(folder, "cells_offset.spice")
+    with open(path, "w") as handle:
+        handle.write("\n".join(output) + "\n")
+    return path
+
+
+def code_sources(vdd, code, cal):
+    lines = []
+    for bit in range(6):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines.append(f"vcode{bit} code{bit} 0 dc {level:.10g}")
+    lines.append(f"vcal cal 0 dc {vdd * cal:.10g}")
+    lines.append(f"vdone done 0 dc {vdd * (1 - cal):.10g}")
+    return "\n".join(lines)
+
+
+def set_code(vdd, code, cal):
+    lines = []
+    for bit in range(6):
+        level = vdd if (code >> bit) & 1 else 0.0
+        lines.append(f"alter vcode{bit} dc = {level:.10g}")
+    lines.append(f"alter vcal dc = {vdd * cal:.10g}")
+    lines.append(f"alter vdone dc = {vdd * (1 - cal):.10g}")
+    return "\n".join(lines)
+
+
+REFERENCE_POINTS = [("low", 0, 0), ("mid", 32, 0)]
+
+
+def reference_deck(settings, netlist, op, code):
+    """The reference core with the amplifier as its load, at several codes,
+    temperatures and threshold offsets."""
+    vdd = settings["vdd"]
+    temp = settings["temp"]
+    probes = "v(vref) v(xref.trim) v(xref.sense)"
+    steps = []
+    for name, point_code, cal in REFERENCE_POINTS:
+        steps.append(f"{set_code(vdd, point_code, cal)}\nop\necho \"point {name}\"\nprint {probes}")
+    steps.append(f"{set_code(vdd, code, 1)}\nop\necho \"point code_cal\"\nprint {probes}")
+    steps.append(set_code(vdd, code, 0))
+    for name, offset in (("temp_low", -TEMPERATURE_STEP), ("temp_high", TEMPERATURE_STEP)):
+        steps.append(f"option temp = {temp + offset:g}\nop\necho \"point {name}\"\nprint {probes}")
+    steps.append(f"option temp = {temp:g}\nop\necho \"point nominal\"\nprint {probes}")
+    steps.append(f"alter v.xref.vdvthm1 dc = {DVTH_STEP:g}")
+    steps.append("op\necho \"point dvth_m1\"\nprint " + probes)
+    steps.append("alter v.xref.vdvthm1 dc = 0")
+    steps.append("op\necho \"point dvth_zero\"\nprint " + probes)
+    return f"""* vitreg model parameters: reference core
+.include {settings['header']}
+.include {netlist}
+
+.param dvth_m1_probe = 0
+.param dvth_pair_probe = 0
+vvin  vin  0 dc {op['vin']:.10g} ac 1
+vinn  inn  0 dc {op['vout']:.10g}
+vgate gate 0 dc {op['gate']:.10g}
+{code_sources(vdd, code, 0)}
+xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+xamp vin 0 ntail done vref vflt inn gate vitreg_erramp
+
+.control
+op
+print v(vref) v(xref.trim) v(xref.sense)
+ac lin 1 {ONE_MEG:g} {ONE_MEG:g}
+echo "point ripple"
+print v(ntail) v(vref)
+alter vvin acmag = 0
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+def filter_deck(settings, op, code):
+    """Admittance seen from vflt with the filter open and bypassed."""
+    vdd = settings["vdd"]
+    steps = []
+    for name, done in (("done_high", 1), ("done_low", 0)):
+        steps.append(f"""alter vdone dc = {vdd * done:.10g}
+op
+ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}
+echo "point filter_{name}"
+print i(vflt)""")
+    return f"""* vitreg model parameters: reference filter
+.include {settings['header']}
+.include {settings['netlist']}
+
+vvin  vin  0 dc {op['vin']:.10g}
+vflt  vflt 0 dc {op['vflt']:.10g} ac 1
+{code_sources(vdd, code, 0)}
+xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+
+.control
+{chr(10).join(steps)}
+.endc
+.end
+"""
+
+
+def pair_deck(settings, netlist, code):
+    vdd = settings["vdd"]
+    return f"""* vitreg model parameters: pair threshold offset
+.include {settings['header']}
+.include {netlist}
+
+.param dvth_m1_probe = 0
+.param dvth_pair_probe = {DVTH_STEP:g}
+vvin vin 0 dc {vdd:.10g}
+{code_sources(vdd, code, 0)}
+xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+
+.control
+op
+print v(vref) v(xref.trim) v(xref.sense)
+.endc
+.end
+"""
+
+
+# ------------------------------------------------------------------------------
+# Reading the printed points
+# ------------------------------------------------------------------------------
+
+def points_from_log(path):
+    """Values printed after each 'point NAME' line of a log."""
+    points = {}
+    current = None
+    with open(path) as handle:
+        for line in handle:
+            stripped = line.strip()
+            if stripped.startswith("point "):
+                current = stripped.split()[1]
+                points[current] = {}
+                continue
+            match = PRINTED.match(stripped)
+            if match and current is not None:
+                value = float(match.group(2))
+                if match.group(3) is not None:
+                    value = complex(value, float(match.group(3)))
+                points[current][match.group(1).lower()] = value
+    return points
+
+
+def drives_from_log(path, marker):
+    """Values printed after each 'MARKER PORT [FREQUENCY]' line of a log."""
+    blocks = {}
+    current = None
+    with open(path) as handle:
+        for line in handle:
+            stripped = line.strip()
+            words = stripped.split()
+            if words and words[0] == marker and len(words) >= 2:
+                current = " ".join(words[1:])
+                blocks[current] = {}
+                continue
+            match = PRINTED.match(stripped)
+            if match and current is not None:
+                value = float(match.group(2))
+                if match.group(3) is not None:
+                    value = complex(value, float(match.group(3)))
+                blocks[current][match.group(1).lower()] = value
+    return blocks
+
+
+def block(blocks, name):
+    if name not in blocks or not blocks[name]:
+        raise ModelError(f"no values printed for {name}")
+    return blocks[name]
+
+
+# ------------------------------------------------------------------------------
+# Derivations
+# ------------------------------------------------------------------------------
+
+def square_law(current, gm, vsg):
+    """Threshold and factor of I = k (VSG - Vth)^2 through one operating point."""
+    if current <= 0 or gm <= 0:
+        raise ModelError(f"square law needs positive current and gm ({current}, {gm})")
+    overdrive = 2 * current / gm
+    return vsg - overdrive, current / overdrive ** 2
+
+
+def quadratic(step, low, nominal, high):
+    """First and second temperature terms through three equally spaced points."""
+    first = (high - low) / (2 * step)
+    second = (high - 2 * nominal + low) / (2 * step ** 2)
+    return first, second
+
+
+def pass_terms(current, gm, gds, vsg):
+    """Threshold, factor and output term of
+    I = k (VSG - Vth)^2 (1 + lambda (VSD - VSD0)) through one operating point."""
+    vth, k_factor = square_law(current, gm, vsg)
+    return vth, k_factor, gds / current
+
+
+def trim_terms(trim_low, trim_mid, trim_code, trim_code_cal, code, vgs):
+    """Trim gain, fixed units and half step from V(trim) at codes 0 and 32
+    and at the calibrated code with cal low and high, all but the last with
+    cal low, so the half step is inside the first two."""
+    per_code = (trim_mid - trim_low) / 32
+    if per_code <= 0:
+        raise ModelError("trim voltage does not rise with the code")
+    gain = per_code / vgs
+    half = (trim_code - trim_code_cal) / per_code
+    fixed = trim_low / per_code - half
+    return gain, fixed, half
+
+
+def mirror_capacitance(p, amp_ac):
+    """Mirror node capacitance to vin and to ground at 1 MHz.
+
+    The drain current of M2 is rebuilt from the steering of the shared tail,
+    with integ as the block run showed it, and the mirror's own admittance
+    follows from V(mirror). Driving inn gives the total, driving vin the part
+    to vin.
+    """
+    tail = p["i_tail"]
+    share = {"inp": p["i_inp"] / tail, "inn": p["i_inn"] / tail, "int": p["i_int"] / tail}
+    slope = {"inp": p["s_inp"], "inn": p["s_inn"], "int": p["s_int"]}
+
+    def drain_current(moves):
+        common = sum(share[key] * moves[key] / slope[key] for key in moves)
+        return p["i_inn"] * (moves["inn"] / slope["inn"] - common)
+
+    gm3 = 2 * p["k_mirror"] * math.sqrt(p["i_inn"] / p["k_mirror"])
+    inn = amp_ac["inn"]
+    current = drain_current({"inp": 0, "inn": 1, "int": inn["v(xamp.integ)"]})
+    total = (-current / inn["v(xamp.mirror)"]).imag / OMEGA
+
+    vin = amp_ac["vin"]
+    current = drain_current({"inp": 0, "inn": 0, "int": vin["v(xamp.integ)"]})
+    follow = vin["v(xamp.mirror)"]
+    # (g + jwCv)(1 - follow) - jwCg follow = current, with Cg = total - Cv
+    to_vin = ((current + 1j * OMEGA * total * follow - gm3 * (1 - follow))
+              / (1j * OMEGA)).real
+    to_vin = min(max(to_vin, 0.0), max(total, 0.0))
+    return to_vin, max(total, 0.0) - to_vin
+
+
+def derive_from(values):
+    """Model parameters from the measured values of every block run."""
+    op = values["op"]
+    amp = values["amp"]
+    amp_ac = values["amp_ac"]
+    passdev = values["pass"]
+    pass_ac = values["pass_ac"]
+    ref = values["ref"]
+    pair = values["pair"]
+    settings = values["settings"]
+    p = {}
+
+    # Reference
+    p["tnom"] = settings["temp"]
+    nominal = ref["nominal"]
+    vgs1 = nominal["v(xref.sense)"]
+    p["vgs1"] = vgs1
+    p["vgs1_t1"], p["vgs1_t2"] = quadratic(TEMPERATURE_STEP, ref["temp_low"]["v(xref.sense)"],
+                                           vgs1, ref["temp_high"]["v(xref.sense)"])
+
+    def pair_voltage(point):
+        return point["v(vref)"] - point["v(xref.trim)"]
+
+    vpair = pair_voltage(nominal)
+    p["vpair"] = vpair
+    p["vpair_t1"], p["vpair_t2"] = quadratic(TEMPERATURE_STEP, pair_voltage(ref["temp_low"]), vpair,
+                                             pair_voltage(ref["temp_high"]))
+    shifted = ref["dvth_m1"]
+    zero = ref["dvth_zero"]
+    dvgs = shifted["v(xref.sense)"] - zero["v(xref.sense)"]
+    p["vgs1_dvth"] = dvgs / DVTH_STEP
+    if dvgs == 0:
+        raise ModelError("M1 threshold offset did not move sense")
+    p["vpair_slope"] = (pair_voltage(shifted) - pair_voltage(zero)) / math.log(
+        shifted["v(xref.sense)"] / zero["v(xref.sense)"])
+    p["vpair_dvth"] = (pair_voltage(pair["offset"]) - pair_voltage(pair["zero"])) / DVTH_STEP
+    p["trim_gain"], p["trim_fixed"], p["trim_half"] = trim_terms(
+        ref["low"]["v(xref.trim)"], ref["mid"]["v(xref.trim)"], nominal["v(xref.trim)"],
+        ref["code_cal"]["v(xref.trim)"], values["code"], ref["low"]["v(xref.sense)"])
+
+    # Filter, seen from vflt at low frequency
+    y_high = -values["filter"]["filter_done_high"]["i(vflt)"]
+    y_low = -values["filter"]["filter_done_low"]["i(vflt)"]
+    p["r_filter"] = 1 / y_high.real
+    p["c_filter"] = y_high.imag / (2 * math.pi * LOW_FREQUENCY)
+    p["g_bypass"] = max(y_low.real - y_high.real, 0.0)
+
+    # Amplifier input charge at inp for a move of each port, 1 MHz
+    for port in ("vin", "inp", "inn", "gate"):
+        p[f"c_inp_{port}"] = (-amp_ac[port]["i(vinp)"]).imag / OMEGA
+
+    # Tail and its ripple through ntail
+    def device(name, model, quantity):
+        return take_real(amp, f"@m.xamp.{name}.{model}[{quantity}]")
+
+    i1, i2, i6 = (device(n, NFET, "id") for n in ("xm1", "xm2", "xm6"))
+    g1, g2, g6 = (device(n, NFET, "gm") for n in ("xm1", "xm2", "xm6"))
+    p["vin_op"] = op["vin"]
+    p["i_tail"] = i1 + i2 + i6
+    p["i_inp"], p["i_inn"], p["i_int"] = i1, i2, i6
+    p["s_inp"], p["s_inn"], p["s_int"] = i1 / g1, i2 / g2, i6 / g6
+    p["v_inp"], p["v_inn"] = op["vflt"], op["vout"]
+    p["v_int"] = take_real(amp, "v(xamp.integ)")
+    tail_ripple = device("xm0", NFET, "gm") * ref["ripple"]["v(ntail)"]
+    p["g_tail_vin"] = tail_ripple.real
+    p["c_tail_vin"] = tail_ripple.imag / OMEGA
+
+    # Mirror M3 and output M4
+    i3, gm3 = device("xm3", PFET, "id"), device("xm3", PFET, "gm")
+    vmirror = take_real(amp, "v(xamp.mirror)")
+    p["v_mirror"] = vmirror
+    p["v_gate"] = op["gate"]
+    p["vth_mirror"], p["k_mirror"] = square_law(abs(i3), gm3, op["vin"] - vmirror)
+    p["ratio_out"] = abs(device("xm4", PFET, "id")) / abs(i3)
+    p["g_mirror_vin"] = device("xm3", PFET, "gds")
+    p["g_mirror_gnd"] = device("xm2", NFET, "gds")
+    p["c_mirror_vin"], p["c_mirror_gnd"] = mirror_capacitance(p, amp_ac)
+
+    # Gate node. The M5 diode, the output conductances and the capacitances
+    # come from the gate currents of the block, less what M4 and the steering
+    # by integ add in the model, because M1 and M6 return their output
+    # conductance to the shared tail rather than to ground.
+    i5, gm5 = abs(device("xm5", PFET, "id")), device("xm5", PFET, "gm")
+    gm4 = p["ratio_out"] * 2 * math.sqrt(p["k_mirror"] * abs(i3))
+
+    def amplifier_terms(drive, vin_move):
+        mirror_current = gm4 * (vin_move - amp_ac[drive]["v(xamp.mirror)"])
+        steered = p["i_int"] / p["i_tail"] * p["i_inn"] * amp_ac[drive]["v(xamp.integ)"] / p["s_int"]
+        return mirror_current - steered
+
+    from_vin = amp_ac["vin"]["i(vgate)"] - amplifier_terms("vin", 1.0)
+    from_gate = -amp_ac["gate"]["i(vgate)"] + amplifier_terms("gate", 0.0)
+    p["g_gate_vin"] = device("xm4", PFET, "gds") + device("xm5", PFET, "gds")
+    diode = from_vin.real - p["g_gate_vin"]
+    if diode <= 0:
+        raise ModelError("gate node shows no diode conductance")
+    p["vth_diode"], p["k_diode"] = square_law(i5, diode, op["vin"] - op["gate"])
+    p["g_gate_gnd"] = max(from_gate.real - from_vin.real, 0.0)
+    p["c_amp_vin"] = from_vin.imag / OMEGA
+    p["c_amp_gnd"] = from_gate.imag / OMEGA - p["c_amp_vin"]
+
+    # Offset integrator
+    p["gm_integ"] = device("xmi2", NFET, "gm")
+    p["i_integ"] = device("xmi0", NFET, "id")
+    p["g_integ_out"] = device("xmi2", NFET, "gds") + abs(device("xmi4", "msky130_fd_pr__pfet_01v8_lvt", "gds"))
+    integ_inn = amp_ac["inn"]["v(xamp.integ)"]
+    integ_vin = amp_ac["vin"]["v(xamp.integ)"]
+    admittance = -p["gm_integ"] / integ_inn
+    c_total = admittance.imag / OMEGA
+    if c_total <= 0:
+        raise ModelError("integrator node shows no capacitance")
+    p["c_integ_vin"] = min(max((integ_vin * admittance).imag / OMEGA, 0.0), c_total)
+    p["c_integ_gnd"] = c_total - p["c_integ_vin"]
+    gm_fast = take_real(values["amp_fast"], f"@m.xamp.xmf2.{NFET}[gm]")
+    gm_slow = take_real(values["amp_fast"], f"@m.xamp.xmi2.{NFET}[gm]")
+    p["fast_gain"] = gm_fast / max(gm_slow, 1e-12)
+
+    # Pass device, conductances from the block at low frequency
+    gate_low = pass_ac[f"gate {LOW_FREQUENCY:g}"]
+    vout_low = pass_ac[f"vout {LOW_FREQUENCY:g}"]
+    ip = abs(take_real(passdev, f"@m.xpass.xmp.{PFET}[id]"))
+    gmp = -gate_low["i(vvout)"].real
+    gdsp = vout_low["i(vvin)"].real
+    p["vth_pass"], p["k_pass"], p["lambda_pass"] = pass_terms(ip, gmp, gdsp, op["vin"] - op["gate"])
+    p["vsd_pass"] = op["vin"] - op["vout"]
+    bleed = -vout_low["i(vvout)"].real - gdsp
+    if bleed <= 0:
+        raise ModelError("no bleed conductance seen at vout")
+    p["r_bleed"] = 1 / bleed
+
+    # Capacitance matrix: charge into each port for a move of each port
+    for row in ("vin", "gate", "vout"):
+        for col in ("vin", "gate", "vout"):
+            current = -pass_ac[f"{col} {ONE_MEG:g}"][f"i(v{row})"]
+            p[f"c_{row}_{col}"] = current.imag / OMEGA
+    if p["c_vout_vout"] <= 0:
+        raise ModelError("output shows no capacitance")
+
+    for name, value in p.items():
+        if not isinstance(value, float) or not math.isfinite(value):
+            raise ModelError(f"parameter {name} is not a finite number ({value})")
+    return p
+
+
+# ------------------------------------------------------------------------------
+# Runs and files
+# ------------------------------------------------------------------------------
+
+def measure(out_dir, settings):
+    """Every block run at the corner; the raw values for derive_from."""
+    values = {"settings": settings}
+
+    core = run_deck(out_dir, "params_core", core_deck(settings))
+    op = {name: take_real(core, f"v({node})") for name, node in CORE_NODES.items()}
+    code = read_code(os.path.join(out_dir, "params_core.log"))
+    values["op"] = op
+    values["code"] = code
+
+    run_deck(out_dir, "params_amplifier", amplifier_deck(settings, op))
+    drives = drives_from_log(os.path.join(out_dir, "params_amplifier.log"), "drive")
+    values["amp"] = block(drives, "op")
+    values["amp_fast"] = block(drives, "fast")
+    values["amp_ac"] = {port: block(drives, port) for port in ("vin", "inp", "inn", "gate", "ntail")}
+
+    run_deck(out_dir, "params_pass", pass_deck(settings, op))
+    drives = drives_from_log(os.path.join(out_dir, "params_pass.log"), "drive")
+    values["pass"] = block(drives, "op")
+    values["pass_ac"] = {}
+    for port in ("vin", "gate", "vout"):
+        for frequency in (LOW_FREQUENCY, ONE_MEG):
+            key = f"{port} {frequency:g}"
+            values["pass_ac"][key] = block(drives, key)
+
+    netlist = offset_netlist(out_dir, settings["netlist"])
+    run_deck(out_dir, "params_reference", reference_deck(settings, netlist, op, code))
+    points = points_from_log(os.path.join(out_dir, "params_reference.log"))
+    values["ref"] = {name: block(points, name) for name in
+                     ("ripple", "low", "mid", "code_cal", "temp_low", "temp_high", "nominal",
+                      "dvth_m1", "dvth_zero")}
+    run_deck(out_dir, "params_filter", filter_deck(settings, op, code))
+    points = points_from_log(os.path.join(out_dir, "params_filter.log"))
+    values["filter"] = {name: block(points, name) for name in ("filter_done_high", "filter_done_low")}
+
+    zero = run_deck(out_dir, "params_pair_zero", pair_deck(settings, netlist, code).replace(
+        f"dvth_pair_probe = {DVTH_STEP:g}", "dvth_pair_probe = 0"))
+    offset = run_deck(out_dir, "params_pair_offset", pair_deck(settings, netlist, code))
+    values["pair"] = {"zero": zero, "offset": offset}
+    return values
+
+
+def read_code(log):
+    with open(log) as handle:
+        text = handle.read()
+    found = re.findall(r"calibrated_code = (\d+)", text)
+    if not found:
+        raise ModelError(f"{log}: no calibrated code printed")
+    code = int(found[-1])
+    if not 0 <= code <= 63:
+        raise ModelError(f"calibrated code {code} out of range")
+    return code
+
+
+def write_parameters(out_dir, parameters, code, settings):
+    lines = ["* model_params.spice: generated by benches/model_params.py from block runs at",
+             f"* {os.environ.get('SIGNOFF_CORNER', 'this corner')}; do not edit.",
+             f"* calibrated code of the transistor core: {code}",
+             ".param dvth_pair = 0",
+             ".param dvth_m1   = 0"]
+    for name, value in parameters.items():
+        lines.append(f".param m_{name:<13} = {value:.10g}")
+    with open(os.path.join(out_dir, "model_params.spice"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    with open(os.path.join(out_dir, "model_params.json"), "w") as handle:
+        json.dump({"generated_by": "benches/model_params.py", "corner": os.environ.get("SIGNOFF_CORNER"),
+                   "temperature": settings["temp"], "vdd": settings["vdd"], "calibrated_code": code,
+                   "parameters": parameters}, handle, indent=2)
+
+
+def derive(out_dir):
+    """Run the block decks at this corner, write and return the parameters."""
+    settings = environment()
+    out_dir = os.path.abspath(out_dir)
+    os.makedirs(out_dir, exist_ok=True)
+    values = measure(out_dir, settings)
+    parameters = derive_from(values)
+    write_parameters(out_dir, parameters, values["code"], settings)
+    return {"code": values["code"], "parameters": parameters}
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="derive the regulator model's parameters")
+    parser.add_argument("--out", required=True, help="folder for the runs and the parameter files")
+    args = parser.parse_args(argv)
+    result = derive(args.out)
+    print(f"model_params_code = {result['code']}")
+    print(f"model_params_count = {len(result['parameters'])}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except ModelError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
