@@ -469,3 +469,68 @@ carries more of the supply ripple. A MOS capacitor from kick_tail to vin
 recovered only 0.5 dB with four 16/4 units and 0.9 dB with eight, so none
 was added. The binding row keeps 3.8 dB of margin at ss_cold, and the
 stretch row is missed at tt (29.9 dB) as well as at ss_cold.
+
+6 Model
+=======
+
+The Verilog-A model follows the circuit's equations. The reference is
+VREF = VGS(pair) + VGS(M1) g (n0 + code + h (1 - cal)), with VGS(M1) carrying
+first- and second-order temperature terms and the dvth_m1 offset, and the
+pair carrying temperature terms, the dvth_pair offset and a logarithmic term
+in the Vth/R current. The amplifier is the 100/1, 200/1 and M6 devices on one
+tail in weak inversion, the 4:3 mirror, the M5 diode, the offset integrator
+and the tail's supply ripple through ntail. The pass device is square-law
+with its output conductance about the operating point, and its capacitances
+form a 3 x 3 matrix over vin, gate and vout. benches/model_params.py derives
+every parameter at the corner from block runs with their ports held at the
+transistor core's operating point (calibrated code, 5 mA, done high). The
+model bench, run by ``signoff sim`` at each corner, read the model's PSRR at
+1 MHz within +0.9 dB (tt), +1.4 dB (ss_cold) and +1.2 dB (ff_hot) of the
+transistors'. The notes below record the versions that missed.
+
+6.1 Half step counted twice
+---------------------------
+
+The first trim offset counted the half-step unit in the fixed part as well,
+so the model's search picked code 18 at tt against 19 on the transistors.
+The runs at codes 0 and 32 are made with cal low and hold the half step, so
+it is now taken out of the fixed part.
+
+6.2 Output conductances to the wrong node
+-----------------------------------------
+
+The output conductances of M1 and M6 were first taken to ground instead of to
+the shared tail, which read -2.7 dB at tt. They now return to the tail node.
+
+6.3 Conductances about 0 V
+--------------------------
+
+Output conductances written as linear terms about 0 V pushed the integrator
+node to 5.6 V at ss_cold (-4.0 dB). Each is now written about the block's
+operating point.
+
+6.4 Pass factor without the length term
+---------------------------------------
+
+A square-law factor for the pass device that left out its channel-length
+term read +5.3 dB at ff_hot. The factor now includes that term.
+
+6.5 Smooth overdrive cut the tail
+---------------------------------
+
+A softplus built on limexp cut the tail current by 17% and read +3.1 dB at
+ff_hot. The softplus is now written in the form max(x, 0) + w ln(1 +
+exp(-|x|/w)), which never overflows and keeps the current.
+
+6.6 A shorter pass device raised the PSRR
+-----------------------------------------
+
+The model fault was first the pass device alone at L = 0.15 um. It raised the
+transistors' PSRR at 1 MHz to 39.7 dB at tt and 38.3 dB at ss_cold, because
+the shorter device runs at a lower VSG, M5 then carries less current, and
+the gate node's higher impedance raises the loop gain. Halving its width as
+well still read 37.8 and 34.5 dB. Note 2.2 measured 10 to 18 dB with M3 to
+M5 at the pass device's length, so the fault draws the pass device and M3 to
+M5 at 0.15 um together, which keeps the mirror ratio. In a patched copy the
+transistors read 17.0, 9.4 and 21.8 dB and the model 17.3, 9.4 and 21.8 dB at
+tt, ss_cold and ff_hot.
