@@ -42,18 +42,18 @@ flow items only).
 The top cell vitreg has the pins in the following table. Digital levels are
 those of vin.
 
-============  ==========  ===================================================
-pin           direction   function
-============  ==========  ===================================================
-vin           supply      input, 1.62 to 1.98 V
-gnd           supply      ground
-vbg           analog in   1.10 V bandgap voltage, read during calibration
-vout          analog out  regulated output, about 1.10 V, 0 to 5 mA
-clk           digital in  1 MHz calibration clock
-rst_n         digital in  power-on reset, active low, released above 1.62 V
-code[5:0]     digital out calibrated trim code
-done          digital out calibration complete
-============  ==========  ===================================================
+============  ===========  ===================================================
+pin           direction    function
+============  ===========  ===================================================
+vin           supply       input, 1.62 to 1.98 V
+gnd           supply       ground
+vbg           analog in    1.10 V bandgap voltage, read during calibration
+vout          analog out   regulated output, about 1.10 V, 0 to 5 mA
+clk           digital in   1 MHz calibration clock
+rst_n         digital in   power-on reset, active low, released above 1.62 V
+code[5:0]     digital out  calibrated trim code
+done          digital out  calibration complete
+============  ===========  ===================================================
 
 3 Electrical characteristics
 ============================
@@ -157,66 +157,177 @@ equals the filtered reference at any load. The output lies within 8 mV of
 5 Design choices
 ================
 
-5.1 Reference
--------------
+The figures of this section that are not from the sign-off benches come from
+``make alternatives``, which runs the decks of benches/alternatives.toml at
+the sign-off corners and at two crossed corners and writes the printed lines
+to doc/alternatives.txt. The pair_choice deck holds kit devices only (a
+replica of M1 and R, and the candidate pairs, with the devices of the
+schematics). The headroom deck runs the core with the extracted reference
+core and the other blocks as schematics.
+
+5.1 Reference pair
+------------------
 
 The Vth/R loop uses an nfet_01v8_lvt M1 (4/2, VGS1 = 0.64 V at tt) over a
 64.8 kOhm res_high_po resistor of 80 units, which gives 9.9 uA at tt. The
 loop's PMOS diode is built with a follower, because at ss_cold the
 pfet_01v8 needs about 1.3 V of VSG and a plain diode would leave pbias below
-VGS1. The reference stage mirrors 20 uA into the diode pair.
+VGS1. The reference stage mirrors twice the loop current (20 uA at tt) into
+the diode pair.
 
-The pair is nfet_01v8_lvt, 800/1 each, in deep weak inversion with each body
-tied to its own source in its own isolated p-well. Two standard or long lvt
-devices took about 1.0 V, which left no room for the trim below 1.10 V. The
-800/1 pair takes about 0.79 V at tt and keeps its flicker noise low.
+The pair must leave room for the trim below the 1.10 V target at the slow,
+cold corner, where its voltage is highest. The pair_choice deck feeds four
+candidate pairs with twice the current of a replica of M1 and R at the
+corner, and prints the pair voltage, the code that the search would land on
+with the fixed part of two units, and the pair's noise density at 100 kHz
+before the filter. The results are given in the following table.
+
+============================  ======  =======  ======  ====  =======  ======  ==============
+pair (each device)            2 VGS (mV)               code                   noise, 100 kHz
+----------------------------  -----------------------  ---------------------  --------------
+\                             tt      ss_cold  ff_hot  tt    ss_cold  ff_hot  tt (nV/rtHz)
+============================  ======  =======  ======  ====  =======  ======  ==============
+nfet_01v8_lvt 800/1 (built)   756     839      594     19    13       31      8.6
+nfet_01v8 800/1               963     1038     802     6     1        17      11.8
+nfet_01v8_lvt 800/4           779     854      638     17    12       28      9.2
+nfet_01v8_lvt 40/4 (plan)     1088    1141     994     -2    -5       4       14.8
+============================  ======  =======  ======  ====  =======  ======  ==============
+
+The built pair is in deep weak inversion, with each body tied to its own
+source in its own isolated p-well. The standard-threshold pair leaves 62 mV
+of room at ss_cold, which puts the code at 1, below the design range of 4 to
+59. The planned 40/4 pair leaves no room at ss_cold and at tt. The 800/4
+lvt pair stays in range, but it needs four times the gate area in each
+isolated pocket for 15 mV less room and 7 to 8% more noise, so L = 1 um was
+kept. The replica's codes agree within one code with the transistor benches
+(19, 13 and 30 on the startup bench).
 
 5.2 Series trim
 ---------------
 
 The trim segment is in series with the pair at ground and carries the
 reference current, so one step is I x Runit = 2 x VGS1 x Runit/R. It is a
-resistor ratio times a gate voltage and does not move with the sheet
-resistance corner, because R, the tail generator's resistor and the trim use
-one res_high_po_1p41 unit (L = 2.31 um, 810 Ohm at tt), interleaved in one
-array. At ground the nfet switches (40/0.15) have full gate drive and stay
-far below one unit in resistance, so every code is monotonic. The segment
-holds a fixed part of 2 units, binary parts of 1 to 32 units, and a
-half-step part of 2 units in parallel that is shorted while cal is high.
+resistor ratio times a gate voltage. R, the tail generator's resistor and
+the trim use one res_high_po_1p41 unit (L = 2.31 um, 810 Ohm at tt),
+interleaved in one array, so the ratio holds at every sheet resistance. At
+ground the nfet switches (40/0.15) have full gate drive and stay far below
+one unit in resistance, so every code is monotonic. The segment holds a
+fixed part of 2 units, binary parts of 1 to 32 units, and a half-step part
+of 2 units in parallel that is shorted while cal is high.
+
+The effect of the resistor corner was read from the pair_choice deck at two
+pairs of corners that differ only in the resistor and capacitor corner. The
+results are given in the following table.
+
+============  =======  =====  ======  ============  =========  ====
+corner        process  temp   R, C    loop current  step (mV)  code
+                       (C)            (uA)
+============  =======  =====  ======  ============  =========  ====
+ss_cold       ss       0      high    9.22          16.67      13
+ss_low_rc     ss       0      low     12.82         17.53      11
+ff_hot        ff       100    low     10.57         15.28      31
+ff_high_rc    ff       100    high    7.47          14.27      35
+============  =======  =====  ======  ============  =========  ====
+
+The loop current moves by about 40% between the resistor corners, and the
+step by only 5 to 7%, which is the change of VGS1 with its own current. The
+code moves by 2 (ss) and 4 (ff) codes through the pair's voltage at the new
+current. A trim in parallel with a fixed resistor would give a step that
+changes along the code, with the switch resistance in series with each
+unit. A trim of the mirror ratio would give a step of n x kT/q times the
+logarithm of a current ratio, which grows with absolute temperature and
+carries the mismatch of the switched PMOS units. The untrimmed bench finds
+codes 19 (tt), 13 (ss_cold) and 30 (ff_hot), and 11 to 35 at the crossed
+corners of section 7.
 
 5.3 Trim width
 --------------
 
-The kit shifts the lvt threshold by about 19 mV per device between the ss
-and ff corners, and the pair's VGS falls about 1.2 mV/K per device, so the
-untrimmed reference spans about 300 mV over the corners. Six bits of
-16.2 mV at tt (16.6 mV at ss_cold, 15.7 mV at ff_hot, schematic step decks)
-cover it. The code needed is 19 at tt, 13 at ss_cold and 30 at ff_hot, and
-11 to 35 over the crossed corners of section 7, inside the 4 to 59 design
-range. The mismatch spread of the reference (5.4 mV sigma) is about a third
-of a step.
+The trim must cover the spread of the untrimmed reference over process,
+temperature, resistor corner and mismatch. The kit's figures for
+nfet_01v8_lvt come from the continuous models in
+libs.tech/combined of the PDK and are given in the following table.
+
+==============================  ==================================================  ==============
+quantity                        source (file, parameter)                            value
+==============================  ==================================================  ==============
+threshold shift, ss and ff      continuous/parameters_fet_ss.spice and               +-19 mV
+                                parameters_fet_ff.spice,
+                                sw_vth0_sky130_fd_pr__nfet_01v8_lvt
+size factor of that shift       continuous/models_fet.spice, delvto of               1.120 (800/1),
+                                sky130_fd_pr__nfet_01v8_lvt                          1.078 (4/2)
+process sigma, Monte Carlo      continuous/models_global.spice, commented            6 mV
+                                statistics block,
+                                sw_vth0_sky130_fd_pr__nfet_01v8_lvt_mc
+mismatch constant               continuous/models_global.spice,                      5.456 mV um
+                                sw_mm_vth0_sky130_fd_pr__nfet_01v8_lvt
+mismatch sigma per device       constant over sqrt(W L)                              0.19 mV (800/1),
+                                                                                     1.93 mV (4/2)
+==============================  ==================================================  ==============
+
+The pair therefore moves by about 2 x 21.3 mV each way between the ss and ff
+corners. In the pair_choice runs at tt, the built pair takes 805 mV at 0 C,
+756 mV at 27 C and 624 mV at 100 C, so its VGS falls by 0.90 mV/K per device,
+and the step falls from 16.36 to 15.42 mV over the same range. The code
+needed moves from 16 at 0 C to 28 at 100 C at tt. The mismatch of the
+reference at mid code has a sigma of 5.4 mV at tt on the extracted netlist
+(untrimmed bench, 10 samples), which is about a third of a step.
+
+The codes found lie between 11 (ss_low_rc) and 35 (ff_high_rc) over the
+sign-off and crossed corners, a span of 25 codes, and three sigma of
+mismatch adds about one code at each end. Six bits of 14.3 to 17.5 mV leave
+6 codes below and 23 codes above the 10 to 36 that result, inside the 4 to
+59 design range. Five bits would have to hold the same 27 codes in 32, with
+no room for the half step, for the process spread beyond the corners or for
+a shift of the fixed part. The model's calibration spread of section 8 samples the same
+threshold spread and the temperature together.
 
 5.4 Output capacitance and stability
 ------------------------------------
 
-The output pole is dominant at every load. At 0.1 mA M5 and the pass device
-are in moderate inversion, so the gate pole falls to about 3 MHz. The output
-holds 2.4 nF of cap_mim_m3_1 (1300 units of 30 x 30 um, about 1.2 mm2),
-which gives 52.8 to 57.6 degrees at 0.1 mA. At 5 mA the gate pole moves to
-35 to 41 MHz and the margin is above 80 degrees.
+The output pole is dominant at every load, and the light load sets the
+capacitor. At 0.1 mA M5 and the pass device are in moderate inversion, so
+the gate pole falls to 2.8 to 3.1 MHz against a crossover of 1.7 to 2.3 MHz
+(loop bench). The output holds 2.4 nF of cap_mim_m3_1 (1300 units of
+30 x 30 um, about 1.2 mm2), which gives 52.8 to 57.6 degrees at 0.1 mA and
+54.6 to 63.2 degrees with no load, where the 1 uA bleed keeps the pass
+device conducting. At 5 mA the gate pole moves to 35 to 41 MHz and the
+margin is above 80 degrees. With a 0.35 um pass device, 2.0 nF left 45.0
+degrees at 0.1 mA and ff_hot, and 2.7 nF was needed for the wider device
+(design notes 2.11). The 0.3 um device with 2.4 nF keeps 7.8 degrees of
+margin at the worst corner.
 
 5.5 Headroom at 1.62 V
 ----------------------
 
-The pass device's gate is also the drain of the inp input devices, so it
-must stay at least 100 mV above the pair's common source at 5 mA and
-ss_cold. The pass device is pfet_01v8 at L = 0.3 um (40 units of 90/0.3,
-N = 40 against M5). At L = 0.15 um its mirror ratio collapsed with
-drain-induced barrier lowering and the loop stopped regulating at 5 mA, and
-the longer device also raises the PSRR. The input devices are nfet_01v8
-(inn 200/1, inp 100/1 and the integrator's M6 800/1), sized for a VGS that
-keeps the common source low. At ss_cold and 5 mA the inp side keeps 132 mV
-and the inn device 295 mV.
+The pass device's gate is also the drain of the inp input device, so at
+5 mA and ss_cold both input devices must keep at least 100 mV of VDS. The
+pass device is pfet_01v8 at L = 0.3 um (40 units of 90/0.3, N = 40 against
+M5). At L = 0.15 um its mirror ratio collapsed with drain-induced barrier
+lowering and the loop stopped regulating at 5 mA, and the longer device also
+raises the PSRR. The input devices are nfet_01v8 (inn 200/1, inp 100/1 and
+the integrator's M6 800/1), sized for a VGS that keeps the common source
+low. The headroom deck and the psrr bench at 5 mA read the figures in the
+following table.
+
+======================================  =======  =======  =======
+figure at 5 mA (mV)                     tt       ss_cold  ff_hot
+======================================  =======  =======  =======
+input supply (V)                        1.80     1.62     1.98
+VDS of the inp device                   373      132      700
+VDS of the inn device                   507      295      802
+pass device VSG                         1011     1086     848
+pass device threshold                   948      1017     795
+pass device overdrive (VSG - Vth)       63       69       53
+pass device VDSAT                       118      114      130
+pass device VSD                         697      526      882
+======================================  =======  =======  =======
+
+At ss_cold the inp side keeps 132 mV, 32 mV above the 100 mV design floor,
+and the pass device needs only 69 mV of overdrive, so it stays in saturation
+with 412 mV of VSD above its VDSAT. The psrr bench at ss_cold
+(``signoff sim signoff/vitreg.toml psrr --corner ss_cold --samples 0``) read
+the same 132.5 and 295.2 mV.
 
 5.6 Noise
 ---------
@@ -297,18 +408,68 @@ The bias start-up stayed within 1.9 us of the input reaching 1.62 V at every
 crossing and both ramps, and the phase margin with no load was at least
 51.4 degrees.
 
-8 Open items
+8 Calibration spread on the model
+=================================
+
+The Verilog-A model runs the calibration over sampled thresholds and
+temperatures, which the transistor benches cannot afford. ``make calspread``
+runs the command bench of benches/calspread.toml at tt, ss_cold and ff_hot.
+At each corner it derives the model's parameters from block runs at that
+corner (extracted reference core, amplifier, pass device and comparator as
+schematics), then runs the logic's search on operating points of the model
+for 500 samples from a fixed seed. Each bit from 5 to 0 is set and cleared
+when the comparator reports VREF above VBG, then cal falls, which inserts
+the half step, and done rises, which opens the filter. The error is the
+output minus vbg at a 1 mA load.
+
+Each sample draws the threshold offset of the lvt pair (dvth_pair, applied
+to both devices), that of M1 (dvth_m1) and a temperature uniform from 0 to
+100 C. At tt a process shift with a sigma of 6.33 mV (the kit's 19 mV corner
+shift taken as three sigma) is common to the pair and M1, scaled by the size
+factors of section 5.3. At ss_cold and ff_hot the corner holds the process
+shift and the samples carry mismatch only. The mismatch sigmas are those of
+section 5.3, 0.19 mV for each pair device and 1.93 mV for M1. Mobility,
+resistor and PMOS mirror spread and the comparator's offset are not sampled,
+and the model's temperature terms are fitted at the corner temperature and
+25 K either side, so samples far from it extrapolate them. The results are
+given in the following table.
+
+=========================  ======  =======  ======
+figure (500 samples)       tt      ss_cold  ff_hot
+=========================  ======  =======  ======
+failed simulations         0       0        0
+error mean (mV)            +0.38   +0.37    -0.09
+error sigma (mV)           4.51    4.47     4.51
+error min (mV)             -8.00   -7.62    -7.98
+error max (mV)             +8.16   +8.17    +7.84
+outside 40 mV              0       0        0
+codes found                14-31   13-26    17-30
+samples at code 0 or 63    0       0        0
+=========================  ======  =======  ======
+
+The error spreads over one step, centred by the half step, as a truncating
+search leaves it, and every sample lies at least 31.8 mV inside the
+specification's 40 mV. The codes stay 9 codes or more inside the design
+range of 4 to 59. At ss_cold the codes run from 13 at 0 C to 26 at 100 C,
+which the transistor benches also find at ss_cold and ss_hot (sections 3
+and 7). The record with the histograms and the code counts is
+doc/calspread.txt, and the histogram is plotted by
+benches/calspread_record.py from that record.
+
+.. image:: img/calspread.png
+
+9 Open items
 ============
 
 The open items are listed in signoff/pending. Every binding transistor row
 is met on the extracted reference core at every corner and under mismatch.
 The PSRR stretch row (30 dB) is missed at tt (29.9 dB) and ss_cold (23.8 dB)
-after four recorded attempts on the schematic (design notes 2.11). The
-Verilog-A model, the logic bench, reset test and flow, and the model and
-logic faults are not built yet.
+after four recorded attempts on the schematic (design notes 2.11). The model,
+logic bench, reset test, flow and fault items stand there until their rows
+pass.
 
-9 Plots
-=======
+10 Plots
+========
 
 The plots in doc/img are generated by doc/make_plots.py from the tables of
 the CI run named in section 1, and the layout picture by

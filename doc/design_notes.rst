@@ -62,7 +62,11 @@ detector devices are now nfet_01v8_lvt.
 
 At W/L = 40/4 and 10 uA the two lvt diodes took about 1.0 V, which left no
 trim range below 1.10 V. The pair is now 800/1 at 20 uA, in deep weak
-inversion, and takes about 0.79 V at tt.
+inversion. The pair_choice deck of ``make alternatives`` reads 756 mV at tt,
+839 mV at ss_cold and 594 mV at ff_hot for the pair as built (the first hand
+estimate was 0.79 V at tt). Its VGS falls by 0.90 mV/K per device at tt,
+against the 1.2 mV/K of the plan, so ff_hot calibrates near code 30 rather
+than 55.
 
 1.8 Resistor devices as the layout draws them
 ---------------------------------------------
@@ -534,3 +538,14 @@ M5 at the pass device's length, so the fault draws the pass device and M3 to
 M5 at 0.15 um together, which keeps the mirror ratio. In a patched copy the
 transistors read 17.0, 9.4 and 21.8 dB and the model 17.3, 9.4 and 21.8 dB at
 tt, ss_cold and ff_hot.
+
+6.7 Calibration spread read with a changing model
+-------------------------------------------------
+
+The first ``make calspread`` run at tt read -15.7 to +0.5 mV (mean -7.3 mV),
+about a half step low, and one of its samples rerun alone read -6.4 mV where
+the run had read -13.8 mV. The compiled model and the core model file were
+rebuilt while that run was going, and the next run stopped on a parameter
+name that the rebuilt core model had and the derived file lacked. The
+command now copies the compiled model and the core model file into its run
+folder before it derives the parameters, so one run reads one model.

@@ -92,7 +92,9 @@ fixed in the plan, and the table below gives the run that now covers it.
      - blocks a requirement of the check
      - The second circuit fault changes a block parameter that the model
        reads, so the model's figure moves and a transistor row catches it.
-     - open until the model exists; listed in signoff/pending
+       The slip is the pass device and its mirror at L = 0.15 um (R4.3).
+     - faults check of signoff/vitreg.toml: the patched copy fails psrr_1m
+       on the transistors and model_psrr_own on the model
 
 2 Second review of the plan
 ===========================
@@ -212,10 +214,8 @@ reference core unless the schematic is named.
 ==============================
 
 A reading of the remaining work against the design and the tools'
-documentation reported four faults. The two that bear on the drawn
-reference core are below. The other two (the model's own PSRR row and the
-logic bench's corner) belong to the model and the logic, which are not built
-yet and stand in signoff/pending.
+documentation reported four faults. The first two bear on the drawn
+reference core, and the other two on the model and the logic bench.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +235,31 @@ yet and stand in signoff/pending.
      - A fault that patches a built source (layout script, schematic, RTL)
        without a build key simulates the old build, so nothing fails.
      - blocks the check
-     - The layout fault has build = "make layout", which rebuilds the cells
-       from the patched script in the fault copy. The model and logic
-       faults will carry their own build keys.
-     - faults check of signoff/vitreg_ref.toml (LVS fails on the copy)
+     - Each fault that patches a built source has a build key: "make
+       layout" for the layout fault, "make netlists model" for the
+       short-channel pass fault, and "make cosim" for the logic fault,
+       which rebuilds the d_cosim library from the patched RTL.
+     - faults check of signoff/vitreg_ref.toml (LVS fails on the copy) and
+       of signoff/vitreg.toml
+   * - R4.3
+     - The model's fault. psrr_delta_db is model minus transistors, and both
+       take the faulty block, so the difference stays near zero. The output
+       capacitor's multiplier moves PSRR at 1 MHz by about 0.1 dB, because
+       the loop gain (about 64 mS at tt and 5 mA) dominates the capacitor's
+       12.6 mS.
+     - the fault would not move a model figure
+     - The model's own PSRR at 1 MHz and 5 mA gets an own row
+       (model_psrr_own) at the specification's 20 dB. The fault draws the
+       pass device and its M3 to M5 mirror at L = 0.15 um (design notes
+       6.6), and two named entries with one patch expect psrr_1m and
+       model_psrr_own to fail.
+     - faults check of signoff/vitreg.toml, entries
+       pass_short_channel_transistors and pass_short_channel_model
+   * - R4.4
+     - The logic bench around the model. A command with no_corners has no
+       corner to run the blocks at, so the model's parameters could only be
+       typed in.
+     - weakens the model rule
+     - The logic bench derives the parameters from block runs at tt, the
+       corner of its row, with the same derivation as the model bench.
+     - logicbench bench, row logic_bench at tt

@@ -61,8 +61,12 @@ Two commands do all the set-up on a fresh machine, each installing the Python pa
 | `make check` | unit tests, then `signoff run` of signoff/vitreg_ref.toml (the drawn reference core) and of signoff/vitreg.toml (the regulator), and the pending list |
 | `make crossings` | the shortest benches of each block at six crossed corners outside the sign-off set, recorded in doc/crossings.txt (too long for CI) |
 | `make layout-picture` | the PNG of the reference core's layout in doc/img |
+| `make model` | the Verilog-A model of the core, compiled by OpenVAF into build/model (also part of every build) |
+| `make flow` | the calibration logic through the stock OpenROAD flow on sky130hd, routed and timed at the slow and fast corners, in build/flow |
+| `make alternatives` | the device-choice and headroom decks behind the datasheet's design choices, recorded in doc/alternatives.txt |
+| `make calspread` | the calibration on the model over sampled thresholds and temperatures at the three corners, recorded in doc/calspread.txt and doc/img/calspread.png (too long for CI) |
 
-CI runs `bash .ci/run`, which installs the system and Python packages it uses and then calls `make check`. The design tools must be on the PATH: ngspice 45 (with Verilator for d_cosim), xschem, Verilator, Magic, netgen, KLayout and signoff, with the SKY130 PDK under `$PDK_ROOT`.
+CI runs `bash .ci/run`, which installs the system and Python packages it uses and then calls `make check`. The design tools must be on the PATH: ngspice 45 (with Verilator for d_cosim), xschem, Verilator, Magic, netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenSTA, and signoff, with the SKY130 PDK under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`.
 
 ## Repository
 
@@ -74,7 +78,9 @@ The folders hold the following.
 | layout/ | Magic Tcl scripts of the reference core (ref_bias, ref_stage and the top cell vitreg_ref) and the layout picture script |
 | spice/ | levels above: vitreg_ref, vitreg_core, vitreg, and vitreg_logic (d_cosim and kit standard cells) |
 | rtl/ | calibration logic vitreg_cal and its d_cosim wrapper |
-| benches/ | ngspice decks, the measurement script and the crossed-corner configuration |
+| model/ | Verilog-A model of the core and the subcircuit that puts it in place of the transistors |
+| flow/ | OpenROAD flow script, its configuration, constraints and timing script for vitreg_cal |
+| benches/ | ngspice decks, measurement scripts, the model's parameter derivation and bench, the logic bench, the reset test, the calibration spread and the configurations of the make targets outside CI |
 | signoff/ | sign-off configurations of the regulator and of the drawn reference core, the locked limits and the pending list |
 | tests/ | unit tests, and planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes and plots |
