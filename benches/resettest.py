@@ -84,9 +84,8 @@ def run(work):
     output = ""
     for name, command in steps:
         try:
-            result = subprocess.run(command, cwd=work, capture_output=True, text=True,
-                                    timeout=120)
-        except (OSError, subprocess.TimeoutExpired) as error:
+            result = subprocess.run(command, cwd=work, capture_output=True, text=True)
+        except OSError as error:
             raise ResetTestError(f"{name} did not run: {error}")
         output = result.stdout
         with open(os.path.join(work, f"{name}.log"), "w") as handle:

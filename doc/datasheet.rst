@@ -279,7 +279,7 @@ mismatch adds about one code at each end. Six bits of 14.3 to 17.5 mV leave
 6 codes below and 23 codes above the 10 to 36 that result, inside the 4 to
 59 design range. Five bits would have to hold the same 27 codes in 32, with
 no room for the half step, for the process spread beyond the corners or for
-a shift of the fixed part. The model's calibration spread of section 8 samples the same
+a shift of the fixed part. The model's calibration spread of section 9 samples the same
 threshold spread and the temperature together.
 
 5.4 Output capacitance and stability
@@ -408,7 +408,62 @@ The bias start-up stayed within 1.9 us of the input reaching 1.62 V at every
 crossing and both ramps, and the phase margin with no load was at least
 51.4 degrees.
 
-8 Calibration spread on the model
+8 Model and calibration logic
+=============================
+
+8.1 Verilog-A model
+-------------------
+
+The core has a Verilog-A model (model/vitreg.va, compiled by OpenVAF) with
+the ports of vitreg_core. It holds the Vth/R current with its temperature and
+threshold terms, the lvt pair's VGS, the trim segment against code and cal,
+the filter and its bypass, the comparator as a smooth function of VREF - VBG,
+the error amplifier with its offset integrator, the pass device's square law
+with its output conductance and capacitances, and the output capacitor and
+bleed. Every parameter is derived at the corner by benches/model_params.py
+from block runs with the ports held at the transistor core's operating point
+(calibrated code, 5 mA, done high), and none is kept from an earlier run.
+The model bench runs the transistor core's PSRR, derives the parameters, and
+runs the model's PSRR in the same fixture. The results are given in the
+following table.
+
+====================================  =========  =======  =======  =======
+figure at 1 MHz, 5 mA                 limit      tt       ss_cold  ff_hot
+====================================  =========  =======  =======  =======
+PSRR, transistors (dB)                20         29.86    23.83    33.74
+PSRR, model (dB)                      20 (own)   30.78    25.22    34.97
+model minus transistors (dB)          +-3        +0.92    +1.39    +1.23
+calibrated code, transistors/model               19/19    13/13    30/30
+====================================  =========  =======  =======  =======
+
+8.2 Calibration logic
+---------------------
+
+The calibration logic (rtl/vitreg_cal.sv) is checked in three ways. The
+logic bench runs the RTL in ngspice through d_cosim, between the kit's
+buffer cells, around the model with its parameters from block runs at tt.
+Its ten cases draw the pair and M1 offsets from a fixed seed so that the
+expected codes spread over the whole range, 0 and 63 included, and each case
+checks the code that the model's own search predicts, done on the 25th clock
+edge after reset with cal falling one edge earlier, the code held after
+done, and a reset in mid-search that starts the search again. The reset test
+runs the RTL in Icarus from unknown registers and counts unknown or floating
+outputs after reset. The flow takes vitreg_cal through the stock OpenROAD
+flow on sky130hd and times the routed design at the slow Liberty view
+(ss, 1.60 V, 100 C) and the fast one (ff, 1.95 V, -40 C), one at a time, with
+a 5% derate. The results are given in the following table.
+
+==================================  =====  ============  ==========
+figure                              limit  result        bench
+==================================  =====  ============  ==========
+logic bench failures (10 cases)     0      0             logicbench
+unknown outputs after reset         0      0             resettest
+violations after routing            0      0             flow
+setup slack, slow / fast (ns)       0      797 / 799     flow
+hold slack, slow / fast (ns)        0      1.09 / 0.20   flow
+==================================  =====  ============  ==========
+
+9 Calibration spread on the model
 =================================
 
 The Verilog-A model runs the calibration over sampled thresholds and
@@ -458,17 +513,18 @@ benches/calspread_record.py from that record.
 
 .. image:: img/calspread.png
 
-9 Open items
-============
+10 Open items
+=============
 
-The open items are listed in signoff/pending. Every binding transistor row
-is met on the extracted reference core at every corner and under mismatch.
-The PSRR stretch row (30 dB) is missed at tt (29.9 dB) and ss_cold (23.8 dB)
-after four recorded attempts on the schematic (design notes 2.11). The model,
-logic bench, reset test, flow and fault items stand there until their rows
-pass.
+The open items are listed in signoff/pending. Every binding row is met at
+every corner and under mismatch, and every planted fault is caught. The one
+item left is the PSRR stretch row (30 dB), which gates nothing and is missed
+at tt (29.9 dB) and ss_cold (23.8 dB) after four recorded attempts on the
+schematic (design notes 2.11 and 5.7). The extraction of the reference core
+is capacitance only, so wire resistance is not simulated, and signoff runs
+no antenna check on the drawn core.
 
-10 Plots
+11 Plots
 ========
 
 The plots in doc/img are generated by doc/make_plots.py from the tables of

@@ -523,8 +523,8 @@ term read +5.3 dB at ff_hot. The factor now includes that term.
 ---------------------------------
 
 A softplus built on limexp cut the tail current by 17% and read +3.1 dB at
-ff_hot. The softplus is now written in the form max(x, 0) + w ln(1 +
-exp(-|x|/w)), which never overflows and keeps the current.
+ff_hot. The softplus is now written as ``max(x, 0) + w ln(1 + exp(-abs(x)/w))``,
+which never overflows and keeps the current.
 
 6.6 A shorter pass device raised the PSRR
 -----------------------------------------
