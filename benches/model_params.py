@@ -442,45 +442,38 @@ print v(vref) v(xref.trim) v(xref.sense)
 # Reading the printed points
 # ------------------------------------------------------------------------------
 
-def points_from_log(path):
-    """Values printed after each 'point NAME' line of a log."""
-    points = {}
+def sections_from_log(path, heading):
+    """Values printed under each heading line, keyed by heading(words)."""
+    sections = {}
     current = None
     with open(path) as handle:
         for line in handle:
             stripped = line.strip()
-            if stripped.startswith("point "):
-                current = stripped.split()[1]
-                points[current] = {}
+            key = heading(stripped.split())
+            if key is not None:
+                current = key
+                sections[current] = {}
                 continue
             match = PRINTED.match(stripped)
             if match and current is not None:
                 value = float(match.group(2))
                 if match.group(3) is not None:
                     value = complex(value, float(match.group(3)))
-                points[current][match.group(1).lower()] = value
-    return points
+                sections[current][match.group(1).lower()] = value
+    return sections
+
+
+def points_from_log(path):
+    """Values printed after each 'point NAME' line of a log."""
+    return sections_from_log(
+        path, lambda words: words[1] if len(words) >= 2 and words[0] == "point" else None)
 
 
 def drives_from_log(path, marker):
     """Values printed after each 'MARKER PORT [FREQUENCY]' line of a log."""
-    blocks = {}
-    current = None
-    with open(path) as handle:
-        for line in handle:
-            stripped = line.strip()
-            words = stripped.split()
-            if words and words[0] == marker and len(words) >= 2:
-                current = " ".join(words[1:])
-                blocks[current] = {}
-                continue
-            match = PRINTED.match(stripped)
-            if match and current is not None:
-                value = float(match.group(2))
-                if match.group(3) is not None:
-                    value = complex(value, float(match.group(3)))
-                blocks[current][match.group(1).lower()] = value
-    return blocks
+    return sections_from_log(
+        path, lambda words: " ".join(words[1:]) if len(words) >= 2 and words[0] == marker
+        else None)
 
 
 def block(blocks, name):

@@ -469,6 +469,7 @@ hold slack, slow / fast (ns)        0      1.09 / 0.20   flow
 The Verilog-A model runs the calibration over sampled thresholds and
 temperatures, which the transistor benches cannot afford. ``make calspread``
 runs the command bench of benches/calspread.toml at tt, ss_cold and ff_hot.
+The figures below come from its run on the sources of commit 058686b.
 At each corner it derives the model's parameters from block runs at that
 corner (extracted reference core, amplifier, pass device and comparator as
 schematics), then runs the logic's search on operating points of the model
