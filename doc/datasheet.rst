@@ -31,10 +31,9 @@ reference stage) is drawn in Magic, and every whole-circuit figure below is
 simulated with its extracted netlist (capacitance only). The error amplifier,
 the pass device and the comparator are schematic netlists with junction areas
 and estimated wire loads. Unless another run is named, the figures come from
-the CI run of ``make check`` at commit 0f9d7bc, which ran
-``signoff run signoff/vitreg_ref.toml`` (SIGNOFF PASS) and
-``signoff run signoff/vitreg.toml`` (SIGNOFF OPEN, on the model, logic and
-flow items only).
+the CI run of ``make check`` at commit 8c6187a, which ran
+``signoff run signoff/vitreg_ref.toml`` and ``signoff run
+signoff/vitreg.toml``. Both ended in SIGNOFF PASS.
 
 2 Pins
 ======
@@ -424,8 +423,8 @@ bleed. Every parameter is derived at the corner by benches/model_params.py
 from block runs with the ports held at the transistor core's operating point
 (calibrated code, 5 mA, done high), and none is kept from an earlier run.
 The model bench runs the transistor core's PSRR, derives the parameters, and
-runs the model's PSRR in the same fixture. The results are given in the
-following table.
+runs the model's PSRR in the same fixture. The results of the CI run are
+given in the following table.
 
 ====================================  =========  =======  =======  =======
 figure at 1 MHz, 5 mA                 limit      tt       ss_cold  ff_hot
@@ -451,7 +450,7 @@ runs the RTL in Icarus from unknown registers and counts unknown or floating
 outputs after reset. The flow takes vitreg_cal through the stock OpenROAD
 flow on sky130hd and times the routed design at the slow Liberty view
 (ss, 1.60 V, 100 C) and the fast one (ff, 1.95 V, -40 C), one at a time, with
-a 5% derate. The results are given in the following table.
+a 5% derate. The results of the CI run are given in the following table.
 
 ==================================  =====  ============  ==========
 figure                              limit  result        bench

@@ -93,8 +93,10 @@ fixed in the plan, and the table below gives the run that now covers it.
      - The second circuit fault changes a block parameter that the model
        reads, so the model's figure moves and a transistor row catches it.
        The slip is the pass device and its mirror at L = 0.15 um (R4.3).
-     - faults check of signoff/vitreg.toml: the patched copy fails psrr_1m
-       on the transistors and model_psrr_own on the model
+     - faults check of signoff/vitreg.toml in the CI run at commit
+       8c6187a: the patched copy read psrr_1m of 9.39 dB at ss_cold on the
+       transistors and model_psrr_own of 9.38 dB at ss_cold on the model,
+       against 23.8 and 25.2 dB without the fault
 
 2 Second review of the plan
 ===========================

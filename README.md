@@ -25,7 +25,7 @@ vitreg is a fully on-chip, capacitor-less low-noise LDO regulator in SKY130 for 
 
 ## Results
 
-The figures below come from the CI run of `make check` at commit 0f9d7bc: `signoff run signoff/vitreg.toml` at the three locked corners, tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 100 C, low R and C). The reference core is simulated from its extracted layout (capacitance only), and the error amplifier, pass device and comparator from their schematic netlists with junction areas and estimated wire loads. signoff's own table labels these rows "schematic", because not every block is drawn. Each row names the bench that made it. The whole table, with margins, is in the datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
+The figures below come from the CI run of `make check` at commit 8c6187a: `signoff run signoff/vitreg.toml` at the three locked corners, tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 100 C, low R and C). The reference core is simulated from its extracted layout (capacitance only), and the error amplifier, pass device and comparator from their schematic netlists with junction areas and estimated wire loads. signoff's own table labels these rows "schematic", because not every block is drawn. The model rows come from the Verilog-A model with its parameters derived from block runs at the same corner. Each row names the bench that made it. The whole table, with margins, is in the datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -44,8 +44,15 @@ The figures below come from the CI run of `make check` at commit 0f9d7bc: `signo
 | bias start-up after 1.62 V, 10 us and 1 ms ramps | at most 8 us | 0 / 0 us | 0.03 / 0 us | 0 / 0 us | biasstart |
 | reference at mid code minus 1.10 V (untrimmed) | reported | +211 mV | +299 mV | +28 mV | untrimmed |
 | output error at no load / 0.1 mA / 5 mA (own rows) | within 40 mV | +2.6 / +2.4 / +1.7 mV | -6.1 / -6.2 / -7.1 mV | -2.4 / -2.6 / -3.3 mV | accuracy |
+| PSRR at 1 MHz, 5 mA, model minus transistors | within 3 dB | +0.92 dB | +1.39 dB | +1.23 dB | model |
+| PSRR at 1 MHz, 5 mA, model alone (own row) | at least 20 dB | 30.8 dB | 25.2 dB | 35.0 dB | model |
+| logic bench failures, RTL around the model (10 cases) | 0 | 0 | | | logicbench |
+| unknown outputs after reset in Icarus | 0 | 0 | | | resettest |
+| violations after routing, stock OpenROAD flow | 0 | 0 | | | flow |
+| setup / hold slack, slow Liberty view, 5% derate | at least 0 ns | 797 / 1.09 ns | | | flow |
+| setup / hold slack, fast Liberty view, 5% derate | at least 0 ns | 799 / 0.20 ns | | | flow |
 
-The drawn reference core has its own configuration, signoff/vitreg_ref.toml, which ended in SIGNOFF PASS in the same CI run: no DRC error in Magic or in the kit's KLayout deck, an LVS match, start-up within 0.03 us of the input reaching 1.62 V at every corner and both ramps on the extracted netlist, and the layout fault caught. The regulator's verdict is SIGNOFF OPEN. Every binding transistor row is met at every corner and under mismatch. The PSRR stretch row (30 dB) is missed at tt and ss_cold and gates nothing. The parts that are not built yet (the Verilog-A model, the logic bench, reset test and flow, and the model and logic faults) stand in [signoff/pending](signoff/pending) with their reasons.
+The drawn reference core has its own configuration, signoff/vitreg_ref.toml. In the same CI run both configurations ended in SIGNOFF PASS. The reference core showed no DRC error in Magic or in the kit's KLayout deck, an LVS match, start-up within 0.03 us of the input reaching 1.62 V at every corner and both ramps on the extracted netlist, and the layout fault caught. The regulator met every binding row at every corner and under mismatch, and its four planted faults were caught (comparator inputs swapped, the pass device and its mirror at L = 0.15 um on the transistors and on the model, and the inverted bit-clear decision in the logic). The PSRR stretch row (30 dB) is missed at tt and ss_cold and gates nothing. It stands in [signoff/pending](signoff/pending), which CI prints. The whole CI run took 27 minutes on 8 cores.
 
 ## Sign-off
 
