@@ -19,8 +19,6 @@ import model_params
 import spread_stats
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
-FIXTURE = "benches/core_fixture.inc"
-CORE = "spice/vitreg_core.spice"
 CORE_MODEL = "model/vitreg_core_model.spice"
 OSDI = "build/model/vitreg.osdi"
 
@@ -71,46 +69,22 @@ def draw_samples(count, seed, process):
 # ------------------------------------------------------------------------------
 
 def model_fixture(folder):
-    """The core fixture's drivers around the model, without its own search."""
-    with open(os.path.join(ROOT, FIXTURE)) as handle:
-        text = handle.read()
-    if f".include {CORE}" not in text or ".control" not in text:
-        raise RuntimeError(f"{FIXTURE} no longer has its core include and search")
+    """The core fixture's drivers around a copy of the model's core file,
+    without the fixture's own search."""
     core = os.path.join(folder, os.path.basename(CORE_MODEL))
     shutil.copyfile(os.path.join(ROOT, CORE_MODEL), core)
-    text = text.replace(f".include {CORE}", f".include {core}")
-    text = text[:text.index(".control")]
-    path = os.path.join(folder, "fixture_model.inc")
-    with open(path, "w") as handle:
-        handle.write(text)
-    return path
+    return model_params.core_fixture(folder, core, search=False, name="fixture_model.inc")
 
 
 # Each operating point starts from an empty plot, so a failed one leaves no
 # stale vout behind and its sample line comes out garbled.
+SAMPLE_SEARCH = model_params.search_control(before_op="  option temp = {temp:.4f}\n  destroy all\n")
 SAMPLE = """
 * sample {index}
 alterparam dvth_pair = {dvth_pair:.6e}
 alterparam dvth_m1 = {dvth_m1:.6e}
 alterparam calon = 1
-set trial = 0
-let bit = 5
-dowhile bit >= 0
-  let weight = 2^bit
-  let next = $trial + weight
-  set trial = "$&next"
-  alterparam code = $trial
-  reset
-  option temp = {temp:.4f}
-  destroy all
-  op
-  if v(cmp) > v(vin)/2
-    let next = $trial - weight
-    set trial = "$&next"
-  end
-  let bit = bit - 1
-end
-alterparam code = $trial
+""" + SAMPLE_SEARCH + """alterparam code = $trial
 alterparam calon = 0
 reset
 option temp = {temp:.4f}

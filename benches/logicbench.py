@@ -5,7 +5,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -70,34 +69,13 @@ class BenchError(Exception):
 # ngspice
 # ------------------------------------------------------------------------------
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERROR_MARKS = ("simulation(s) aborted", "no convergence", "timestep too small",
-               "could not find", "segmentation fault")
-
-
 def run_ngspice(folder, name, text):
-    """Run one deck in its own folder and return what it printed."""
-    os.makedirs(folder, exist_ok=True)
-    model_params.spiceinit(folder, osdi=True)
-    deck = os.path.join(folder, f"{name}.sp")
-    log = os.path.join(folder, f"{name}.log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    with open(log, "w") as handle:
-        handle.write(output)
-    if result.returncode != 0:
-        raise BenchError(f"{name}: ngspice exited {result.returncode}, see {log}")
-    for line in output.splitlines():
-        lower = line.strip().lower()
-        if lower.startswith("error") or any(mark in lower for mark in ERROR_MARKS):
-            raise BenchError(f"{name}: {line.strip()} (see {log})")
-    return output
+    """Run one deck with the model loaded and return its whole output."""
+    return model_params.run_ngspice(folder, name, text, osdi=True)
 
 
 def printed(output, name):
-    values = re.findall(rf"^{name}\s*=\s*({NUMBER})\s*$", output, flags=re.MULTILINE)
+    values = re.findall(rf"^{name}\s*=\s*({model_params.NUMBER})\s*$", output, flags=re.MULTILINE)
     if not values:
         raise BenchError(f"nothing printed for {name}")
     return [float(value) for value in values]
@@ -149,27 +127,10 @@ rload vout 0 1.1k
 """
 
 
-# Successive approximation as the logic makes it: a bit is cleared when cmp
-# is high, i.e. VREF is above VBG.
-SEARCH = """set trial = 0
-let bit = 5
-dowhile bit >= 0
-  let weight = 2^bit
-  let next = $trial + weight
-  set trial = "$&next"
-  alterparam code = $trial
-  reset
-  op
-  let ratio = v(cmp)/v(vin)
-  echo "trial_ratio = $&ratio"
-  if v(cmp) > v(vin)/2
-    let next = $trial - weight
-    set trial = "$&next"
-  end
-  let bit = bit - 1
-end
-echo "expected_code = $trial"
-"""
+# The logic's search, with each trial's comparator level printed
+SEARCH = model_params.search_control(
+    after_op='  let ratio = v(cmp)/v(vin)\n  echo "trial_ratio = $&ratio"\n'
+) + 'echo "expected_code = $trial"\n'
 
 # Output at codes 0 and 31 with no offset and with 10 mV on the pair. The
 # output can't follow the reference to the top code, which lies above the

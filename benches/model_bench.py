@@ -19,19 +19,11 @@ def main():
     settings = mp.environment()
     folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
 
-    # Transistors, as the psrr bench runs them
-    transistors = os.path.join(folder, "transistors")
-    os.makedirs(transistors, exist_ok=True)
-    deck = mp.psrr_deck(settings, "vitreg psrr on transistors",
-                        os.path.join(mp.ROOT, mp.CORE_FIXTURE),
-                        extra=f".include {settings['netlist']}", nodes=False)
-    mp.run_deck(transistors, "psrr", deck)
-    transistor_code = mp.read_code(os.path.join(transistors, "psrr.log"))
-    transistor_psrr = psrr_from(transistors, "psrr.txt")
-
-    # Parameters from the block runs
+    # Parameters from the block runs. Their first run is the transistor core
+    # in the psrr bench's circuit, which also gives the transistors' PSRR.
     parameters = os.path.join(folder, "parameters")
     derived = mp.derive(parameters)
+    transistor_psrr = psrr_from(parameters, "psrr.txt")
 
     # Model in the same fixture
     model = os.path.join(folder, "model")
@@ -43,8 +35,7 @@ def main():
     model_vout = mp.take_real(printed, "v(vout)")
 
     print(f"transistor_psrr_db = {transistor_psrr:.4f}")
-    print(f"transistor_code = {transistor_code}")
-    print(f"params_code = {derived['code']}")
+    print(f"transistor_code = {derived['code']}")
     print(f"model_code = {model_code}")
     print(f"model_vout_mv = {model_vout * 1e3:.3f}")
     print(f"psrr_db = {model_psrr:.4f}")

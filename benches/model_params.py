@@ -39,18 +39,21 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINTED = re.compile(rf"^(\S+)\s*=\s*({NUMBER})(?:\s*,\s*({NUMBER}))?\s*$")
 
 
+def printed_value(match):
+    """The real or complex value of one PRINTED match."""
+    value = float(match.group(2))
+    if match.group(3) is not None:
+        value = complex(value, float(match.group(3)))
+    return value
+
+
 def parse_printed(text):
     """Values printed as 'name = value' or 'name = real,imaginary'."""
     values = {}
     for line in text.splitlines():
         match = PRINTED.match(line.strip())
-        if not match:
-            continue
-        name = match.group(1).lower()
-        value = float(match.group(2))
-        if match.group(3) is not None:
-            value = complex(value, float(match.group(3)))
-        values[name] = value
+        if match:
+            values[match.group(1).lower()] = printed_value(match)
     return values
 
 
@@ -84,25 +87,34 @@ def spiceinit(folder, osdi=False):
         handle.write("\n".join(lines) + "\n")
 
 
-def run_deck(folder, name, text, osdi=False):
-    """Run one deck in `folder` and return what it printed."""
+ERROR_MARKS = ("simulation(s) aborted", "no convergence", "timestep too small",
+               "could not find", "segmentation fault")
+
+
+def run_ngspice(folder, name, text, osdi=False):
+    """Run one deck in `folder` and return its whole output."""
+    os.makedirs(folder, exist_ok=True)
     spiceinit(folder, osdi)
     deck = os.path.join(folder, f"{name}.sp")
     log = os.path.join(folder, f"{name}.log")
     with open(deck, "w") as handle:
         handle.write(text)
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(log, "w") as handle:
-        handle.write(result.stdout + result.stderr)
     output = result.stdout + result.stderr
+    with open(log, "w") as handle:
+        handle.write(output)
     if result.returncode != 0:
         raise ModelError(f"{name}: ngspice exited {result.returncode}, see {log}")
     for line in output.splitlines():
-        lower = line.lower()
-        if lower.startswith("error") or "simulation(s) aborted" in lower or "no convergence" in lower \
-                or "timestep too small" in lower or "could not find" in lower:
+        lower = line.strip().lower()
+        if lower.startswith("error") or any(mark in lower for mark in ERROR_MARKS):
             raise ModelError(f"{name}: {line.strip()} (see {log})")
-    return parse_printed(output)
+    return output
+
+
+def run_deck(folder, name, text, osdi=False):
+    """Run one deck in `folder` and return what it printed."""
+    return parse_printed(run_ngspice(folder, name, text, osdi))
 
 
 def environment():
@@ -136,14 +148,17 @@ CORE_NODES = {
 }
 
 
-def core_fixture(folder, core_file):
-    """The core fixture with its core netlist swapped for `core_file`."""
+def core_fixture(folder, core_file, search=True, name="core_fixture_model.inc"):
+    """The core fixture with its core netlist swapped for `core_file`, and
+    without its trim search when `search` is false."""
     with open(os.path.join(ROOT, CORE_FIXTURE)) as handle:
         text = handle.read()
-    if f".include {CORE_NETLIST}" not in text:
-        raise ModelError(f"{CORE_FIXTURE} no longer includes {CORE_NETLIST}")
+    if f".include {CORE_NETLIST}" not in text or ".control" not in text:
+        raise ModelError(f"{CORE_FIXTURE} no longer has its core include and search")
     text = text.replace(f".include {CORE_NETLIST}", f".include {core_file}")
-    path = os.path.join(folder, "core_fixture_model.inc")
+    if not search:
+        text = text[:text.index(".control")]
+    path = os.path.join(folder, name)
     with open(path, "w") as handle:
         handle.write(text)
     return path
@@ -174,6 +189,28 @@ set wr_vecnames
 wrdata psrr.txt vin vout
 .endc
 .end
+"""
+
+
+def search_control(before_op="", after_op=""):
+    """The trim search as the logic makes it, on operating points of whatever
+    core the deck holds: each bit from 5 to 0 is set and cleared when cmp is
+    high (VREF above VBG). The code ends in $trial."""
+    return f"""set trial = 0
+let bit = 5
+dowhile bit >= 0
+  let weight = 2^bit
+  let next = $trial + weight
+  set trial = "$&next"
+  alterparam code = $trial
+  reset
+{before_op}  op
+{after_op}  if v(cmp) > v(vin)/2
+    let next = $trial - weight
+    set trial = "$&next"
+  end
+  let bit = bit - 1
+end
 """
 
 
@@ -325,24 +362,20 @@ def offset_netlist(folder, netlist):
     return path
 
 
+def code_levels(vdd, code, cal):
+    """(source, node, level) of the code bits, cal and done."""
+    levels = [(f"vcode{bit}", f"code{bit}", vdd if (code >> bit) & 1 else 0.0) for bit in range(6)]
+    return levels + [("vcal", "cal", vdd * cal), ("vdone", "done", vdd * (1 - cal))]
+
+
 def code_sources(vdd, code, cal):
-    lines = []
-    for bit in range(6):
-        level = vdd if (code >> bit) & 1 else 0.0
-        lines.append(f"vcode{bit} code{bit} 0 dc {level:.10g}")
-    lines.append(f"vcal cal 0 dc {vdd * cal:.10g}")
-    lines.append(f"vdone done 0 dc {vdd * (1 - cal):.10g}")
-    return "\n".join(lines)
+    return "\n".join(f"{source} {node} 0 dc {level:.10g}"
+                     for source, node, level in code_levels(vdd, code, cal))
 
 
 def set_code(vdd, code, cal):
-    lines = []
-    for bit in range(6):
-        level = vdd if (code >> bit) & 1 else 0.0
-        lines.append(f"alter vcode{bit} dc = {level:.10g}")
-    lines.append(f"alter vcal dc = {vdd * cal:.10g}")
-    lines.append(f"alter vdone dc = {vdd * (1 - cal):.10g}")
-    return "\n".join(lines)
+    return "\n".join(f"alter {source} dc = {level:.10g}"
+                     for source, _, level in code_levels(vdd, code, cal))
 
 
 REFERENCE_POINTS = [("low", 0, 0), ("mid", 32, 0)]
@@ -418,14 +451,14 @@ xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vi
 """
 
 
-def pair_deck(settings, netlist, code):
+def pair_deck(settings, netlist, code, offset):
     vdd = settings["vdd"]
     return f"""* vitreg model parameters: pair threshold offset
 .include {settings['header']}
 .include {netlist}
 
 .param dvth_m1_probe = 0
-.param dvth_pair_probe = {DVTH_STEP:g}
+.param dvth_pair_probe = {offset:g}
 vvin vin 0 dc {vdd:.10g}
 {code_sources(vdd, code, 0)}
 xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
@@ -456,10 +489,7 @@ def sections_from_log(path, heading):
                 continue
             match = PRINTED.match(stripped)
             if match and current is not None:
-                value = float(match.group(2))
-                if match.group(3) is not None:
-                    value = complex(value, float(match.group(3)))
-                sections[current][match.group(1).lower()] = value
+                sections[current][match.group(1).lower()] = printed_value(match)
     return sections
 
 
@@ -735,9 +765,8 @@ def measure(out_dir, settings):
     points = points_from_log(os.path.join(out_dir, "params_filter.log"))
     values["filter"] = {name: block(points, name) for name in ("filter_done_high", "filter_done_low")}
 
-    zero = run_deck(out_dir, "params_pair_zero", pair_deck(settings, netlist, code).replace(
-        f"dvth_pair_probe = {DVTH_STEP:g}", "dvth_pair_probe = 0"))
-    offset = run_deck(out_dir, "params_pair_offset", pair_deck(settings, netlist, code))
+    zero = run_deck(out_dir, "params_pair_zero", pair_deck(settings, netlist, code, 0))
+    offset = run_deck(out_dir, "params_pair_offset", pair_deck(settings, netlist, code, DVTH_STEP))
     values["pair"] = {"zero": zero, "offset": offset}
     return values
 
