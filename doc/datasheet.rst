@@ -159,7 +159,8 @@ equals the filtered reference at any load. The output lies within 8 mV of
 The figures of this section that are not from the sign-off benches come from
 ``make alternatives``, which runs the decks of benches/alternatives.toml at
 the sign-off corners and at two crossed corners and writes the printed lines
-to doc/alternatives.txt. The pair_choice deck holds kit devices only (a
+to doc/alternatives.txt. The record was rewritten unchanged by a run on the
+sources of commit 29c9f53. The pair_choice deck holds kit devices only (a
 replica of M1 and R, and the candidate pairs, with the devices of the
 schematics). The headroom deck runs the core with the extracted reference
 core and the other blocks as schematics.
