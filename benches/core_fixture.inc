@@ -22,6 +22,7 @@ vcode2 ncode2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vcode1 ncode1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vcode0 ncode0 0 {vdd*(code-2*floor(code/2))}
 vcal   ncal   0 {vdd*calon}
+vcmpen ncmpen 0 {vdd*calon}
 vdone  ndone  0 {vdd*(1-calon)}
 rcode5 ncode5 code5 1k
 rcode4 ncode4 code4 1k
@@ -30,9 +31,10 @@ rcode2 ncode2 code2 1k
 rcode1 ncode1 code1 1k
 rcode0 ncode0 code0 1k
 rcal   ncal   cal   1k
+rcmpen ncmpen cmpen 1k
 rdone  ndone  done  1k
 
-xdut vin 0 vbg vout fb code5 code4 code3 code2 code1 code0 cal done cmp vitreg_core
+xdut vin 0 vbg vout fb code5 code4 code3 code2 code1 code0 cal cmpen done cmp vitreg_core
 
 * Successive approximation on operating points, with the comparator's own
 * decision, as the logic makes it: a bit is cleared when cmp is high.

@@ -115,9 +115,10 @@ vcode2  code2  0 {{vdd*(floor(code/4)-2*floor(code/8))}}
 vcode1  code1  0 {{vdd*(floor(code/2)-2*floor(code/4))}}
 vcode0  code0  0 {{vdd*(code-2*floor(code/2))}}
 vcal    cal    0 {{vdd}}
+vcmpen  cmpen  0 {{vdd}}
 vdone   done   0 0
 
-xdut vin 0 vbg vout vout code5 code4 code3 code2 code1 code0 cal done cmp vitreg_core
+xdut vin 0 vbg vout vout code5 code4 code3 code2 code1 code0 cal cmpen done cmp vitreg_core
 rload vout 0 1.1k
 
 .control
@@ -238,7 +239,9 @@ rpor    npor    rst_n 1k
 vclk    nclk    0     pulse(0 {{vdd}} {t0:.4f}u 5n 5n 495n 1u)
 rclk    nclk    clk   1k
 
-xdut vin 0 vbg vout clk rst_n code5 code4 code3 code2 code1 code0 done vitreg
+* Leader pins unused: track and follow low, code_in and done_in low
+xdut vin 0 vbg vout clk rst_n 0 0 0 0 0 0 0 0 0
++    code5 code4 code3 code2 code1 code0 done vitreg
 
 * 1 mA load and the sibling inputs on code and done
 rload  vout  0 1.1k

@@ -22,7 +22,9 @@ rbgsrc  vbgsrc  vbg  1k
 vclk    nclk    0    pulse(0 {vdd} {t0} 5n 5n 495n 1u)
 rclk    nclk    clk  1k
 
-xdut vin 0 vbg vout clk rst_n code5 code4 code3 code2 code1 code0 done vitreg
+* track and follow low, leader pins unused
+xdut vin 0 vbg vout clk rst_n 0 0 0 0 0 0 0 0 0
++    code5 code4 code3 code2 code1 code0 done vitreg
 
 * Load: 1 mA resistor on the output, sibling inputs on code and done
 vprobe  vout    nload 0

@@ -12,12 +12,12 @@
 `define SOFTPLUS(x, width) (max((x), 0.0) + (width) * ln(1.0 + exp(-abs(x) / (width))))
 
 module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
-                    code0, cal, done, cmp);
+                    code0, cal, cmpen, done, cmp);
 
     inout vin, gnd, vout, fb, cmp;
-    input vbg, code5, code4, code3, code2, code1, code0, cal, done;
+    input vbg, code5, code4, code3, code2, code1, code0, cal, cmpen, done;
     electrical vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1, code0;
-    electrical cal, done, cmp;
+    electrical cal, cmpen, done, cmp;
     electrical vref, vflt, gate, mirror, integ, ripple;
 
     // ------------------------------------------------------------------------
@@ -120,7 +120,7 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
     parameter real smooth_width  = 0.01;
 
     real temp_delta, vgs, current_ratio, pair, code, trim, reference;
-    real cal_level, done_level, tail, w_inp, w_inn, w_int, total;
+    real cal_level, cmpen_level, done_level, tail, w_inp, w_inn, w_int, total;
     real id_inp, id_inn, id_int, vsg_mirror, i_mirror, vsg, vsd, overdrive;
     real i_pass, steer;
 
@@ -134,7 +134,8 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
         pair = vpair + vpair_t1 * temp_delta + vpair_t2 * temp_delta * temp_delta
                + vpair_dvth * dvth_pair + vpair_slope * ln(max(current_ratio, 1.0e-3));
 
-        cal_level  = `LEVEL(cal);
+        cal_level   = `LEVEL(cal);
+        cmpen_level = `LEVEL(cmpen);
         done_level = `LEVEL(done);
         code = 32.0 * `LEVEL(code5) + 16.0 * `LEVEL(code4) + 8.0 * `LEVEL(code3)
                + 4.0 * `LEVEL(code2) + 2.0 * `LEVEL(code1) + `LEVEL(code0);
@@ -148,8 +149,8 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
         I(vflt, gnd)  <+ ddt(c_inp_vin * V(vin, gnd) + c_inp_inp * V(vflt, gnd)
                              + c_inp_inn * V(fb, gnd) + c_inp_gate * V(gate, gnd));
 
-        // Calibration comparator, disabled while cal is low
-        V(cmp, gnd) <+ V(vin, gnd) * cal_level
+        // Calibration comparator, held low while cmpen is low
+        V(cmp, gnd) <+ V(vin, gnd) * cmpen_level
                        * 0.5 * (1.0 + tanh(V(vref, vbg) / compare_width));
 
         // Tail current with its supply ripple

@@ -6,10 +6,10 @@
 * benches/model_params.py for the corner, together with dvth_pair and dvth_m1.
 * The deck loads build/model/vitreg.osdi.
 
-.subckt vitreg_core vin gnd vbg vout fb code5 code4 code3 code2 code1 code0
-+ cal done cmp
+.subckt vitreg_core vin gnd vbg vout fb trim5 trim4 trim3 trim2 trim1 trim0
++ cal cmpen done cmp
 
-ncore vin gnd vbg vout fb code5 code4 code3 code2 code1 code0 cal done cmp
+ncore vin gnd vbg vout fb trim5 trim4 trim3 trim2 trim1 trim0 cal cmpen done cmp
 + vitreg_behaviour dvth_pair={dvth_pair} dvth_m1={dvth_m1}
 
 .model vitreg_behaviour vitreg_model
