@@ -120,8 +120,10 @@ module vitreg_cal #(
         SETTLE: begin
           wait_count <= wait_count + 9'd1;
           cmpen      <= ~follow_sync[1];
-          if (wait_count == 9'(SETTLE_CYCLES - 1))
-            state <= follow_sync[1] ? LISTEN : SEARCH;
+          if (wait_count == 9'(SETTLE_CYCLES - 1)) begin
+            if (follow_sync[1]) state <= LISTEN;
+            else                state <= SEARCH;
+          end
         end
 
         // follower waits for a kept code of its leader
@@ -155,9 +157,12 @@ module vitreg_cal #(
           end
         end
 
-        // done one edge after cal falls, then follow or track
+        // done one edge after cal falls, then track or follow
         HOLD: begin
           done <= 1'b1;
+
+          if (done && (track_sync[1] || testing))
+            period_count <= period_end ? '0 : period_count + 1'b1;
 
           if (testing) begin
             second <= ~second;
@@ -175,9 +180,9 @@ module vitreg_cal #(
                 trim <= code;
               end
             end
-          end else if (track_sync[1] && done) begin
-            period_count <= period_end ? '0 : period_count + 1'b1;
-            if (period_end) begin
+          end else if (track_sync[1]) begin
+            // no down test at code 0 and no up test at 63
+            if (done && period_end) begin
               if (test_allowed) begin
                 testing <= 1'b1;
                 cmpen   <= 1'b1;
