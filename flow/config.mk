@@ -32,6 +32,6 @@ export SETUP_SLACK_MARGIN = 0.1
 
 # The die is fixed rather than sized by utilisation so that the power grid
 # gets at least two met4 and met5 stripes.
-export DIE_AREA        = 0 0 70 70
-export CORE_AREA       = 5.52 5.44 64.4 64.6
+export DIE_AREA        = 0 0 110 110
+export CORE_AREA       = 5.52 5.44 104.42 103.36
 export PLACE_DENSITY   = 0.45
