@@ -60,11 +60,14 @@ $(COSIM): rtl/vitreg_cal_cosim.v $(RTL)
 	cd $(@D) && ngspice vlnggen $(CURDIR)/rtl/vitreg_cal_cosim.v $(CURDIR)/$(RTL)
 	test -f $@
 
+# ngspice's own option parser takes -G for itself unless POSIXLY_CORRECT
+# stops it at vlnggen, and the library would then keep the product's period.
 $(COSIM_TRACK): rtl/vitreg_cal_cosim.v $(RTL)
 	rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && ngspice vlnggen $(CURDIR)/rtl/vitreg_cal_cosim.v $(CURDIR)/$(RTL) \
-	  -GTRACK_PERIOD=$(TRACK_PERIOD_SHORT)
+	cd $(@D) && POSIXLY_CORRECT=1 ngspice vlnggen $(CURDIR)/rtl/vitreg_cal_cosim.v \
+	  $(CURDIR)/$(RTL) -GTRACK_PERIOD=$(TRACK_PERIOD_SHORT)
 	test -f $@
+	grep -q -- '-GTRACK_PERIOD=$(TRACK_PERIOD_SHORT)' $(@D)/vitreg_cal_cosim_obj_dir/Vlng__verFiles.dat
 
 $(COSIM_PAIR): rtl/vitreg_cal_pair_cosim.v rtl/vitreg_cal_cosim.v $(RTL)
 	rm -rf $(@D) && mkdir -p $(@D)
@@ -224,3 +227,24 @@ pending:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Tracking over temperature
+# ------------------------------------------------------------------------------
+
+.PHONY: tracking-record
+
+# A leader and a follower on the model with the product's test period over a
+# 0 to 100 C ramp and back, track low and high, at tt. Too long for CI; the
+# record and its plot are doc/tracking.txt and doc/img/tracking.png.
+tracking-record: setup all
+	rm -rf build/tracking_record && mkdir -p build/tracking_record
+	@status=0; \
+	signoff sim benches/tracking_record.toml tracking_record --corner tt --samples 0 \
+	  --out build/tracking_record/tt > build/tracking_record/tt.log 2>&1 \
+	  || { echo "tracking record failed, see build/tracking_record/tt.log"; status=1; }; \
+	result=$$(ls build/tracking_record/tt/spec/tracking_record/*/tracking_record.json 2>/dev/null); \
+	test -n "$$result" || { echo "tracking record wrote no result"; exit 1; }; \
+	$(PYTHON) benches/tracking_record.py record $$result doc/tracking.txt || status=1; \
+	$(PYTHON) benches/tracking_record.py plot $$result doc/img/tracking.png || status=1; \
+	exit $$status
