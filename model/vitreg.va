@@ -11,13 +11,15 @@
 // Smooth overdrive, never negative, in a form that never overflows
 `define SOFTPLUS(x, width) (max((x), 0.0) + (width) * ln(1.0 + exp(-abs(x) / (width))))
 
+// The die temperature is the voltage of tdie in degrees C, so that a
+// transient can ramp it. vitreg_core ties it to the simulator's temperature.
 module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
-                    code0, cal, cmpen, done, cmp);
+                    code0, cal, cmpen, done, cmp, tdie);
 
     inout vin, gnd, vout, fb, cmp;
-    input vbg, code5, code4, code3, code2, code1, code0, cal, cmpen, done;
+    input vbg, code5, code4, code3, code2, code1, code0, cal, cmpen, done, tdie;
     electrical vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1, code0;
-    electrical cal, cmpen, done, cmp;
+    electrical cal, cmpen, done, cmp, tdie;
     electrical vref, vflt, gate, mirror, integ, ripple;
 
     // ------------------------------------------------------------------------
@@ -127,7 +129,7 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
     analog begin
 
         // Reference
-        temp_delta = $temperature - `P_CELSIUS0 - tnom;
+        temp_delta = V(tdie, gnd) - tnom;
         vgs = vgs1 + vgs1_t1 * temp_delta + vgs1_t2 * temp_delta * temp_delta
               + vgs1_dvth * dvth_m1;
         current_ratio = vgs / (vgs1 + vgs1_t1 * temp_delta + vgs1_t2 * temp_delta * temp_delta);

@@ -6,12 +6,6 @@
 * benches/model_params.py for the corner, together with dvth_pair and dvth_m1.
 * The deck loads build/model/vitreg.osdi.
 
-.subckt vitreg_core vin gnd vbg vout fb trim5 trim4 trim3 trim2 trim1 trim0
-+ cal cmpen done cmp
-
-ncore vin gnd vbg vout fb trim5 trim4 trim3 trim2 trim1 trim0 cal cmpen done cmp
-+ vitreg_behaviour dvth_pair={dvth_pair} dvth_m1={dvth_m1}
-
 .model vitreg_behaviour vitreg_model
 + tnom         = {m_tnom}
 + vgs1         = {m_vgs1}
@@ -82,4 +76,29 @@ ncore vin gnd vbg vout fb trim5 trim4 trim3 trim2 trim1 trim0 cal cmpen done cmp
 + c_vout_gate  = {m_c_vout_gate}
 + c_vout_vout  = {m_c_vout_vout}
 
+* ------------------------------------------------------------------------------
+* core at the simulation temperature
+* ------------------------------------------------------------------------------
+
+.subckt vitreg_core vin gnd vbg vout fb trim5 trim4 trim3 trim2 trim1 trim0
++ cal cmpen done cmp
+
+btemp tdie gnd v=temper
+ncore vin gnd vbg vout fb trim5 trim4 trim3 trim2 trim1 trim0 cal cmpen done cmp
++ tdie vitreg_behaviour dvth_pair={dvth_pair} dvth_m1={dvth_m1}
+
 .ends vitreg_core
+
+* ------------------------------------------------------------------------------
+* core with the die temperature as a port
+* ------------------------------------------------------------------------------
+
+* tdie is the die temperature in degrees C as a voltage, and the offsets are
+* the instance's own.
+.subckt vitreg_core_thermal vin gnd vbg vout fb trim5 trim4 trim3 trim2 trim1
++ trim0 cal cmpen done cmp tdie pair_offset=0 m1_offset=0
+
+ncore vin gnd vbg vout fb trim5 trim4 trim3 trim2 trim1 trim0 cal cmpen done cmp
++ tdie vitreg_behaviour dvth_pair={pair_offset} dvth_m1={m1_offset}
+
+.ends vitreg_core_thermal
