@@ -89,7 +89,8 @@ class Reference:
             return self.outputs()
 
         track, follow, done_in = self.track[1], self.follow[1], self.done_in[1]
-        ready = bool(done_in) and self.code_in[0] == self.code_in[1]
+        stable = self.code_in[0] == self.code_in[1]
+        ready = bool(done_in) and stable
         leader_code = self.code_in[1]
         was_done = self.done
         self.track = [seen["track"], self.track[0]]
@@ -99,6 +100,8 @@ class Reference:
 
         if self.phase == "settle":
             self.cmpen = 1 - follow
+            if follow and stable:
+                self.trim = leader_code
             if self.edge == SYNC_EDGES + SETTLE_EDGES:
                 self.phase = "listen" if follow else "search"
         elif self.phase == "listen":
@@ -107,8 +110,11 @@ class Reference:
                 self.cal = 0
                 self.phase = "hold"
             elif self.edge == SYNC_EDGES + LISTEN_EDGES:
+                self.trim = RESET_CODE
                 self.cmpen = 1
                 self.phase = "search"
+            elif stable:
+                self.trim = leader_code
         elif self.phase == "search":
             self.search_steps(seen["cmp"])
         else:

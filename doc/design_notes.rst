@@ -549,3 +549,77 @@ rebuilt while that run was going, and the next run stopped on a parameter
 name that the rebuilt core model had and the derived file lacked. The
 command now copies the compiled model and the core model file into its run
 folder before it derives the parameters, so one run reads one model.
+
+7 Calibration modes
+===================
+
+7.1 Short-period library built with the product's period
+--------------------------------------------------------
+
+The first tracking runs saw no test in the 85 us after done, so cmpen stayed
+low. The build with TRACK_PERIOD = 16 had passed -GTRACK_PERIOD to
+``ngspice vlnggen``, whose own option parser took -G as unknown letters, so
+Verilator never saw it and the library compared its counter with 65535. The
+Makefile now runs vlnggen with POSIXLY_CORRECT=1, which stops ngspice's
+parser at the script name, and checks Verilator's recorded command line for
+the option after the build.
+
+7.2 Held-code drift searched at the wrong temperature
+-----------------------------------------------------
+
+The first drift run at ss_cold found code 13 and read -58 mV at 27 C,
+because ``option temp`` set in the control section before the trim search
+was dropped by the search's ``reset``, so the search ran at the corner's
+0 C. The deck now places ``.temp 27`` after the corner's own line, and the
+log shows every search point at 27 C and one operating point each at 0 and
+100 C.
+
+7.3 Whole-circuit transients at half speed
+------------------------------------------
+
+The tracking bench first cost about 1 s of CPU for every us after done.
+XSPICE lowers trtol to 1 in any deck with A devices, which doubled the number
+of points. The tracking deck restores trtol = 7 with ``set xtrtol=7``, and
+the test moves it reads agree with trtol = 1 within 0.001 mV (-0.5235 and
++0.6566 mV against -0.5237 and +0.6564 mV at tt). KLU saves a further 15%.
+The logic bench's 10 ns print step also capped the time step, and a 100 ns
+cap halved its run time with the same checks.
+
+7.4 Tracking record stopped early
+---------------------------------
+
+The first record deck, with the time step capped at 1 ms, stopped after
+240 us and printed no error. The cap is now 10 us, and the record's reader
+fails when the table ends before the ramp does. The record replaces the kit
+buffer cells by ideal bridges and the clock by a d_osc source, because with
+the buffers a simulated ms cost about 200 s of CPU against 0.01 s without
+them.
+
+7.5 Odd and even reset slots
+----------------------------
+
+With ``second`` left out of the reset branch, the reset test in Icarus reads
+no unknown output while every search stays at code 32, and on Verilator,
+which starts registers at 0, a logic-bench case reset after an even edge
+passes. Only the case reset after an odd edge fails (3 checks). The reset
+test now compares every output on every edge with the expected sequence
+(3524 sequence errors with the fault), and the logic bench's mid-search
+resets alternate between an even and an odd edge.
+
+7.6 Follower's filter opened on a moving output
+-----------------------------------------------
+
+The follower first held the reset code until the leader's done, copied the
+code three edges later and raised done one edge after the copy. At ss_cold
+the copy moves the trim by 19 steps (32 to 13), and when done opened the
+filter vref was still 9 mV from its final value and the output 23 mV, so the
+sibling bench read -29.6 mV against a settled -6.4 mV (tt +13.7 against
++2.4 mV). Core-alone what-if runs at ss_cold with done delayed after the copy
+read -22.5, +1.2 and +0.1 mV at done for one, two and three edges, but a
+later done breaks the follower's 5 us budget. The follower's trim now follows
+the leader's code pins while it waits, whenever two synchronised samples
+agree. The pins carry only kept codes, and the leader shows its kept code an
+edge before its done, so the trim moves two edges before the follower's done
+while the copy and done keep their edges (4.0 us after the leader's done).
+While the follower waits, its output therefore follows whatever code the
+leader's pins show, which done low already marks as not yet valid.

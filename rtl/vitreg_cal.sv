@@ -56,6 +56,7 @@ module vitreg_cal #(
   logic [1:0] done_in_sync;
   logic [5:0] code_in_first;
   logic [5:0] code_in_second;
+  logic       leader_stable;
   logic       leader_ready;
 
   always_ff @(posedge clk or negedge rst_sync_n) begin
@@ -74,7 +75,8 @@ module vitreg_cal #(
     end
   end
 
-  assign leader_ready = done_in_sync[1] && (code_in_first == code_in_second);
+  assign leader_stable = (code_in_first == code_in_second);
+  assign leader_ready  = done_in_sync[1] && leader_stable;
 
   // ---------------------------------------------------------------------------
   // search, follow and tracking state machine
@@ -120,6 +122,8 @@ module vitreg_cal #(
         SETTLE: begin
           wait_count <= wait_count + 9'd1;
           cmpen      <= ~follow_sync[1];
+          if (follow_sync[1] && leader_stable)
+            trim <= code_in_second;
           if (wait_count == 9'(SETTLE_CYCLES - 1)) begin
             if (follow_sync[1]) state <= LISTEN;
             else                state <= SEARCH;
@@ -127,16 +131,22 @@ module vitreg_cal #(
         end
 
         // follower waits for a kept code of its leader
+        // The trim follows the leader's pins while it waits, because they show
+        // the kept code an edge before the leader's done. A code copied at
+        // done alone moved the output too late for the filter to open on it.
         LISTEN: begin
           wait_count <= wait_count + 9'd1;
           if (leader_ready) begin
-            trim   <= code_in_second;
-            code   <= code_in_second;
-            cal    <= 1'b0;
-            state  <= HOLD;
+            trim  <= code_in_second;
+            code  <= code_in_second;
+            cal   <= 1'b0;
+            state <= HOLD;
           end else if (wait_count == 9'(LISTEN_CYCLES - 1)) begin
+            trim  <= RESET_CODE;
             cmpen <= 1'b1;
             state <= SEARCH;
+          end else if (leader_stable) begin
+            trim <= code_in_second;
           end
         end
 
