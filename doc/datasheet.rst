@@ -39,20 +39,28 @@ signoff/vitreg.toml``. Both ended in SIGNOFF PASS.
 ======
 
 The top cell vitreg has the pins in the following table. Digital levels are
-those of vin.
+those of vin, and every digital pin passes a sky130_fd_sc_hd__buf_2 powered
+from vin. Pins that a design leaves unused are tied low.
 
-============  ===========  ===================================================
-pin           direction    function
-============  ===========  ===================================================
-vin           supply       input, 1.62 to 1.98 V
-gnd           supply       ground
-vbg           analog in    1.10 V bandgap voltage, read during calibration
-vout          analog out   regulated output, about 1.10 V, 0 to 5 mA
-clk           digital in   1 MHz calibration clock
-rst_n         digital in   power-on reset, active low, released above 1.62 V
-code[5:0]     digital out  calibrated trim code
-done          digital out  calibration complete
-============  ===========  ===================================================
+=============  ===========  ==================================================
+pin            direction    function
+=============  ===========  ==================================================
+vin            supply       input, 1.62 to 1.98 V
+gnd            supply       ground
+vbg            analog in    1.10 V bandgap voltage, read during the search and
+                            the tracking tests
+vout           analog out   regulated output, about 1.10 V, 0 to 5 mA
+clk            digital in   1 MHz calibration clock; it must run until done,
+                            and for as long as track is high
+rst_n          digital in   power-on reset, active low, released above 1.62 V
+track          digital in   high: after done, keep the code centred on vbg
+follow         digital in   high: take the code of another instance
+code_in[5:0]   digital in   code pins of the instance followed
+done_in        digital in   done pin of the instance followed
+code[5:0]      digital out  kept trim code, which changes only when a code is
+                            kept and never during a test
+done           digital out  calibration complete
+=============  ===========  ==================================================
 
 3 Electrical characteristics
 ============================
@@ -118,15 +126,18 @@ against the specification's 8 us.
 4.1 Calibration sequence
 ------------------------
 
-The reset code is 100000 with cal high, so the comparator is on, the
-half-step trim segment is shorted and the filter is bypassed. After rst_n
-rises and passes a two-stage synchroniser, the logic waits 10 cycles for the
-bias and the reference to settle, then tests bits 5 to 0 for two cycles
-each. A bit is set in its first cycle and cleared at the end of its second
-when the comparator reports VREF above VBG. After bit 0, cal falls, which
+The reset code is 100000 with cal and cmpen high, so the comparator is on,
+the half-step trim segment is shorted and the filter is bypassed. After
+rst_n rises and passes a two-stage synchroniser, the logic waits 10 cycles
+for the bias and the reference to settle, then tests bits 5 to 0 for two
+cycles each on the trim outputs. A bit is set in its first cycle and
+cleared at the end of its second when the comparator reports VREF above VBG.
+After bit 0 (the 24th clock edge after reset), cal and cmpen fall, which
 powers the comparator down and inserts the half-step segment, so the
-truncating search ends within half a step of VBG. One cycle later done rises
-and the filter bypass opens. The code holds until the next reset.
+truncating search ends within half a step of VBG. The kept code appears on
+the code pins at the same edge. One cycle later done rises and the filter
+bypass opens. With track and follow low the code then holds until the next
+reset.
 
 While done is low a fast integrator amplifier drives the error amplifier's
 slow integrating node, so that node follows every trim step and the half

@@ -265,3 +265,108 @@ reference core, and the other two on the model and the logic bench.
      - The logic bench derives the parameters from block runs at tt, the
        corner of its row, with the same derivation as the model bench.
      - logicbench bench, row logic_bench at tt
+
+5 Review of the signed-off design
+=================================
+
+The design at sign-off was reviewed after both configurations passed. The
+rows below are those that the calibration modes answer. The review's other
+rows (supply rejection, quiescent current, output capacitor area, load
+release, the model's noise and range, and the drawn core's antennas, MIM
+edges, matching and shielding) are open and are not yet covered by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R5.1
+     - With the code found at 27 C held, the output moves about -1.95 mV/K
+       at every process corner, so the 40 mV window holds only from about
+       8 to 48 C after one calibration. A second reset swings the output
+       while it searches.
+     - output leaves the window in ordinary use
+     - Tracking mode (track high): tests at code - 1 and code + 1 with the
+       half step inserted, cmpen raised for two cycles, one test every
+       TRACK_PERIOD cycles, filter closed.
+     - drift bench (rows drift_0c and drift_100c, reported); tracking bench
+       at every corner (rows track_error, test_move, hold_moves,
+       track_moves_up, track_moves_down); ``make tracking-record``
+   * - R5.7
+     - The reset test read no unknown output with ``second``,
+       ``settle_count`` or ``state`` left out of the reset branch, and the
+       logic bench's mid-search reset always fell on the same even slot.
+     - the logic's tests cannot fail on a reset slip
+     - The reset test compares every output on every edge with the expected
+       sequence of fifteen scripted scenarios, and the logic bench resets
+       after odd and even edges.
+     - resettest (row logic_reset_sequence); fault
+       logic_register_not_reset; logicbench
+   * - R5.8
+     - With a stopped clock cal stays high, and a comparator glitch on a
+       sampling edge flips one decision for good.
+     - undefined behaviour at a fault
+     - Tracking walks a flipped decision back one step at a time. The
+       datasheet states that the clock must run until done, and for as long
+       as track is high.
+     - logicbench case flip_bit_2
+
+6 Review of the revised plan
+============================
+
+The revised plan with the two modes was reviewed before the work. Each
+fault below was fixed in the plan and is covered by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 26 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R6.1
+     - Tracking that compares VREF(code) with VBG from both sides has one
+       threshold at each window edge, so noise toggles the code by a whole
+       step.
+     - random 16 mV steps on the supply
+     - Tests at code - 1 and code + 1 with the half step inserted, so a
+       reversal needs a whole step of drift.
+     - logicbench case noise_at_window_edge (12 tests, 2 mV of seeded noise
+       on vbg, no code change); tracking bench row hold_moves
+   * - R6.2
+     - A follower that copies code_in on every edge takes code 0 from a
+       powered-down leader, the reset code from a leader in reset, and the
+       leader's test codes.
+     - follower leaves the window
+     - The pins carry only kept codes. The follower copies a synchronised
+       code_in that agrees on two samples while done_in is high, holds when
+       done_in falls, and searches on its own after 256 cycles.
+     - logicbench cases follow_leader and follow_no_leader; resettest
+       follow scenarios; sibling bench
+   * - R6.3
+     - Two d_cosim instances in one deck crash ngspice.
+     - blocks the sibling bench
+     - One d_cosim instance of a wrapper with both copies of the logic
+       (rtl/vitreg_cal_pair_cosim.v, spice/vitreg_pair.spice).
+     - pairseq bench (row pair_sequence), whose pins are replayed through
+       the RTL in Icarus edge by edge; sibling bench
+   * - R6.4
+     - Tracking without end stops wraps from code 0 to 63 when vbg is lost.
+     - output near vin at a fault
+     - No down test at code 0 and no up test at code 63.
+     - logicbench cases saturation_0 and saturation_63; resettest tracking
+       scenarios
+   * - R6.5
+     - A follower with a fixed code drifts 1.95 mV/K against its leader.
+     - likely miss in use
+     - With track high a follower copies once and then tracks on its own
+       comparator. The datasheet gives the temperature difference that fits
+       with track low.
+     - ``make tracking-record`` (follower 10 K hotter); logicbench case
+       follow_track

@@ -12,16 +12,36 @@ vitreg is a fully on-chip, capacitor-less low-noise LDO regulator in SKY130 for 
   │ startup   ├──►│ bias       │  trim  │ lvt diode pair  │   │ pass       │
   └───────────┘   │ Vth/R loop │◄──────►│ RC filter with  │   │ pfet_01v8, │
                   │ constant-gm│        │ bypass switch   │   │ 2.4 nF MIM ├──► vout
-  code[5:0] ─────►│ trim       │        └──┬───────────┬──┘   └─────▲──────┘
+  trim[5:0] ─────►│ trim       │        └──┬───────────┬──┘   └─────▲──────┘
   cal ───────────►│ segment    │       vref│       vflt│            │ gate
                   └──┬──────┬──┘           │           │      ┌─────┴──────┐
                 nbias│ ntail└──────────────┼───────────┼─────►│ vitreg_    │
                      │                     │           └─────►│ erramp inp │
                 ┌────▼────────┐            │        vout=fb ─►│ 4:3:1 load │
    vbg ────────►│ vitreg_comp │◄───────────┘                  └────────────┘
-   cal (en) ───►│ comparator  ├── cmp ──► vitreg_cal (SystemVerilog, SAR) ──► code[5:0], cal, done
-                └─────────────┘            clk, rst_n ──┘
+   cmpen (en) ─►│ comparator  ├── cmp ──► vitreg_cal (SystemVerilog) ──► trim[5:0], cal, cmpen, done
+                └─────────────┘            ▲                        └─► code[5:0], done (pins)
+                              clk, rst_n, track, follow, code_in[5:0], done_in
 ```
+
+## Pins
+
+The top cell vitreg has the pins in the following table. Digital levels are those of vin, and every digital pin passes a kit buffer powered from vin.
+
+| pin | direction | function |
+|---|---|---|
+| vin | supply | input, 1.62 to 1.98 V |
+| gnd | supply | ground |
+| vbg | analog in | 1.10 V bandgap voltage, read during the search and the tracking tests |
+| vout | analog out | regulated output, about 1.10 V, 0 to 5 mA |
+| clk | digital in | 1 MHz calibration clock; it must run until done, and for as long as track is high |
+| rst_n | digital in | power-on reset, active low, released above 1.62 V |
+| track | digital in | high: after done, keep the code centred on vbg |
+| follow | digital in | high: take the code of another instance from code_in and done_in |
+| code_in[5:0] | digital in | code pins of the instance followed |
+| done_in | digital in | done pin of the instance followed |
+| code[5:0] | digital out | kept trim code, which changes only when a code is kept |
+| done | digital out | calibration complete |
 
 ## Results
 
