@@ -44,7 +44,13 @@ xdut vin 0 clk
 rload1  vout_first   0  1.1k
 rload2  vout_second  0  1.1k
 
+* XSPICE lowers trtol to 1 in any deck with A devices, which doubles the
+* points. The default of 7 is restored, as in the tracking bench, and KLU is
+* faster on two regulators.
+.options klu
+
 .control
+set xtrtol=7
 save clk first_rst_n second_rst_n low vin
 save first_code5 first_code4 first_code3 first_code2 first_code1 first_code0 first_done
 save second_code5 second_code4 second_code3 second_code2 second_code1 second_code0 second_done

@@ -45,7 +45,13 @@ cfcode1 fcode1 0 20f
 cfcode0 fcode0 0 20f
 cfdone  fdone  0 20f
 
+* XSPICE lowers trtol to 1 in any deck with A devices, which doubles the
+* points. The default of 7 is restored, as in the tracking bench, and KLU is
+* faster on two regulators.
+.options klu
+
 .control
+set xtrtol=7
 save vout_first vout_second ldone fdone
 save xdut.xfirst_core.vref xdut.xfirst_core.vflt xdut.xsecond_core.vref xdut.xsecond_core.vflt
 save lcode5 lcode4 lcode3 lcode2 lcode1 lcode0 fcode5 fcode4 fcode3 fcode2 fcode1 fcode0

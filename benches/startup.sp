@@ -37,7 +37,12 @@ ccode1  code1   0    20f
 ccode0  code0   0    20f
 cdone   done    0    20f
 
+* XSPICE lowers trtol to 1 in any deck with A devices, which doubles the
+* points. The default of 7 is restored, as in the tracking bench.
+.options klu
+
 .control
+set xtrtol=7
 save vout done code5 code4 code3 code2 code1 code0 vsupply#branch vprobe#branch
 tran 10n 70u
 let iin   = -vsupply#branch

@@ -23,8 +23,10 @@ VOUT follows VREF directly.
 At power-up a successive-approximation search compares VREF with a 1.10 V
 bandgap input (vbg) and sets the 6-bit trim code. The search takes 25 cycles
 of a 1 MHz clock after reset, during which the filter is bypassed and the
-comparator is enabled. The code and a done flag are pins, so sibling
-regulators can share the code.
+comparator is enabled. With track high the logic then keeps the code centred
+on vbg as the die temperature moves, and with follow high a regulator takes
+its code from another instance through the code and done pins instead of
+searching (section 10).
 
 The reference core (start-up, Vth/R bias with its trim segment, diode-pair
 reference stage) is drawn in Magic, and every whole-circuit figure below is
@@ -132,9 +134,9 @@ rst_n rises and passes a two-stage synchroniser, the logic waits 10 cycles
 for the bias and the reference to settle, then tests bits 5 to 0 for two
 cycles each on the trim outputs. A bit is set in its first cycle and
 cleared at the end of its second when the comparator reports VREF above VBG.
-After bit 0 (the 24th clock edge after reset), cal and cmpen fall, which
-powers the comparator down and inserts the half-step segment, so the
-truncating search ends within half a step of VBG. The kept code appears on
+After bit 0 (the 24th clock edge after reset), cal and cmpen fall. The
+comparator's output is then held low, and the half-step segment is inserted,
+so the truncating search ends within half a step of VBG. The kept code appears on
 the code pins at the same edge. One cycle later done rises and the filter
 bypass opens. With track and follow low the code then holds until the next
 reset.
@@ -525,7 +527,185 @@ benches/calspread_record.py from that record.
 
 .. image:: img/calspread.png
 
-10 Open items
+10 Calibration modes
+====================
+
+10.1 Drift at a held code
+-------------------------
+
+Every term of VREF falls with temperature, so a code found at one
+temperature holds the output at 1.10 V at that temperature only. The drift
+bench finds the code at 27 C with the trim search on operating points and
+then holds it at 0 and 100 C, 1 mA load. Its results are given in the
+following table.
+
+=============================  =======  =======  =======
+figure (code found at 27 C)    tt       ss_cold  ff_hot
+=============================  =======  =======  =======
+code                           @DRIFT_CODE@
+output change at 0 C (mV)      @DRIFT_0@
+output change at 100 C (mV)    @DRIFT_100@
+=============================  =======  =======  =======
+
+The slope is about -1.95 mV/K at every process corner, almost all of it from
+the reference. After one calibration at 27 C the output therefore stays
+within the specification's 40 mV only from about 8 to 48 C. A second reset
+is no cure, because the search swings the output by up to 300 mV while it
+runs.
+
+10.2 Tracking
+-------------
+
+With track high and done high, the logic tests the code once every
+TRACK_PERIOD cycles (65536, about 65 ms at 1 MHz), alternating a down test
+and an up test. A down test drives the trim with code - 1 and an up test
+with code + 1, with the half-step segment inserted, and raises cmpen for two
+cycles. If the comparator then reports VREF above VBG in a down test, VBG
+lies below the centre of the code below and the code is decremented; if it
+reports VREF below VBG in an up test, the code is incremented. Otherwise the
+trim returns to the code. The code therefore holds while VBG lies within one
+step of its centre, and a reversal needs a whole step of drift, so
+comparator and reference noise at a window edge cannot toggle the code. No
+down test runs at code 0 and no up test at code 63. cal stays low and done
+high throughout, so the filter stays closed and the fast integrator off.
+The code pins change only when a code is kept, never during a test.
+
+Tracking needs the clock and vbg for as long as track is high. Without vbg
+the comparator reads VREF above VBG at every down test, and the code walks
+down to 0 and stays there, so track must be low whenever vbg is off. Note
+that the comparator's input kicks the vbg pin by about -6 and +12 mV for
+about 15 ns at each edge of cmpen through the bench's 1 kOhm source.
+
+The tracking bench runs the whole circuit on transistors with the logic
+built with TRACK_PERIOD = 16, so that a test comes every 16 us. After done,
+vbg is held, then raised by 32 mV (about two steps at every corner) and
+later lowered back, each hold long enough for the code and the output to
+settle. Its results from the CI run are given in the following table.
+
+=========================================  ==========  =======  =======  =======
+figure                                     limit       tt       ss_cold  ff_hot
+=========================================  ==========  =======  =======  =======
+output minus vbg at the end of each hold,  +-40 (own)  @TRK_ERR@
+worst (mV)
+largest output move of a test, vbg still   +-1.5 (own) @TRK_MOVE@
+(mV)
+code steps up / down after the moves       1 (own)     @TRK_STEPS@
+code changes in the second half of a hold  0 (own)     @TRK_HOLD@
+codes at the ends of the three holds                   @TRK_CODES@
+=========================================  ==========  =======  =======  =======
+
+A test moves VREF by one step for two cycles, and the filter passes about
+2 us / 40 us of it, so the output moves by well under 1 mV and recovers with
+the filter's time constant (about 40 to 60 us). ngspice's .noise cannot see
+this periodic move, and the transient's devices are silent, so the spectrum
+below is an estimate: benches/test_spectrum.py takes the output of one down
+and one up test from the tracking run at tt, extends each by the filter's
+exponential tail, and computes the lines of the alternating train that the
+product repeats every 131 ms (lines 7.63 Hz apart). The largest line near
+each frequency and the density of those lines are given in the following
+table, beside the output noise at 100 kHz of 22.2 nV/rtHz (noise bench, tt).
+
+=============  ============  ====================
+frequency      line (rms)    equivalent density
+=============  ============  ====================
+1 kHz          661 nV        185 nV/rtHz
+10 kHz         206 nV        58 nV/rtHz
+100 kHz        14.5 nV       4.1 nV/rtHz
+1 MHz          below 0.1 nV  below 0.1 nV/rtHz
+=============  ============  ====================
+
+At 100 kHz the lines lie below the output noise. Below about 10 kHz they
+exceed it, so a PLL whose loop is sensitive there can hold track low while
+the die temperature is steady. These figures come from a run of the tracking
+bench at tt on the sources of commit 6f181b3 (build/tracking/tt3), not from
+the CI run.
+
+``make tracking-record`` runs a leader and a follower on the model at tt,
+both copies of the RTL in one d_cosim instance with the product's
+TRACK_PERIOD of 65536 and a 1 MHz clock. The leader calibrates at 27 C with
+the follower 10 K hotter, then both dies go to 0 C, ramp to 100 C and back
+at 5 K/s, once with track low and once with track high. Ideal bridges and a
+d_osc clock take the place of the buffer cells, so that about 45 million
+clock cycles run in about 8 minutes, and the output is recorded every 1 ms.
+The record (doc/tracking.txt) gives the results in the following table.
+
+=================================  ================  ==================
+output minus vbg (mV)              track low         track high
+=================================  ================  ==================
+leader, 0 to 100 C                 @REC_LEAD_LOW@    @REC_LEAD_HIGH@
+follower, 10 to 110 C              @REC_FOL_LOW@     @REC_FOL_HIGH@
+follower, its own 0 to 100 C       @REC_FOLR_LOW@    @REC_FOLR_HIGH@
+=================================  ================  ==================
+
+With track high both regulators stay within one step plus the amplifier's
+offset of vbg over the whole ramp, against -141 to +57 mV with the code
+held.
+
+.. image:: img/tracking.png
+
+10.3 Follow
+-----------
+
+With follow high, a regulator takes its trim code from another instance (the
+leader) through code_in[5:0] and done_in instead of searching. It
+synchronises done_in and code_in with two flip-flops each and takes code_in
+only when two synchronised samples agree. While it waits its trim follows
+the leader's pins, which carry only kept codes, with cal high, cmpen low and
+done low. From the first edge at which the synchronised done_in is high it
+copies the code and lowers cal, and one edge later it raises done, four
+cycles after the leader's done. When done_in falls (the leader is reset or
+powered down) it keeps its code and done. If done_in has not risen 256
+cycles after its reset is released, it runs its own search (cmpen rises on
+the 258th edge and done on the 271st). With track low it then follows every
+kept code of its leader, and with track high it copies the code once and
+tracks on its own comparator and vbg.
+
+The sibling bench runs two regulators on transistors, both copies of the
+logic in one d_cosim instance (spice/vitreg_pair.spice), the second
+following the first with track low. Its results from the CI run are given in
+the following table.
+
+=======================================  ==========  =======  =======  =======  ===============
+figure                                   limit       tt       ss_cold  ff_hot   10 samples, tt
+=======================================  ==========  =======  =======  =======  ===============
+follower error from its done on (mV)     +-40 (own)  @SIB_ERR@
+follower's done after the leader's (us)  5 (own)     @SIB_DELAY@
+codes, leader / follower                             @SIB_CODES@
+=======================================  ==========  =======  =======  =======  ===============
+
+The pair-sequence bench samples the pins of both copies in a two-regulator
+deck, with the leader reset after the follower's done, and replays them
+through the RTL in Icarus edge by edge: @PAIRSEQ@.
+
+With track low the follower's error is the sum of three terms: the leader's
+calibrated error (@LEAD_ERR_RANGE@), the difference of the two instances'
+untrimmed references (sigma about 1.4 times one instance's 5.4 mV, so about
+23 mV at three sigma), and 1.95 mV/K times the temperature difference
+between the two dies. After the worst leader error and three sigma of
+mismatch, about 10 mV of the 40 mV window remain, so the two dies must stay
+within about 5 K of each other with track low. With track high the follower
+copies once and then tracks, which removes both the mismatch and the
+temperature terms.
+
+10.4 Tests of the modes
+-----------------------
+
+The logic bench (section 8.2) keeps its ten drawn search cases, whose
+mid-search resets fall after an even edge in half of them and after an odd
+edge in the others, and adds eight mode cases on the model, those with
+track high on the logic built with TRACK_PERIOD = 16: a move each way,
+saturation at codes 0 and 63 with the comparator pinned, twelve tests with
+vbg on the search's window edge and 2 mV of seeded noise with no code change,
+a search with one decision flipped by a vbg pulse that tracking walks back,
+a follower whose leader is reset, powered down and shows a code for one
+edge, a follower with no leader, and a follower with track high. Every case
+also checks all outputs on every clock edge against the expected sequence.
+The reset test runs the same sequence checks in Icarus from unknown
+registers over fifteen scripted scenarios and counts unknown outputs and
+sequence errors. A planted fault that leaves ``second`` out of the reset
+branch reads no unknown output but @FAULT_NOTRESET@.
+
+11 Open items
 =============
 
 The open items are listed in signoff/pending. Every binding row is met at
@@ -536,7 +716,7 @@ schematic (design notes 2.11 and 5.7). The extraction of the reference core
 is capacitance only, so wire resistance is not simulated, and signoff runs
 no antenna check on the drawn core.
 
-11 Plots
+12 Plots
 ========
 
 The plots in doc/img are generated by doc/make_plots.py from the tables of

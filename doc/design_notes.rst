@@ -583,7 +583,14 @@ of points. The tracking deck restores trtol = 7 with ``set xtrtol=7``, and
 the test moves it reads agree with trtol = 1 within 0.001 mV (-0.5235 and
 +0.6566 mV against -0.5237 and +0.6564 mV at tt). KLU saves a further 15%.
 The logic bench's 10 ns print step also capped the time step, and a 100 ns
-cap halved its run time with the same checks.
+cap halved its run time with the same checks. The first whole CI run with the
+new benches took 32 minutes on 8 cores and 168 minutes of CPU, most of it in
+the sibling (13 runs of about 4 minutes) and startup (13 runs of 3 minutes)
+benches, so both, and the pair-sequence bench, now restore trtol = 7 with KLU.
+A sibling run at tt then took 50 s against about 240 s, with the follower's
+error at +2.84 against +2.85 mV, and a startup run at tt 65 s against 184 s,
+with the output error at +2.168 against +2.169 mV and the output move after
+done at +0.153 against +0.164 mV (ff_hot -0.640 against -0.628 mV).
 
 7.4 Tracking record stopped early
 ---------------------------------
