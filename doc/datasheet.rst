@@ -33,7 +33,7 @@ reference stage) is drawn in Magic, and every whole-circuit figure below is
 simulated with its extracted netlist (capacitance only). The error amplifier,
 the pass device and the comparator are schematic netlists with junction areas
 and estimated wire loads. Unless another run is named, the figures come from
-the CI run of ``make check`` at commit 8c6187a, which ran
+the CI run of ``make check`` at commit 40e24a0, which ran
 ``signoff run signoff/vitreg_ref.toml`` and ``signoff run
 signoff/vitreg.toml``. Both ended in SIGNOFF PASS.
 
@@ -81,7 +81,7 @@ calibration and settling after      60 us         26.0     26.0     26.0     sta
 1.62 V (us)
 quiescent current (uA)              380 (tt)      363      299      493      startup    17 uA
 calibrated code                                   19       13       30       startup
-output move after done (mV)         +-1 (own)     +0.16    +0.06    -0.63    startup    0.37 mV
+output move after done (mV)         +-1 (own)     +0.15    +0.05    -0.64    startup    0.36 mV
 noise at 100 kHz, 1 mA (nV/rtHz)    60            22.2     24.8     21.9     noise      35.2
 noise 10 kHz to 1 MHz (uVrms)       50 (stretch)  18.2     19.7     18.9     noise      30.3
 PSRR at 1 MHz, 5 mA (dB)            20            29.9     23.8     33.7     psrr       3.8 dB
@@ -111,7 +111,7 @@ integrator adds about 960 uA, which ends when done rises.
 
 Under mismatch (10 fixed-seed samples at tt, startup bench) the calibrated
 error lies between -4.2 and +4.1 mV (margin 35.8 mV), the output move after
-done between -0.48 and +0.62 mV (margin 0.38 mV), the code is 18 or 19 and
+done between -0.49 and +0.61 mV (margin 0.39 mV), the code is 18 or 19 and
 the quiescent current lies between 351 and 377 uA (sigma 9.5 uA). The
 reference at mid code (code 32, untrimmed bench) lies 211 mV above 1.10 V at
 tt, 299 mV at ss_cold and 28 mV at ff_hot, with a mismatch sigma of 5.4 mV
@@ -452,29 +452,35 @@ calibrated code, transistors/model               19/19    13/13    30/30
 8.2 Calibration logic
 ---------------------
 
-The calibration logic (rtl/vitreg_cal.sv) is checked in three ways. The
+The calibration logic (rtl/vitreg_cal.sv) is checked in four ways. The
 logic bench runs the RTL in ngspice through d_cosim, between the kit's
 buffer cells, around the model with its parameters from block runs at tt.
-Its ten cases draw the pair and M1 offsets from a fixed seed so that the
-expected codes spread over the whole range, 0 and 63 included, and each case
+Its ten search cases draw the pair and M1 offsets from a fixed seed so that
+the expected codes spread over the whole range, 0 and 63 included, and each
 checks the code that the model's own search predicts, done on the 25th clock
 edge after reset with cal falling one edge earlier, the code held after
-done, and a reset in mid-search that starts the search again. The reset test
-runs the RTL in Icarus from unknown registers and counts unknown or floating
-outputs after reset. The flow takes vitreg_cal through the stock OpenROAD
-flow on sky130hd and times the routed design at the slow Liberty view
-(ss, 1.60 V, 100 C) and the fast one (ff, 1.95 V, -40 C), one at a time, with
-a 5% derate. The results of the CI run are given in the following table.
+done, and a reset in mid-search that starts the search again. Its eight mode
+cases are described in section 10.4. The reset test runs the RTL in Icarus
+from unknown registers, counts unknown or floating outputs after reset, and
+compares every output on every edge with the expected sequence of fifteen
+scripted scenarios. The pair-sequence bench replays the pins of two logic
+copies in one d_cosim instance through the RTL in Icarus. The flow takes
+vitreg_cal through the stock OpenROAD flow on sky130hd (a 110 x 110 um die,
+310 cells) and times the routed design at the slow Liberty view (ss, 1.60 V,
+100 C) and the fast one (ff, 1.95 V, -40 C), one at a time, with a 5%
+derate. The results of the CI run are given in the following table.
 
-==================================  =====  ============  ==========
-figure                              limit  result        bench
-==================================  =====  ============  ==========
-logic bench failures (10 cases)     0      0             logicbench
-unknown outputs after reset         0      0             resettest
-violations after routing            0      0             flow
-setup slack, slow / fast (ns)       0      797 / 799     flow
-hold slack, slow / fast (ns)        0      1.09 / 0.20   flow
-==================================  =====  ============  ==========
+====================================  =====  ============  ==========
+figure                                limit  result        bench
+====================================  =====  ============  ==========
+logic bench failures (18 cases)       0      0             logicbench
+unknown outputs after reset           0      0             resettest
+sequence errors after reset           0      0             resettest
+pair-sequence errors, both copies     0      0             pairseq
+violations after routing              0      0             flow
+setup slack, slow / fast (ns)         0      795 / 798     flow
+hold slack, slow / fast (ns)          0      1.15 / 0.21   flow
+====================================  =====  ============  ==========
 
 9 Calibration spread on the model
 =================================
@@ -536,15 +542,18 @@ benches/calspread_record.py from that record.
 Every term of VREF falls with temperature, so a code found at one
 temperature holds the output at 1.10 V at that temperature only. The drift
 bench finds the code at 27 C with the trim search on operating points and
-then holds it at 0 and 100 C, 1 mA load. Its results are given in the
-following table.
+then holds it at 0 and 100 C, 1 mA load. The corner sets the process and
+the supply, and the code differs from that of the startup bench at ss_cold
+and ff_hot because it is found at 27 C. The results of the CI run are given
+in the following table.
 
 =============================  =======  =======  =======
 figure (code found at 27 C)    tt       ss_cold  ff_hot
 =============================  =======  =======  =======
-code                           @DRIFT_CODE@
-output change at 0 C (mV)      @DRIFT_0@
-output change at 100 C (mV)    @DRIFT_100@
+code                           19       16       21
+output change at 0 C (mV)      +52.5    +52.2    +51.9
+output change at 100 C (mV)    -142.3   -141.9   -140.4
+slope (mV/K)                   -1.95    -1.94    -1.92
 =============================  =======  =======  =======
 
 The slope is about -1.95 mV/K at every process corner, almost all of it from
@@ -582,17 +591,17 @@ vbg is held, then raised by 32 mV (about two steps at every corner) and
 later lowered back, each hold long enough for the code and the output to
 settle. Its results from the CI run are given in the following table.
 
-=========================================  ==========  =======  =======  =======
-figure                                     limit       tt       ss_cold  ff_hot
-=========================================  ==========  =======  =======  =======
-output minus vbg at the end of each hold,  +-40 (own)  @TRK_ERR@
+=========================================  ===========  ========  ========  ========
+figure                                     limit        tt        ss_cold   ff_hot
+=========================================  ===========  ========  ========  ========
+output minus vbg at the end of each hold,  +-40 (own)   -14.3     +11.5     +13.0
 worst (mV)
-largest output move of a test, vbg still   +-1.5 (own) @TRK_MOVE@
+largest output move of a test, vbg still   +-1.5 (own)  +0.66     +0.56     -0.87
 (mV)
-code steps up / down after the moves       1 (own)     @TRK_STEPS@
-code changes in the second half of a hold  0 (own)     @TRK_HOLD@
-codes at the ends of the three holds                   @TRK_CODES@
-=========================================  ==========  =======  =======  =======
+code steps up / down after the moves       1 (own)      1 / 1     2 / 1     2 / 1
+code changes in the second half of a hold  0 (own)      0         0         0
+codes at the ends of the three holds                    19/20/19  13/15/14  30/32/31
+=========================================  ===========  ========  ========  ========
 
 A test moves VREF by one step for two cycles, and the filter passes about
 2 us / 40 us of it, so the output moves by well under 1 mV and recovers with
@@ -604,6 +613,7 @@ exponential tail, and computes the lines of the alternating train that the
 product repeats every 131 ms (lines 7.63 Hz apart). The largest line near
 each frequency and the density of those lines are given in the following
 table, beside the output noise at 100 kHz of 22.2 nV/rtHz (noise bench, tt).
+The script ran on the tracking bench's output at tt from the CI run.
 
 =============  ============  ====================
 frequency      line (rms)    equivalent density
@@ -616,9 +626,8 @@ frequency      line (rms)    equivalent density
 
 At 100 kHz the lines lie below the output noise. Below about 10 kHz they
 exceed it, so a PLL whose loop is sensitive there can hold track low while
-the die temperature is steady. These figures come from a run of the tracking
-bench at tt on the sources of commit 6f181b3 (build/tracking/tt3), not from
-the CI run.
+the die temperature is steady. The down and up tests of that run peak at
+-0.55 and +0.57 mV and recover with time constants of 48 and 53 us.
 
 ``make tracking-record`` runs a leader and a follower on the model at tt,
 both copies of the RTL in one d_cosim instance with the product's
@@ -627,19 +636,23 @@ the follower 10 K hotter, then both dies go to 0 C, ramp to 100 C and back
 at 5 K/s, once with track low and once with track high. Ideal bridges and a
 d_osc clock take the place of the buffer cells, so that about 45 million
 clock cycles run in about 8 minutes, and the output is recorded every 1 ms.
-The record (doc/tracking.txt) gives the results in the following table.
+The record (doc/tracking.txt), from a run of ``make tracking-record`` on the
+sources of commit 40e24a0, gives the results in the following table.
 
 =================================  ================  ==================
 output minus vbg (mV)              track low         track high
 =================================  ================  ==================
-leader, 0 to 100 C                 @REC_LEAD_LOW@    @REC_LEAD_HIGH@
-follower, 10 to 110 C              @REC_FOL_LOW@     @REC_FOL_HIGH@
-follower, its own 0 to 100 C       @REC_FOLR_LOW@    @REC_FOLR_HIGH@
+leader, 0 to 100 C                 -141.0 to +56.6   -16.5 to +18.1
+follower, 10 to 110 C              -160.8 to +36.9   -16.5 to +17.8
+follower, its own 0 to 100 C       -141.0 to +36.9   -16.5 to +17.8
+codes, leader / follower           19 / 19           16-28 / 17-29
 =================================  ================  ==================
 
 With track high both regulators stay within one step plus the amplifier's
 offset of vbg over the whole ramp, against -141 to +57 mV with the code
-held.
+held. The follower copied the leader's code 19 and then moved 28 times on
+its own comparator. With track low it keeps code 19 and reads 19.7 to 19.8 mV
+below the leader at both ends of the ramp, about 1.95 mV/K times its 10 K.
 
 .. image:: img/tracking.png
 
@@ -668,22 +681,26 @@ the following table.
 =======================================  ==========  =======  =======  =======  ===============
 figure                                   limit       tt       ss_cold  ff_hot   10 samples, tt
 =======================================  ==========  =======  =======  =======  ===============
-follower error from its done on (mV)     +-40 (own)  @SIB_ERR@
-follower's done after the leader's (us)  5 (own)     @SIB_DELAY@
-codes, leader / follower                             @SIB_CODES@
+follower error from its done on (mV)     +-40 (own)  +2.8     -7.9     -4.8     -19.5 to +3.0
+leader error from its done on (mV)                   +2.4     -9.1     -3.2     -6.0 to +4.6
+follower's done after the leader's (us)  5 (own)     4.0      4.0      4.0      4.0
+codes, leader / follower                             19 / 19  13 / 13  30 / 30  18 or 19, equal
 =======================================  ==========  =======  =======  =======  ===============
 
 The pair-sequence bench samples the pins of both copies in a two-regulator
 deck, with the leader reset after the follower's done, and replays them
-through the RTL in Icarus edge by edge: @PAIRSEQ@.
+through the RTL in Icarus edge by edge, and found no error on either copy
+over 38 edges at tt.
 
 With track low the follower's error is the sum of three terms: the leader's
-calibrated error (@LEAD_ERR_RANGE@), the difference of the two instances'
+calibrated error (-9.1 to +2.4 mV over corners, -6.0 to +4.6 mV under
+mismatch), the difference of the two instances'
 untrimmed references (sigma about 1.4 times one instance's 5.4 mV, so about
 23 mV at three sigma), and 1.95 mV/K times the temperature difference
 between the two dies. After the worst leader error and three sigma of
-mismatch, about 10 mV of the 40 mV window remain, so the two dies must stay
-within about 5 K of each other with track low. With track high the follower
+mismatch, about 8 mV of the 40 mV window remain, so the two dies must stay
+within about 4 K of each other with track low. In the CI run's worst sample
+the two instances' references differed by 12.8 mV. With track high the follower
 copies once and then tracks, which removes both the mismatch and the
 temperature terms.
 
@@ -703,18 +720,23 @@ also checks all outputs on every clock edge against the expected sequence.
 The reset test runs the same sequence checks in Icarus from unknown
 registers over fifteen scripted scenarios and counts unknown outputs and
 sequence errors. A planted fault that leaves ``second`` out of the reset
-branch reads no unknown output but @FAULT_NOTRESET@.
+branch reads no unknown output but 3524 sequence errors in the CI run,
+and the inverted bit-clear fault 49 failures of the logic bench.
 
 11 Open items
 =============
 
-The open items are listed in signoff/pending. Every binding row is met at
-every corner and under mismatch, and every planted fault is caught. The one
-item left is the PSRR stretch row (30 dB), which gates nothing and is missed
-at tt (29.9 dB) and ss_cold (23.8 dB) after four recorded attempts on the
-schematic (design notes 2.11 and 5.7). The extraction of the reference core
-is capacitance only, so wire resistance is not simulated, and signoff runs
-no antenna check on the drawn core.
+The open items are listed in signoff/pending. Every binding row and every
+own row is met at every corner and under mismatch, and every planted fault is
+caught. The one item left is the PSRR stretch row (30 dB), which gates
+nothing and is missed at tt (29.9 dB) and ss_cold (23.8 dB) after four
+recorded attempts on the schematic (design notes 2.11 and 5.7). The
+extraction of the reference core is capacitance only, so wire resistance is
+not simulated, and signoff runs no antenna check on the drawn core. The
+comparator's bias branch still draws its 10 uA while cmpen is low. The
+review findings on supply rejection, quiescent margin, output capacitor
+area, load release, the model's noise and range, and the drawn core's
+antennas, MIM edges and matching are not yet covered by a run.
 
 12 Plots
 ========

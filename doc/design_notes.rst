@@ -629,4 +629,7 @@ agree. The pins carry only kept codes, and the leader shows its kept code an
 edge before its done, so the trim moves two edges before the follower's done
 while the copy and done keep their edges (4.0 us after the leader's done).
 While the follower waits, its output therefore follows whatever code the
-leader's pins show, which done low already marks as not yet valid.
+leader's pins show, which done low already marks as not yet valid. The
+follower's done comes four cycles after the leader's, not three: two edges
+fill the done_in synchroniser, the copy is made on the next edge, at which
+the synchronised level is first seen, and done one edge later.

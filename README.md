@@ -45,7 +45,7 @@ The top cell vitreg has the pins in the following table. Digital levels are thos
 
 ## Results
 
-The figures below come from the CI run of `make check` at commit 8c6187a: `signoff run signoff/vitreg.toml` at the three locked corners, tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 100 C, low R and C). The reference core is simulated from its extracted layout (capacitance only), and the error amplifier, pass device and comparator from their schematic netlists with junction areas and estimated wire loads. signoff's own table labels these rows "schematic", because not every block is drawn. The model rows come from the Verilog-A model with its parameters derived from block runs at the same corner. Each row names the bench that made it. The whole table, with margins, is in the datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
+The figures below come from the CI run of `make check` at commit 40e24a0: `signoff run signoff/vitreg.toml` at the three locked corners, tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 100 C, low R and C). The reference core is simulated from its extracted layout (capacitance only), and the error amplifier, pass device and comparator from their schematic netlists with junction areas and estimated wire loads. signoff's own table labels these rows "schematic", because not every block is drawn. The model rows come from the Verilog-A model with its parameters derived from block runs at the same corner. Each row names the bench that made it. The whole table, with margins, is in the datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ The figures below come from the CI run of `make check` at commit 8c6187a: `signo
 | quiescent current, comparator idle | at most 380 uA (tt) | 363 uA | | | startup |
 | the same, 10 mismatch samples at tt (reported) | | 351 to 377 uA | | | startup |
 | calibrated code | | 19 | 13 | 30 | startup |
-| output move after the filter opens (own row) | within 1 mV | +0.16 mV | +0.06 mV | -0.63 mV | startup |
+| output move after the filter opens (own row) | within 1 mV | +0.15 mV | +0.05 mV | -0.64 mV | startup |
 | output noise at 100 kHz, 1 mA | at most 60 nV/rtHz | 22.2 | 24.8 | 21.9 | noise |
 | output noise, 10 kHz to 1 MHz | at most 50 uVrms (stretch) | 18.2 | 19.7 | 18.9 | noise |
 | PSRR at 1 MHz, 5 mA | at least 20 dB (30 stretch) | 29.9 dB | 23.8 dB | 33.7 dB | psrr |
@@ -66,13 +66,23 @@ The figures below come from the CI run of `make check` at commit 8c6187a: `signo
 | output error at no load / 0.1 mA / 5 mA (own rows) | within 40 mV | +2.6 / +2.4 / +1.7 mV | -6.1 / -6.2 / -7.1 mV | -2.4 / -2.6 / -3.3 mV | accuracy |
 | PSRR at 1 MHz, 5 mA, model minus transistors | within 3 dB | +0.92 dB | +1.39 dB | +1.23 dB | model |
 | PSRR at 1 MHz, 5 mA, model alone (own row) | at least 20 dB | 30.8 dB | 25.2 dB | 35.0 dB | model |
-| logic bench failures, RTL around the model (10 cases) | 0 | 0 | | | logicbench |
-| unknown outputs after reset in Icarus | 0 | 0 | | | resettest |
+| output at 0 / 100 C minus 27 C, code found at 27 C held (reported) | | +52.5 / -142.3 mV | +52.2 / -141.9 mV | +51.9 / -140.4 mV | drift |
+| tracking: output minus vbg after vbg moves two steps and back (own row) | within 40 mV | -14.3 mV | +11.5 mV | +13.0 mV | tracking |
+| tracking: largest output move of one test (own row) | within 1.5 mV | +0.66 mV | +0.56 mV | -0.87 mV | tracking |
+| tracking: code steps up / down, code changes late in a hold (own rows) | at least 1 / 0 | 1, 1 / 0 | 2, 1 / 0 | 2, 1 / 0 | tracking |
+| follower's output error after its done, track low (own row) | within 40 mV | +2.8 mV | -7.9 mV | -4.8 mV | sibling |
+| the same, 10 mismatch samples at tt | within 40 mV | -19.5 to +3.0 mV | | | sibling |
+| follower's done after the leader's (own row) | at most 5 us | 4.0 us | 4.0 us | 4.0 us | sibling |
+| pair-sequence errors, two logic copies in one d_cosim against the RTL | 0 | 0 | | | pairseq |
+| logic bench failures, RTL around the model (18 cases) | 0 | 0 | | | logicbench |
+| unknown outputs / sequence errors after reset in Icarus | 0 | 0 / 0 | | | resettest |
 | violations after routing, stock OpenROAD flow | 0 | 0 | | | flow |
-| setup / hold slack, slow Liberty view, 5% derate | at least 0 ns | 797 / 1.09 ns | | | flow |
-| setup / hold slack, fast Liberty view, 5% derate | at least 0 ns | 799 / 0.20 ns | | | flow |
+| setup / hold slack, slow Liberty view, 5% derate | at least 0 ns | 795 / 1.15 ns | | | flow |
+| setup / hold slack, fast Liberty view, 5% derate | at least 0 ns | 798 / 0.21 ns | | | flow |
 
-The drawn reference core has its own configuration, signoff/vitreg_ref.toml. In the same CI run both configurations ended in SIGNOFF PASS. The reference core showed no DRC error in Magic or in the kit's KLayout deck, an LVS match, start-up within 0.03 us of the input reaching 1.62 V at every corner and both ramps on the extracted netlist, and the layout fault caught. The regulator met every binding row at every corner and under mismatch, and its four planted faults were caught (comparator inputs swapped, the pass device and its mirror at L = 0.15 um on the transistors and on the model, and the inverted bit-clear decision in the logic). The PSRR stretch row (30 dB) is missed at tt and ss_cold and gates nothing. It stands in [signoff/pending](signoff/pending), which CI prints. The whole CI run took 27 minutes on 8 cores.
+The drawn reference core has its own configuration, signoff/vitreg_ref.toml. In the same CI run both configurations ended in SIGNOFF PASS. The reference core showed no DRC error in Magic or in the kit's KLayout deck, an LVS match, start-up within 0.03 us of the input reaching 1.62 V at every corner and both ramps on the extracted netlist, and the layout fault caught. The regulator met every binding row and every own row at every corner and under mismatch, and its five planted faults were caught (comparator inputs swapped, the pass device and its mirror at L = 0.15 um on the transistors and on the model, the inverted bit-clear decision in the logic, and a register left out of the logic's reset branch). The PSRR stretch row (30 dB) is missed at tt and ss_cold and gates nothing. It stands in [signoff/pending](signoff/pending), which CI prints. The whole CI run took 22 minutes on 8 cores and 108 minutes of CPU.
+
+With track high the logic keeps the code centred on vbg as the die temperature moves, and with follow high a regulator takes its code from another instance. The datasheet's section 10 describes both modes, the tracking record over 0 to 100 C on the model (`make tracking-record`) and the follower's error budget.
 
 ## Sign-off
 
@@ -92,6 +102,7 @@ Two commands do all the set-up on a fresh machine, each installing the Python pa
 | `make flow` | the calibration logic through the stock OpenROAD flow on sky130hd, routed and timed at the slow and fast corners, in build/flow |
 | `make alternatives` | the device-choice and headroom decks behind the datasheet's design choices, recorded in doc/alternatives.txt |
 | `make calspread` | the calibration on the model over sampled thresholds and temperatures at the three corners, recorded in doc/calspread.txt and doc/img/calspread.png (too long for CI) |
+| `make tracking-record` | a leader and a follower on the model with the logic at the product's tracking period, over a 0 to 100 C ramp and back with track low and high, recorded in doc/tracking.txt and doc/img/tracking.png (too long for CI) |
 
 CI runs `bash .ci/run`, which installs the system and Python packages it uses and then calls `make check`. The design tools must be on the PATH: ngspice 45 (with Verilator for d_cosim), xschem, Verilator, Magic, netgen, KLayout, OpenVAF, Icarus Verilog, Yosys, OpenROAD with OpenSTA, and signoff, with the SKY130 PDK under `$PDK_ROOT` and OpenROAD-flow-scripts under `$FLOW_HOME`.
 
@@ -103,11 +114,11 @@ The folders hold the following.
 |---|---|
 | xschem/ | leaf schematics: vitreg_startup, vitreg_bias, vitreg_refstage, vitreg_erramp, vitreg_pass, vitreg_comp |
 | layout/ | Magic Tcl scripts of the reference core (ref_bias, ref_stage and the top cell vitreg_ref) and the layout picture script |
-| spice/ | levels above: vitreg_ref, vitreg_core, vitreg, and vitreg_logic (d_cosim and kit standard cells) |
-| rtl/ | calibration logic vitreg_cal and its d_cosim wrapper |
+| spice/ | levels above: vitreg_ref, vitreg_core, vitreg, vitreg_logic (d_cosim and kit standard cells), and vitreg_pair (two regulators whose logic copies share one d_cosim instance) |
+| rtl/ | calibration logic vitreg_cal, its d_cosim wrapper and the two-copy wrapper |
 | model/ | Verilog-A model of the core and the subcircuit that puts it in place of the transistors |
 | flow/ | OpenROAD flow script, its configuration, constraints and timing script for vitreg_cal |
-| benches/ | ngspice decks, measurement scripts, the model's parameter derivation and bench, the logic bench, the reset test, the calibration spread and the configurations of the make targets outside CI |
+| benches/ | ngspice decks, measurement scripts, the model's parameter derivation and bench, the logic bench, the reset test and its Icarus testbenches, the calibration spread, the tracking record and the configurations of the make targets outside CI |
 | signoff/ | sign-off configurations of the regulator and of the drawn reference core, the locked limits and the pending list |
 | tests/ | unit tests, and planted faults in tests/faults/ |
 | doc/ | datasheet, design review table, design notes and plots |
