@@ -273,7 +273,9 @@ The design at sign-off was reviewed after both configurations passed. The
 rows below are those that the calibration modes answer. The review's other
 rows (supply rejection, quiescent current, output capacitor area, load
 release, the model's noise and range, and the drawn core's antennas, MIM
-edges, matching and shielding) are open and are not yet covered by a run.
+edges, matching and shielding) are open and are not yet covered by a run. The
+benches and rows named below ran in the CI run at commit 40e24a0, and the
+tracking record in a run of ``make tracking-record`` on the same sources.
 
 .. list-table::
    :header-rows: 1
@@ -319,7 +321,8 @@ edges, matching and shielding) are open and are not yet covered by a run.
 ============================
 
 The revised plan with the two modes was reviewed before the work. Each
-fault below was fixed in the plan and is covered by the run named.
+fault below was fixed in the plan and is covered by the run named, from the
+same CI run and record as in section 5.
 
 .. list-table::
    :header-rows: 1
