@@ -149,18 +149,6 @@ def read_samples(text, count):
 # Run
 # ------------------------------------------------------------------------------
 
-def settings_from_environment():
-    settings = {}
-    for key in ("DIR", "CORNER", "VDD", "VBG"):
-        value = os.environ.get(f"SIGNOFF_{key}")
-        if not value:
-            raise RuntimeError(f"SIGNOFF_{key} is not set")
-        settings[key.lower()] = value
-    settings["vdd"] = float(settings["vdd"])
-    settings["vbg"] = float(settings["vbg"])
-    return settings
-
-
 def run(settings):
     folder = os.path.abspath(settings["dir"])
 
@@ -239,7 +227,7 @@ def run(settings):
 
 if __name__ == "__main__":
     try:
-        sys.exit(run(settings_from_environment()))
+        sys.exit(run(model_params.run_settings()))
     except (RuntimeError, model_params.ModelError, spread_stats.SpreadError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

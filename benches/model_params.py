@@ -137,6 +137,19 @@ def environment():
     return settings
 
 
+def run_settings():
+    """Run folder, corner, supply and reference input of a command bench."""
+    settings = {}
+    for key in ("DIR", "CORNER", "VDD", "VBG"):
+        value = os.environ.get(f"SIGNOFF_{key}")
+        if not value:
+            raise ModelError(f"SIGNOFF_{key} is not set")
+        settings[key.lower()] = value
+    settings["vdd"] = float(settings["vdd"])
+    settings["vbg"] = float(settings["vbg"])
+    return settings
+
+
 # ------------------------------------------------------------------------------
 # Decks
 # ------------------------------------------------------------------------------

@@ -242,20 +242,8 @@ def run_one(folder, settings, parameters, core, name, track):
     return name, result
 
 
-def settings_from_environment():
-    settings = {}
-    for key in ("DIR", "CORNER", "VDD", "VBG"):
-        value = os.environ.get(f"SIGNOFF_{key}")
-        if not value:
-            raise RecordError(f"SIGNOFF_{key} is not set")
-        settings[key.lower()] = value
-    settings["vdd"] = float(settings["vdd"])
-    settings["vbg"] = float(settings["vbg"])
-    return settings
-
-
 def run():
-    settings = settings_from_environment()
+    settings = model_params.run_settings()
     folder = os.path.abspath(settings["dir"])
     if not os.path.isfile(PAIR_LIBRARY):
         raise RecordError(f"{PAIR_LIBRARY} is missing, run make cosim")
