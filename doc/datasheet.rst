@@ -433,7 +433,7 @@ threshold terms, the lvt pair's VGS, the trim segment against code and cal,
 the filter and its bypass, the comparator as a smooth function of VREF - VBG,
 the error amplifier with its offset integrator, the pass device's square law
 with its output conductance and capacitances, and the output capacitor and
-bleed. Every parameter is derived at the corner by benches/model_params.py
+bleed. Every parameter is derived at the corner by model/model_params.py
 from block runs with the ports held at the transistor core's operating point
 (calibrated code, 5 mA, done high), and none is kept from an earlier run.
 The model bench runs the transistor core's PSRR, derives the parameters, and

@@ -485,7 +485,7 @@ in the Vth/R current. The amplifier is the 100/1, 200/1 and M6 devices on one
 tail in weak inversion, the 4:3 mirror, the M5 diode, the offset integrator
 and the tail's supply ripple through ntail. The pass device is square-law
 with its output conductance about the operating point, and its capacitances
-form a 3 x 3 matrix over vin, gate and vout. benches/model_params.py derives
+form a 3 x 3 matrix over vin, gate and vout. model/model_params.py derives
 every parameter at the corner from block runs with their ports held at the
 transistor core's operating point (calibrated code, 5 mA, done high). The
 model bench, run by ``signoff sim`` at each corner, read the model's PSRR at

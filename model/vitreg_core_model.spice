@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 * The parameters are .param names m_* from model_params.spice, written by
-* benches/model_params.py for the corner, together with dvth_pair and dvth_m1.
+* model/model_params.py for the corner, together with dvth_pair and dvth_m1.
 * The deck loads build/model/vitreg.osdi.
 
 .model vitreg_behaviour vitreg_model
