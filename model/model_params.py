@@ -11,6 +11,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))
 CORE_FIXTURE = "benches/core_fixture.inc"
 CORE_NETLIST = "spice/vitreg_core.spice"
@@ -22,6 +24,10 @@ LOW_FREQUENCY = 1.0e3
 LOAD_CURRENT = 5.0e-3
 TEMPERATURE_STEP = 25.0
 DVTH_STEP = 0.01
+TAIL_STEP = 1.0e-3
+TAIL_FREQUENCY = 1.0e5
+NOISE_START = 1.0e3
+NOISE_STOP = 1.0e7
 
 NFET = "msky130_fd_pr__nfet_01v8"
 PFET = "msky130_fd_pr__pfet_01v8"
@@ -177,15 +183,15 @@ def core_fixture(folder, core_file, search=True, name="core_fixture_model.inc"):
     return path
 
 
-def psrr_deck(settings, title, fixture, extra="", nodes=True):
-    """The psrr bench's circuit: calibrated code, 5 mA, done high, ripple on vin."""
+def psrr_deck(settings, title, fixture, extra="", nodes=True, load=LOAD_CURRENT):
+    """The psrr bench's circuit: calibrated code, done high, ripple on vin."""
     probes = " ".join(f"v({node})" for node in CORE_NODES.values()) if nodes else "v(vin) v(vout)"
     return f"""* {title}
 .include {settings['header']}
 {extra}
 .include {fixture}
 
-.param iload = {LOAD_CURRENT}
+.param iload = {load:g}
 vtie  vout fb 0
 rload vout 0 {{1.1/max(iload, 1.1n)}}
 
@@ -238,24 +244,63 @@ def corner_lines(header):
     return "\n".join(lines)
 
 
-def model_psrr_deck(settings, folder, parameters):
+def model_psrr_deck(settings, folder, parameters, load=LOAD_CURRENT):
     """The psrr bench's circuit around the Verilog-A core."""
     fixture = core_fixture(folder, os.path.join(ROOT, "model", "vitreg_core_model.spice"))
     extra = corner_lines(settings["header"]) + f"\n.include {parameters}"
-    deck = psrr_deck(settings, "vitreg model psrr", fixture, nodes=False)
+    deck = psrr_deck(settings, "vitreg model psrr", fixture, nodes=False, load=load)
     return deck.replace(f".include {settings['header']}", extra)
 
 
-def core_deck(settings):
+def core_deck(settings, load=LOAD_CURRENT):
     return psrr_deck(settings, "vitreg model parameters: core operating point",
-                     os.path.join(ROOT, CORE_FIXTURE), extra=f".include {settings['netlist']}")
+                     os.path.join(ROOT, CORE_FIXTURE), extra=f".include {settings['netlist']}",
+                     load=load)
+
+
+def bench_deck(settings, bench, load, folder, parameters=None):
+    """One of the project's bench decks at `load`, on the transistor core, or
+    on the model when `parameters` names its parameter file. The model has no
+    transistor nodes, so the bench's headroom probes are left out there."""
+    path = os.path.join(ROOT, "benches", f"{bench}.sp")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    include = f".include {CORE_FIXTURE}"
+    if include not in lines or not any(line.startswith(".param iload") for line in lines):
+        raise ModelError(f"{path} no longer includes the core fixture or sets iload")
+    if parameters is None:
+        fixture = [f".include {settings['header']}", f".include {settings['netlist']}",
+                   f".include {os.path.join(ROOT, CORE_FIXTURE)}"]
+    else:
+        os.makedirs(folder, exist_ok=True)
+        model = core_fixture(folder, os.path.join(ROOT, "model", "vitreg_core_model.spice"))
+        fixture = [corner_lines(settings["header"]), f".include {parameters}", f".include {model}"]
+        lines = [line.replace("v(xdut.gate)", "n.xdut.ncore#gate") for line in lines
+                 if "vds_" not in line and line.strip() != "op"]
+    text = []
+    for line in lines:
+        if line == include:
+            text.extend(fixture)
+        elif line.startswith(".param iload"):
+            text.append(f".param iload = {load:g}")
+        else:
+            text.append(line)
+    if parameters is not None and "xdut.xamp" in "\n".join(text):
+        raise ModelError(f"{path} probes transistor nodes that the model lacks")
+    return "\n".join(text) + "\n"
+
+
+def amplifier_ports(op):
+    """The amplifier's ports held at the core's operating point."""
+    held = {"vin": op["vin"], "ntail": op["ntail"], "vref": op["vref"], "inp": op["vflt"],
+            "inn": op["vout"], "gate": op["gate"]}
+    sources = "\n".join(f"v{port:<6} {port:<6} 0 dc {value:.10g} ac 0" for port, value in held.items())
+    return held, sources
 
 
 def amplifier_deck(settings, op):
     """vitreg_erramp alone, every port held at the core's operating point."""
-    held = {"vin": op["vin"], "ntail": op["ntail"], "vref": op["vref"], "inp": op["vflt"],
-            "inn": op["vout"], "gate": op["gate"]}
-    sources = "\n".join(f"v{port:<6} {port:<6} 0 dc {value:.10g} ac 0" for port, value in held.items())
+    held, sources = amplifier_ports(op)
     probes = []
     for device, model in (("xm0", NFET), ("xm1", NFET), ("xm2", NFET), ("xm3", PFET),
                           ("xm4", PFET), ("xm5", PFET), ("xm6", NFET), ("xmi0", NFET),
@@ -284,6 +329,16 @@ print {' '.join(probes[:15])}
 print {' '.join(probes[15:])}
 print v(xamp.integ) v(xamp.mirror) v(xamp.tail)
 {chr(10).join(drives)}
+alter vntail acmag = 1
+ac lin 1 {TAIL_FREQUENCY:g} {TAIL_FREQUENCY:g}
+echo "drive ntail_low"
+print i(vgate)
+alter vntail acmag = 0
+alter vntail dc = {held['ntail'] + TAIL_STEP:.10g}
+op
+echo "drive tail_step"
+print {' '.join(f"@m.xamp.{name}.{NFET}[id]" for name in ("xm1", "xm2", "xm6"))}
+alter vntail dc = {held['ntail']:.10g}
 alter vdone dc = 0
 op
 echo "drive fast"
@@ -431,6 +486,9 @@ print v(vref) v(xref.trim) v(xref.sense)
 ac lin 1 {ONE_MEG:g} {ONE_MEG:g}
 echo "point ripple"
 print v(ntail) v(vref)
+ac lin 1 {LOW_FREQUENCY:g} {LOW_FREQUENCY:g}
+echo "point ripple_low"
+print v(ntail) v(vref)
 alter vvin acmag = 0
 {chr(10).join(steps)}
 .endc
@@ -482,6 +540,103 @@ print v(vref) v(xref.trim) v(xref.sense)
 .endc
 .end
 """
+
+
+def noise_lines(output, source, table, spectrum="onoise_spectrum"):
+    return f"""noise v({output}) {source} dec 10 {NOISE_START:g} {NOISE_STOP:g}
+setplot previous
+wrdata {table} {spectrum}"""
+
+
+def reference_noise_deck(settings, op, code):
+    """Noise at vref and at vflt of the reference core, the amplifier as its
+    load, done high."""
+    vdd = settings["vdd"]
+    return f"""* vitreg model parameters: reference noise
+.include {settings['header']}
+.include {settings['netlist']}
+
+vvin  vin  0 dc {op['vin']:.10g} ac 1
+vinn  inn  0 dc {op['vout']:.10g}
+vgate gate 0 dc {op['gate']:.10g}
+{code_sources(vdd, code, 0)}
+xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+xamp vin 0 ntail done vref vflt inn gate vitreg_erramp
+
+.control
+option sparse
+set wr_singlescale
+set wr_vecnames
+op
+{noise_lines("vref", "vvin", "noise_vref.txt")}
+{noise_lines("vflt", "vvin", "noise_vflt.txt")}
+.endc
+.end
+"""
+
+
+def amplifier_noise_deck(settings, op, code):
+    """Noise of the amplifier with its tail bias from the reference core, as
+    the current into the held gate referred to inp; inp, inn and the gate are
+    held at the core's operating point."""
+    vdd = settings["vdd"]
+    return f"""* vitreg model parameters: amplifier noise
+.include {settings['header']}
+.include {settings['netlist']}
+
+vvin  vin  0 dc {op['vin']:.10g}
+vinp  inp  0 dc {op['vflt']:.10g} ac 1
+vinn  inn  0 dc {op['vout']:.10g}
+vgate gate 0 dc {op['gate']:.10g}
+{code_sources(vdd, code, 0)}
+hgate gate_current 0 vgate 1
+xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+xamp vin 0 ntail done vref inp inn gate vitreg_erramp
+
+.control
+option sparse
+set wr_singlescale
+set wr_vecnames
+op
+{noise_lines("gate_current", "vinp", "noise_amp.txt", "inoise_spectrum")}
+.endc
+.end
+"""
+
+
+def read_spectrum(path, name):
+    """Frequency and density columns of a noise table."""
+    if not os.path.isfile(path):
+        raise ModelError(f"{path}: no noise table")
+    with open(path) as handle:
+        rows = [line.split() for line in handle if line.strip()]
+    if len(rows) < 4 or rows[0] != ["frequency", name]:
+        raise ModelError(f"{path}: not a table of frequency and {name}")
+    try:
+        data = np.array([[float(value) for value in row] for row in rows[1:]])
+    except ValueError as error:
+        raise ModelError(f"{path}: unparsed value ({error})") from None
+    if data.shape[1] != 2 or not np.all(np.isfinite(data)) or np.any(data[:, 1] < 0):
+        raise ModelError(f"{path}: densities that are not finite and positive")
+    return data[:, 0], data[:, 1]
+
+
+def white_and_flicker(frequency, power, low, high):
+    """White level w and 1/f coefficient k of a power density w + k/f over
+    [low, high], fitted with relative weights; neither goes negative."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(power, dtype=float)
+    mask = (frequency >= low) & (frequency <= high) & (power > 0)
+    if np.count_nonzero(mask) < 3:
+        raise ModelError(f"fewer than three noise points between {low:g} and {high:g} Hz")
+    f, s = frequency[mask], power[mask]
+    design = np.vstack([1.0 / s, 1.0 / (f * s)]).T
+    (white, flicker), *_ = np.linalg.lstsq(design, np.ones_like(s), rcond=None)
+    if flicker < 0:
+        white, flicker = float(np.exp(np.mean(np.log(s)))), 0.0
+    elif white < 0:
+        white, flicker = 0.0, float(np.exp(np.mean(np.log(s * f))))
+    return float(white), float(flicker)
 
 
 # ------------------------------------------------------------------------------
@@ -595,6 +750,54 @@ def mirror_capacitance(p, amp_ac):
     return to_vin, max(total, 0.0) - to_vin
 
 
+def supply_path(low, high):
+    """Conductance g, capacitance c and time constant tau of a supply path
+    g + j w c / (1 + j w tau), from its ripple at LOW_FREQUENCY (taken as
+    real) and at 1 MHz."""
+    rising = complex(high) - low.real
+    if abs(rising) == 0:
+        return low.real, 0.0, 0.0
+    inverse = 1 / rising
+    if inverse.imag >= 0:
+        raise ModelError("supply path does not lead in phase at 1 MHz")
+    capacitance = -1 / (OMEGA * inverse.imag)
+    return low.real, capacitance, max(inverse.real * capacitance, 0.0)
+
+
+def low_pass_tau(high, low):
+    """Time constant of a first-order low pass from its responses at 1 MHz
+    and at TAIL_FREQUENCY, where the integrator no longer acts."""
+    if abs(high) == 0 or abs(low) == 0:
+        raise ModelError("tail bias drive shows no response")
+    ratio = complex(low) / complex(high)
+    omega_low = 2 * math.pi * TAIL_FREQUENCY
+    tau = (ratio - 1) / (1j * (OMEGA - ratio * omega_low))
+    return max(tau.real, 0.0)
+
+
+def tail_currents(amp):
+    return sum(take_real(amp, f"@m.xamp.{name}.{NFET}[id]") for name in ("xm1", "xm2", "xm6"))
+
+
+def noise_terms(p, noise):
+    """White and 1/f densities of the reference, the filter and the
+    amplifier's input from the block .noise runs.
+
+    The filter's own noise is what vflt shows beyond the reference's noise
+    through the filter, fitted below twice the filter's corner, where it
+    stands clear of the amplifier's input capacitance."""
+    frequency, vref = noise["vref"]
+    _, vflt = noise["vflt"]
+    p["ref_white"], p["ref_flicker"] = white_and_flicker(frequency, vref ** 2, 1.0e3, 1.0e5)
+    capacitance = p["c_filter"] + max(p["c_inp_inp"], 0.0)
+    corner = 1 / (2 * math.pi * p["r_filter"] * capacitance)
+    through = 1 / (1 + (frequency / corner) ** 2)
+    excess = vflt ** 2 / through - vref ** 2
+    p["filter_white"], p["filter_flicker"] = white_and_flicker(frequency, excess, 1.0e3, 2 * corner)
+    frequency, amplifier = noise["amp"]
+    p["amp_white"], p["amp_flicker"] = white_and_flicker(frequency, amplifier ** 2, 1.0e4, 1.0e6)
+
+
 def derive_from(values):
     """Model parameters from the measured values of every block run."""
     op = values["op"]
@@ -635,6 +838,11 @@ def derive_from(values):
         ref["low"]["v(xref.trim)"], ref["mid"]["v(xref.trim)"], nominal["v(xref.trim)"],
         ref["code_cal"]["v(xref.trim)"], values["code"], ref["low"]["v(xref.sense)"])
 
+    # Reference's supply path: the mirror's output conductance at low
+    # frequency, its capacitance at 1 MHz
+    p["ref_g_vin"], p["ref_c_vin"], p["ref_tau"] = supply_path(ref["ripple_low"]["v(vref)"],
+                                                               ref["ripple"]["v(vref)"])
+
     # Filter, seen from vflt at low frequency
     y_high = -values["filter"]["filter_done_high"]["i(vflt)"]
     y_low = -values["filter"]["filter_done_low"]["i(vflt)"]
@@ -658,9 +866,10 @@ def derive_from(values):
     p["s_inp"], p["s_inn"], p["s_int"] = i1 / g1, i2 / g2, i6 / g6
     p["v_inp"], p["v_inn"] = op["vflt"], op["vout"]
     p["v_int"] = take_real(amp, "v(xamp.integ)")
-    tail_ripple = device("xm0", NFET, "gm") * ref["ripple"]["v(ntail)"]
-    p["g_tail_vin"] = tail_ripple.real
-    p["c_tail_vin"] = tail_ripple.imag / OMEGA
+    p["ntail_g_vin"], p["ntail_c_vin"], p["ntail_tau"] = supply_path(
+        ref["ripple_low"]["v(ntail)"], ref["ripple"]["v(ntail)"])
+    p["gm_tail"] = (tail_currents(values["amp_tail"]) - p["i_tail"]) / TAIL_STEP
+    p["tail_tau"] = low_pass_tau(amp_ac["ntail"]["i(vgate)"], values["amp_ac_low"]["i(vgate)"])
 
     # Mirror M3 and output M4
     i3, gm3 = device("xm3", PFET, "id"), device("xm3", PFET, "gm")
@@ -733,6 +942,8 @@ def derive_from(values):
     if p["c_vout_vout"] <= 0:
         raise ModelError("output shows no capacitance")
 
+    noise_terms(p, values["noise"])
+
     for name, value in p.items():
         if not isinstance(value, float) or not math.isfinite(value):
             raise ModelError(f"parameter {name} is not a finite number ({value})")
@@ -743,11 +954,11 @@ def derive_from(values):
 # Runs and files
 # ------------------------------------------------------------------------------
 
-def measure(out_dir, settings):
-    """Every block run at the corner; the raw values for derive_from."""
+def measure(out_dir, settings, load=LOAD_CURRENT):
+    """Every block run at the corner and load; the raw values for derive_from."""
     values = {"settings": settings}
 
-    core = run_deck(out_dir, "params_core", core_deck(settings))
+    core = run_deck(out_dir, "params_core", core_deck(settings, load))
     op = {name: take_real(core, f"v({node})") for name, node in CORE_NODES.items()}
     code = read_code(os.path.join(out_dir, "params_core.log"))
     values["op"] = op
@@ -758,6 +969,8 @@ def measure(out_dir, settings):
     values["amp"] = block(drives, "op")
     values["amp_fast"] = block(drives, "fast")
     values["amp_ac"] = {port: block(drives, port) for port in ("vin", "inp", "inn", "gate", "ntail")}
+    values["amp_ac_low"] = block(drives, "ntail_low")
+    values["amp_tail"] = block(drives, "tail_step")
 
     run_deck(out_dir, "params_pass", pass_deck(settings, op))
     drives = drives_from_log(os.path.join(out_dir, "params_pass.log"), "drive")
@@ -772,11 +985,19 @@ def measure(out_dir, settings):
     run_deck(out_dir, "params_reference", reference_deck(settings, netlist, op, code))
     points = points_from_log(os.path.join(out_dir, "params_reference.log"))
     values["ref"] = {name: block(points, name) for name in
-                     ("ripple", "low", "mid", "code_cal", "temp_low", "temp_high", "nominal",
+                     ("ripple", "ripple_low", "low", "mid", "code_cal", "temp_low", "temp_high", "nominal",
                       "dvth_m1", "dvth_zero")}
     run_deck(out_dir, "params_filter", filter_deck(settings, op, code))
     points = points_from_log(os.path.join(out_dir, "params_filter.log"))
     values["filter"] = {name: block(points, name) for name in ("filter_done_high", "filter_done_low")}
+
+    run_deck(out_dir, "params_reference_noise", reference_noise_deck(settings, op, code))
+    run_deck(out_dir, "params_amplifier_noise", amplifier_noise_deck(settings, op, code))
+    values["noise"] = {
+        "vref": read_spectrum(os.path.join(out_dir, "noise_vref.txt"), "onoise_spectrum"),
+        "vflt": read_spectrum(os.path.join(out_dir, "noise_vflt.txt"), "onoise_spectrum"),
+        "amp": read_spectrum(os.path.join(out_dir, "noise_amp.txt"), "inoise_spectrum"),
+    }
 
     zero = run_deck(out_dir, "params_pair_zero", pair_deck(settings, netlist, code, 0))
     offset = run_deck(out_dir, "params_pair_offset", pair_deck(settings, netlist, code, DVTH_STEP))
@@ -812,12 +1033,13 @@ def write_parameters(out_dir, parameters, code, settings):
                    "parameters": parameters}, handle, indent=2)
 
 
-def derive(out_dir):
-    """Run the block decks at this corner, write and return the parameters."""
+def derive(out_dir, load=LOAD_CURRENT):
+    """Run the block decks at this corner and load, write and return the
+    parameters."""
     settings = environment()
     out_dir = os.path.abspath(out_dir)
     os.makedirs(out_dir, exist_ok=True)
-    values = measure(out_dir, settings)
+    values = measure(out_dir, settings, load)
     parameters = derive_from(values)
     write_parameters(out_dir, parameters, values["code"], settings)
     return {"code": values["code"], "parameters": parameters}

@@ -20,7 +20,7 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
     input vbg, code5, code4, code3, code2, code1, code0, cal, cmpen, done, tdie;
     electrical vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1, code0;
     electrical cal, cmpen, done, cmp, tdie;
-    electrical vref, vflt, gate, mirror, integ, ripple;
+    electrical vref, vflt, ampin, gate, mirror, integ, ref_ripple, ntail_ripple, tail_bias;
 
     // ------------------------------------------------------------------------
     // Offset knobs
@@ -44,6 +44,19 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
     parameter real trim_gain   = 0.0;
     parameter real trim_fixed  = 0.0;
     parameter real trim_half   = 0.5;
+    parameter real ref_g_vin   = 0.0;
+    parameter real ref_c_vin   = 0.0;
+    parameter real ref_tau     = 0.0 from [0:inf);
+
+    // ------------------------------------------------------------------------
+    // Noise densities: V^2/Hz white, V^2 for 1/f
+    // ------------------------------------------------------------------------
+    parameter real ref_white     = 0.0 from [0:inf);
+    parameter real ref_flicker   = 0.0 from [0:inf);
+    parameter real filter_white  = 0.0 from [0:inf);
+    parameter real filter_flicker = 0.0 from [0:inf);
+    parameter real amp_white     = 0.0 from [0:inf);
+    parameter real amp_flicker   = 0.0 from [0:inf);
 
     // ------------------------------------------------------------------------
     // Reference filter and its bypass
@@ -61,8 +74,11 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
     // ------------------------------------------------------------------------
     parameter real vin_op      = 1.8;
     parameter real i_tail      = 1.0e-4 from (0:inf);
-    parameter real g_tail_vin  = 0.0;
-    parameter real c_tail_vin  = 0.0;
+    parameter real gm_tail     = 0.0;
+    parameter real ntail_g_vin = 0.0;
+    parameter real ntail_c_vin = 0.0;
+    parameter real ntail_tau   = 0.0 from [0:inf);
+    parameter real tail_tau    = 0.0 from [0:inf);
     parameter real i_inp       = 1.0e-5 from (0:inf);
     parameter real i_inn       = 1.0e-5 from (0:inf);
     parameter real i_int       = 1.0e-5 from (0:inf);
@@ -143,10 +159,23 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
                + 4.0 * `LEVEL(code2) + 2.0 * `LEVEL(code1) + `LEVEL(code0);
         trim = vgs * trim_gain * (trim_fixed + code + trim_half * (1.0 - cal_level));
         reference = pair + trim;
-        V(vref, gnd) <+ reference;
+
+        // Supply path through the mirror: a conductance, and a capacitance
+        // whose coupling levels off above 1/(2 pi ref_tau)
+        I(ref_ripple, gnd) <+ V(ref_ripple, gnd) + ddt(ref_tau * V(ref_ripple, gnd))
+                              - ref_c_vin * ddt(V(vin, gnd));
+
+        // vref sits behind one ohm, so that a noise current there is a noise
+        // voltage of the same density.
+        I(vref, gnd) <+ V(vref, gnd) - reference - ref_g_vin * (V(vin, gnd) - vin_op)
+                        - V(ref_ripple, gnd);
+        I(vref, gnd) <+ white_noise(ref_white, "reference");
+        I(vref, gnd) <+ flicker_noise(ref_flicker, 1.0, "reference_flicker");
 
         // Filter, shorted while done is low
         I(vref, vflt) <+ V(vref, vflt) * (1.0 / r_filter + g_bypass * (1.0 - done_level));
+        I(vref, vflt) <+ white_noise(filter_white / (r_filter * r_filter), "filter");
+        I(vref, vflt) <+ flicker_noise(filter_flicker / (r_filter * r_filter), 1.0, "filter_flicker");
         I(vflt, gnd)  <+ ddt(c_filter * V(vflt, gnd));
         I(vflt, gnd)  <+ ddt(c_inp_vin * V(vin, gnd) + c_inp_inp * V(vflt, gnd)
                              + c_inp_inn * V(fb, gnd) + c_inp_gate * V(gate, gnd));
@@ -155,15 +184,23 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
         V(cmp, gnd) <+ V(vin, gnd) * cmpen_level
                        * 0.5 * (1.0 + tanh(V(vref, vbg) / compare_width));
 
-        // Tail current with its supply ripple
-        // The ripple node holds the capacitive part as a voltage, one volt an ampere.
-        I(ripple, gnd) <+ V(ripple, gnd);
-        I(gnd, ripple) <+ ddt(c_tail_vin * V(vin, gnd));
-        tail = i_tail + g_tail_vin * (V(vin, gnd) - vin_op) + V(ripple, gnd);
+        // Tail current: ntail's supply ripple, in the form of the reference's,
+        // through the RC on the tail bias
+        I(ntail_ripple, gnd) <+ V(ntail_ripple, gnd) + ddt(ntail_tau * V(ntail_ripple, gnd))
+                                - ntail_c_vin * ddt(V(vin, gnd));
+        I(tail_bias, gnd) <+ V(tail_bias, gnd) + ddt(tail_tau * V(tail_bias, gnd))
+                             - ntail_g_vin * (V(vin, gnd) - vin_op) - V(ntail_ripple, gnd);
+        tail = i_tail + gm_tail * V(tail_bias, gnd);
         tail = `SOFTPLUS(tail, smooth_width * i_tail);
 
+        // Input noise of the whole amplifier, integrator included, on a copy
+        // of vflt behind one ohm
+        I(ampin, gnd) <+ V(ampin, gnd) - V(vflt, gnd);
+        I(ampin, gnd) <+ white_noise(amp_white, "amplifier");
+        I(ampin, gnd) <+ flicker_noise(amp_flicker, 1.0, "amplifier_flicker");
+
         // Input pair and M6 share the tail, in weak inversion
-        w_inp = i_inp * limexp((V(vflt, gnd) - v_inp) / s_inp);
+        w_inp = i_inp * limexp((V(ampin, gnd) - v_inp) / s_inp);
         w_inn = i_inn * limexp((V(fb, gnd) - v_inn) / s_inn);
         w_int = i_int * limexp((V(integ, gnd) - v_int) / s_int);
         total = w_inp + w_inn + w_int;
@@ -192,7 +229,7 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
         I(gate, gnd)  <+ ddt(c_amp_gnd * V(gate, gnd));
 
         // Offset integrator, faster while done is low
-        steer = tanh(gm_integ * V(vflt, fb) / i_integ);
+        steer = tanh(gm_integ * V(ampin, fb) / i_integ);
         I(gnd, integ) <+ i_integ * steer * (1.0 + fast_gain * (1.0 - done_level));
         I(integ, gnd) <+ g_integ_out * (V(integ, gnd) - v_int);
         I(vin, integ) <+ ddt(c_integ_vin * V(vin, integ));

@@ -20,6 +20,15 @@
 + trim_gain    = {m_trim_gain}
 + trim_fixed   = {m_trim_fixed}
 + trim_half    = {m_trim_half}
++ ref_g_vin    = {m_ref_g_vin}
++ ref_c_vin    = {m_ref_c_vin}
++ ref_tau      = {m_ref_tau}
++ ref_white    = {m_ref_white}
++ ref_flicker  = {m_ref_flicker}
++ filter_white = {m_filter_white}
++ filter_flicker = {m_filter_flicker}
++ amp_white    = {m_amp_white}
++ amp_flicker  = {m_amp_flicker}
 + r_filter     = {m_r_filter}
 + c_filter     = {m_c_filter}
 + g_bypass     = {m_g_bypass}
@@ -29,8 +38,11 @@
 + c_inp_gate   = {m_c_inp_gate}
 + vin_op       = {m_vin_op}
 + i_tail       = {m_i_tail}
-+ g_tail_vin   = {m_g_tail_vin}
-+ c_tail_vin   = {m_c_tail_vin}
++ gm_tail      = {m_gm_tail}
++ ntail_g_vin  = {m_ntail_g_vin}
++ ntail_c_vin  = {m_ntail_c_vin}
++ ntail_tau    = {m_ntail_tau}
++ tail_tau     = {m_tail_tau}
 + i_inp        = {m_i_inp}
 + i_inn        = {m_i_inn}
 + i_int        = {m_i_int}
