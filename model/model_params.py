@@ -916,6 +916,7 @@ def derive_from(values):
     if c_total <= 0:
         raise ModelError("integrator node shows no capacitance")
     p["c_integ_vin"] = min(max((integ_vin * admittance).imag / OMEGA, 0.0), c_total)
+    p["g_integ_vin"] = (integ_vin * admittance).real
     p["c_integ_gnd"] = c_total - p["c_integ_vin"]
     gm_fast = take_real(values["amp_fast"], f"@m.xamp.xmf2.{NFET}[gm]")
     gm_slow = take_real(values["amp_fast"], f"@m.xamp.xmi2.{NFET}[gm]")

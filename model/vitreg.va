@@ -111,6 +111,7 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
     parameter real i_integ     = 1.0e-5 from (0:inf);
     parameter real g_integ_out = 1.0e-9;
     parameter real c_integ_vin = 0.0;
+    parameter real g_integ_vin = 0.0;
     parameter real c_integ_gnd = 1.0e-10 from (0:inf);
     parameter real fast_gain   = 0.0;
 
@@ -232,6 +233,10 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
         steer = tanh(gm_integ * V(ampin, fb) / i_integ);
         I(gnd, integ) <+ i_integ * steer * (1.0 + fast_gain * (1.0 - done_level));
         I(integ, gnd) <+ g_integ_out * (V(integ, gnd) - v_int);
+
+        // The integrator's own offset against the supply, as a current that
+        // vin pushes into integ
+        I(gnd, integ) <+ g_integ_vin * (V(vin, gnd) - vin_op);
         I(vin, integ) <+ ddt(c_integ_vin * V(vin, integ));
         I(integ, gnd) <+ ddt(c_integ_gnd * V(integ, gnd));
 

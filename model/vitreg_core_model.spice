@@ -71,6 +71,7 @@
 + i_integ      = {m_i_integ}
 + g_integ_out  = {m_g_integ_out}
 + c_integ_vin  = {m_c_integ_vin}
++ g_integ_vin  = {m_g_integ_vin}
 + c_integ_gnd  = {m_c_integ_gnd}
 + fast_gain    = {m_fast_gain}
 + k_pass       = {m_k_pass}
