@@ -275,7 +275,7 @@ alter v{port} acmag = 0""")
 
 {sources}
 vdone  done   0 dc {settings['vdd']:.10g}
-xamp vin 0 ntail done vref inp inn gate vitreg_erramp
+xamp vin 0 ntail done vref inp inn gate sense vitreg_erramp
 
 .control
 op
@@ -310,7 +310,7 @@ alter v{port} acmag = 0""")
 .include {settings['netlist']}
 
 {sources}
-xpass vin 0 gate vout vitreg_pass
+xpass vin 0 gate vout sense vitreg_pass
 
 .control
 op
@@ -423,7 +423,7 @@ vinn  inn  0 dc {op['vout']:.10g}
 vgate gate 0 dc {op['gate']:.10g}
 {code_sources(vdd, code, 0)}
 xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
-xamp vin 0 ntail done vref vflt inn gate vitreg_erramp
+xamp vin 0 ntail done vref vflt inn gate sense vitreg_erramp
 
 .control
 op

@@ -10,8 +10,8 @@
 
 xref  vin gnd cal done nbias ntail vref vflt
 +     trim5 trim4 trim3 trim2 trim1 trim0     vitreg_ref
-xamp  vin gnd ntail done vref vflt fb gate    vitreg_erramp
-xpass vin gnd gate vout                       vitreg_pass
+xamp  vin gnd ntail done vref vflt fb gate sense  vitreg_erramp
+xpass vin gnd gate vout sense                 vitreg_pass
 xcomp vin gnd nbias vref vbg cmpen cmp        vitreg_comp
 
 .ends vitreg_core

@@ -13,6 +13,7 @@ C {ipin.sym} -560 -210 0 0 {name=p8 lab=vref}
 C {ipin.sym} -560 -330 0 0 {name=p4 lab=inp}
 C {ipin.sym} -560 -300 0 0 {name=p5 lab=inn}
 C {opin.sym} -560 -270 0 0 {name=p6 lab=gate}
+C {ipin.sym} -560 -180 0 0 {name=p9 lab=sense}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=M3
 W=90
 L=0.3
@@ -131,7 +132,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 160 230 0 0 {name=M0
 W=2
 L=1
 nf=1
-mult=27
+mult=18
 ad=0.58
 as=0.58
 pd=4.58
@@ -143,9 +144,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 180 200 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 180 260 0 1 {name=l32 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 140 230 0 0 {name=l33 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 140 230 0 0 {name=l33 sig_type=std_logic lab=tailbias}
 C {lab_pin.sym} 180 230 0 1 {name=l34 sig_type=std_logic lab=gnd}
-T {27 x 2/1 ntail units: 270 uA at tt, 216 uA at ss_cold. Above 24 so the pair keeps current beside the 150 uA that the gate side sinks at 5 mA (loop gain, PSRR)} 220 185 0 0 0.2 0.2 {}
+T {20 x 2/1 units on the filtered bias: 190 uA at tt, 160 uA at ss_cold. The replica's part adds the current that the gate side sinks at high load} 220 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 230 0 0 {name=MI0
 W=2
 L=1
@@ -162,9 +163,9 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1520 200 0 1 {name=l35 sig_type=std_logic lab=otail}
 C {lab_pin.sym} 1520 260 0 1 {name=l36 sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 1480 230 0 0 {name=l37 sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 1480 230 0 0 {name=l37 sig_type=std_logic lab=tailbias}
 C {lab_pin.sym} 1520 230 0 1 {name=l38 sig_type=std_logic lab=gnd}
-T {4 x 2/1 ntail units: 40 uA, sets the integrator noise} 1560 185 0 0 0.2 0.2 {}
+T {4 x 2/1 units on the filtered bias: 40 uA, sets the integrator noise} 1560 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MI1
 W=240
 L=2
@@ -569,3 +570,90 @@ device="wire load"}
 C {lab_pin.sym} 2360 670 0 0 {name=lw10a sig_type=std_logic lab=fref}
 C {lab_pin.sym} 2360 730 0 0 {name=lw10b sig_type=std_logic lab=gnd}
 T {wire load} 2380 690 0 0 0.2 0.2 {}
+T {Tail bias low-pass and load-proportional tail} 0 360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 160 500 0 0 {name=RT[3:0]
+L=90
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 160 470 0 1 {name=lRTa sig_type=std_logic lab=ntail,tailmid[2:0]}
+C {lab_pin.sym} 160 530 0 1 {name=lRTb sig_type=std_logic lab=tailmid[2:0],tailbias}
+C {lab_pin.sym} 140 500 0 0 {name=lRTs sig_type=std_logic lab=gnd}
+T {4 x 0.35/90 in series, 400 kOhm: with CT a pole near 18 kHz, which keeps the tail generator's noise at 100 kHz and its ripple at 1 MHz off the tails} 220 475 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 700 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
+C {lab_pin.sym} 160 670 0 0 {name=lCTa sig_type=std_logic lab=tailbias}
+C {lab_pin.sym} 160 730 0 0 {name=lCTb sig_type=std_logic lab=gnd}
+T {12 x 30x30 um: 21.8 pF, bottom plate on gnd, the source of the tail units} 200 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=MT2
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29
+as=0.29
+pd=2.58
+ps=2.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 420 470 0 1 {name=lMT2d sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 420 530 0 1 {name=lMT2s sig_type=std_logic lab=tailbias}
+C {lab_pin.sym} 380 500 0 0 {name=lMT2g sig_type=std_logic lab=fast}
+C {lab_pin.sym} 420 500 0 1 {name=lMT2b sig_type=std_logic lab=gnd}
+T {1/0.15 lvt: shorts RT until done, so the tails are settled when the filter opens} 460 455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 500 0 0 {name=MT0
+W=10
+L=1
+nf=5
+mult=1
+ad=1.74
+as=1.74
+pd=13.74
+ps=13.74
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 720 470 0 1 {name=lMT0d sig_type=std_logic lab=sense}
+C {lab_pin.sym} 720 530 0 1 {name=lMT0s sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 680 500 0 0 {name=lMT0g sig_type=std_logic lab=sense}
+C {lab_pin.sym} 720 500 0 1 {name=lMT0b sig_type=std_logic lab=gnd}
+T {10/1 diode for the replica, up to 60 uA at 5 mA. Its VGS keeps the replica's drain off the gate node} 760 455 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MT1
+W=30
+L=1
+nf=15
+mult=1
+ad=4.64
+as=4.64
+pd=36.64
+ps=36.64
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 470 0 1 {name=lMT1d sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1020 530 0 1 {name=lMT1s sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 980 500 0 0 {name=lMT1g sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1020 500 0 1 {name=lMT1b sig_type=std_logic lab=gnd}
+T {20/1: twice the replica into the tail, 100 uA at 5 mA} 1060 455 0 0 0.2 0.2 {}
+C {capa.sym} 1200 700 0 0 {name=C11
+m=1
+value=3f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 1200 670 0 0 {name=lw11a sig_type=std_logic lab=tailbias}
+C {lab_pin.sym} 1200 730 0 0 {name=lw11b sig_type=std_logic lab=gnd}
+T {wire load} 1220 690 0 0 0.2 0.2 {}
+C {capa.sym} 1320 700 0 0 {name=C12
+m=1
+value=3f
+footprint=1206
+device="wire load"}
+C {lab_pin.sym} 1320 670 0 0 {name=lw12a sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1320 730 0 0 {name=lw12b sig_type=std_logic lab=gnd}
+T {wire load} 1340 690 0 0 0.2 0.2 {}

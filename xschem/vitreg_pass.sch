@@ -9,6 +9,7 @@ C {iopin.sym} -560 -420 0 0 {name=p37 lab=vin}
 C {iopin.sym} -560 -390 0 0 {name=p38 lab=gnd}
 C {ipin.sym} -560 -360 0 0 {name=p39 lab=gate}
 C {opin.sym} -560 -330 0 0 {name=p40 lab=vout}
+C {opin.sym} -560 -300 0 0 {name=p41 lab=sense}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -250 0 0 {name=MP
 W=90
 L=0.3
@@ -28,6 +29,25 @@ C {lab_pin.sym} 20 -220 0 1 {name=l42 sig_type=std_logic lab=vout}
 C {lab_pin.sym} -20 -250 0 0 {name=l43 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 -250 0 1 {name=l44 sig_type=std_logic lab=vin}
 T {40 x 90/0.3: 3600 um, 5 mA at ss_cold with 121 mV left for the inp side. L = 0.3 for output resistance (PSRR at 1 MHz), the width for headroom} 60 -295 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -450 0 0 {name=MR
+W=36
+L=0.3
+nf=4
+mult=1
+ad=5.22
+as=7.83
+pd=37.16
+ps=55.74
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -480 0 1 {name=lMRs sig_type=std_logic lab=vin}
+C {lab_pin.sym} 20 -420 0 1 {name=lMRd sig_type=std_logic lab=sense}
+C {lab_pin.sym} -20 -450 0 0 {name=lMRg sig_type=std_logic lab=gate}
+C {lab_pin.sym} 20 -450 0 1 {name=lMRb sig_type=std_logic lab=vin}
+T {36/0.3: 1/100 of the pass device at its length, placed at its centre. The drain goes to the amplifier, never to the gate node} 60 -495 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=30 L=30 MF=1300 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l45 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 0 30 0 0 {name=l46 sig_type=std_logic lab=gnd}
