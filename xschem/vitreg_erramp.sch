@@ -146,7 +146,7 @@ C {lab_pin.sym} 180 200 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 180 260 0 1 {name=l32 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 140 230 0 0 {name=l33 sig_type=std_logic lab=tailbias}
 C {lab_pin.sym} 180 230 0 1 {name=l34 sig_type=std_logic lab=gnd}
-T {20 x 2/1 units on the filtered bias: 190 uA at tt, 160 uA at ss_cold. The replica's part adds the current that the gate side sinks at high load} 220 185 0 0 0.2 0.2 {}
+T {18 x 2/1 units on the filtered bias: 171 uA at tt, 138 uA at ss_cold. Fewer than a fixed tail needs, because MT1 adds the current that the gate side sinks at high load. Each unit costs 9.5 uA of quiescent current} 220 185 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 230 0 0 {name=MI0
 W=2
 L=1
@@ -621,7 +621,7 @@ C {lab_pin.sym} 720 470 0 1 {name=lMT0d sig_type=std_logic lab=sense}
 C {lab_pin.sym} 720 530 0 1 {name=lMT0s sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 680 500 0 0 {name=lMT0g sig_type=std_logic lab=sense}
 C {lab_pin.sym} 720 500 0 1 {name=lMT0b sig_type=std_logic lab=gnd}
-T {10/1 diode for the replica, up to 60 uA at 5 mA. Its VGS keeps the replica's drain off the gate node} 760 455 0 0 0.2 0.2 {}
+T {10/1 diode for the replica, 53 uA at 5 mA. The replica's drain sits on its VGS, not on the gate node} 760 455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MT1
 W=30
 L=1
@@ -640,7 +640,7 @@ C {lab_pin.sym} 1020 470 0 1 {name=lMT1d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1020 530 0 1 {name=lMT1s sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 980 500 0 0 {name=lMT1g sig_type=std_logic lab=sense}
 C {lab_pin.sym} 1020 500 0 1 {name=lMT1b sig_type=std_logic lab=gnd}
-T {20/1: twice the replica into the tail, 100 uA at 5 mA} 1060 455 0 0 0.2 0.2 {}
+T {30/1: three times the replica into the tail, 150 uA at 5 mA. A 1:2 ratio left PSRR at 30.2 dB at ss_cold} 1060 455 0 0 0.2 0.2 {}
 C {capa.sym} 1200 700 0 0 {name=C11
 m=1
 value=3f
@@ -651,7 +651,7 @@ C {lab_pin.sym} 1200 730 0 0 {name=lw11b sig_type=std_logic lab=gnd}
 T {wire load} 1220 690 0 0 0.2 0.2 {}
 C {capa.sym} 1320 700 0 0 {name=C12
 m=1
-value=3f
+value=10f
 footprint=1206
 device="wire load"}
 C {lab_pin.sym} 1320 670 0 0 {name=lw12a sig_type=std_logic lab=sense}
