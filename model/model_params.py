@@ -26,6 +26,7 @@ TEMPERATURE_STEP = 25.0
 DVTH_STEP = 0.01
 TAIL_STEP = 1.0e-3
 TAIL_FREQUENCY = 1.0e5
+SENSE_STEP = 1.0e-3
 NOISE_START = 1.0e3
 NOISE_STOP = 1.0e7
 
@@ -163,7 +164,7 @@ def run_settings():
 CORE_NODES = {
     "vin": "vin", "vout": "vout", "gate": "xdut.gate", "vflt": "xdut.vflt",
     "vref": "xdut.vref", "ntail": "xdut.ntail", "integ": "xdut.xamp.integ",
-    "mirror": "xdut.xamp.mirror", "tail": "xdut.xamp.tail",
+    "mirror": "xdut.xamp.mirror", "tail": "xdut.xamp.tail", "sense": "xdut.sense",
 }
 
 
@@ -293,7 +294,7 @@ def bench_deck(settings, bench, load, folder, parameters=None):
 def amplifier_ports(op):
     """The amplifier's ports held at the core's operating point."""
     held = {"vin": op["vin"], "ntail": op["ntail"], "vref": op["vref"], "inp": op["vflt"],
-            "inn": op["vout"], "gate": op["gate"]}
+            "inn": op["vout"], "gate": op["gate"], "sense": op["sense"]}
     sources = "\n".join(f"v{port:<6} {port:<6} 0 dc {value:.10g} ac 0" for port, value in held.items())
     return held, sources
 
@@ -327,7 +328,7 @@ op
 echo "drive op"
 print {' '.join(probes[:15])}
 print {' '.join(probes[15:])}
-print v(xamp.integ) v(xamp.mirror) v(xamp.tail)
+print v(xamp.integ) v(xamp.mirror) v(xamp.tail) i(vsense)
 {chr(10).join(drives)}
 alter vntail acmag = 1
 ac lin 1 {TAIL_FREQUENCY:g} {TAIL_FREQUENCY:g}
@@ -339,6 +340,16 @@ op
 echo "drive tail_step"
 print {' '.join(f"@m.xamp.{name}.{NFET}[id]" for name in ("xm1", "xm2", "xm6"))}
 alter vntail dc = {held['ntail']:.10g}
+alter vsense acmag = 1
+ac lin 1 {TAIL_FREQUENCY:g} {TAIL_FREQUENCY:g}
+echo "drive sense_low"
+print i(vgate)
+alter vsense acmag = 0
+alter vsense dc = {held['sense'] + SENSE_STEP:.10g}
+op
+echo "drive sense_step"
+print {' '.join(f"@m.xamp.{name}.{NFET}[id]" for name in ("xm1", "xm2", "xm6"))} i(vsense)
+alter vsense dc = {held['sense']:.10g}
 alter vdone dc = 0
 op
 echo "drive fast"
@@ -351,6 +362,7 @@ print @m.xamp.xmf2.{NFET}[gm] @m.xamp.xmi2.{NFET}[gm]
 def pass_deck(settings, op):
     held = {"vin": op["vin"], "gate": op["gate"], "vout": op["vout"]}
     sources = "\n".join(f"v{port:<5} {port:<5} 0 dc {value:.10g} ac 0" for port, value in held.items())
+    sources += f"\nvsense sense 0 dc {op['sense']:.10g}"
     device = f"@m.xpass.xmp.{PFET}"
     drives = []
     for port in held:
@@ -358,7 +370,7 @@ def pass_deck(settings, op):
             drives.append(f"""alter v{port} acmag = 1
 ac lin 1 {frequency:g} {frequency:g}
 echo "drive {port} {frequency:g}"
-print i(vvin) i(vgate) i(vvout)
+print i(vvin) i(vgate) i(vvout) i(vsense)
 alter v{port} acmag = 0""")
     return f"""* vitreg model parameters: pass device block
 .include {settings['header']}
@@ -476,6 +488,7 @@ def reference_deck(settings, netlist, op, code):
 vvin  vin  0 dc {op['vin']:.10g} ac 1
 vinn  inn  0 dc {op['vout']:.10g}
 vgate gate 0 dc {op['gate']:.10g}
+vsense sense 0 dc {op['sense']:.10g}
 {code_sources(vdd, code, 0)}
 xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
 xamp vin 0 ntail done vref vflt inn gate sense vitreg_erramp
@@ -559,9 +572,10 @@ def reference_noise_deck(settings, op, code):
 vvin  vin  0 dc {op['vin']:.10g} ac 1
 vinn  inn  0 dc {op['vout']:.10g}
 vgate gate 0 dc {op['gate']:.10g}
+vsense sense 0 dc {op['sense']:.10g}
 {code_sources(vdd, code, 0)}
 xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
-xamp vin 0 ntail done vref vflt inn gate vitreg_erramp
+xamp vin 0 ntail done vref vflt inn gate sense vitreg_erramp
 
 .control
 option sparse
@@ -588,10 +602,11 @@ vvin  vin  0 dc {op['vin']:.10g}
 vinp  inp  0 dc {op['vflt']:.10g} ac 1
 vinn  inn  0 dc {op['vout']:.10g}
 vgate gate 0 dc {op['gate']:.10g}
+vsense sense 0 dc {op['sense']:.10g}
 {code_sources(vdd, code, 0)}
 hgate gate_current 0 vgate 1
 xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
-xamp vin 0 ntail done vref inp inn gate vitreg_erramp
+xamp vin 0 ntail done vref inp inn gate sense vitreg_erramp
 
 .control
 option sparse
@@ -871,6 +886,17 @@ def derive_from(values):
     p["gm_tail"] = (tail_currents(values["amp_tail"]) - p["i_tail"]) / TAIL_STEP
     p["tail_tau"] = low_pass_tau(amp_ac["ntail"]["i(vgate)"], values["amp_ac_low"]["i(vgate)"])
 
+    # Load-proportional tail: the replica's share of the pass current, what
+    # the sense mirror adds to the tail for it, and the mirror's low pass
+    sense_op = -take_real(amp, "i(vsense)")
+    sense_step = -take_real(values["amp_sense"], "i(vsense)")
+    if sense_step == sense_op:
+        raise ModelError("sense step moved no current")
+    tail_per_sense = (tail_currents(values["amp_sense"]) - p["i_tail"]) / (sense_step - sense_op)
+    gate_drive = pass_ac[f"gate {LOW_FREQUENCY:g}"]
+    p["k_sense"] = tail_per_sense * gate_drive["i(vsense)"].real / gate_drive["i(vvout)"].real
+    p["sense_tau"] = low_pass_tau(amp_ac["sense"]["i(vgate)"], values["amp_sense_low"]["i(vgate)"])
+
     # Mirror M3 and output M4
     i3, gm3 = device("xm3", PFET, "id"), device("xm3", PFET, "gm")
     vmirror = take_real(amp, "v(xamp.mirror)")
@@ -926,6 +952,7 @@ def derive_from(values):
     gate_low = pass_ac[f"gate {LOW_FREQUENCY:g}"]
     vout_low = pass_ac[f"vout {LOW_FREQUENCY:g}"]
     ip = abs(take_real(passdev, f"@m.xpass.xmp.{PFET}[id]"))
+    p["i_pass_op"] = ip
     gmp = -gate_low["i(vvout)"].real
     gdsp = vout_low["i(vvin)"].real
     p["vth_pass"], p["k_pass"], p["lambda_pass"] = pass_terms(ip, gmp, gdsp, op["vin"] - op["gate"])
@@ -969,9 +996,12 @@ def measure(out_dir, settings, load=LOAD_CURRENT):
     drives = drives_from_log(os.path.join(out_dir, "params_amplifier.log"), "drive")
     values["amp"] = block(drives, "op")
     values["amp_fast"] = block(drives, "fast")
-    values["amp_ac"] = {port: block(drives, port) for port in ("vin", "inp", "inn", "gate", "ntail")}
+    values["amp_ac"] = {port: block(drives, port)
+                        for port in ("vin", "inp", "inn", "gate", "ntail", "sense")}
     values["amp_ac_low"] = block(drives, "ntail_low")
     values["amp_tail"] = block(drives, "tail_step")
+    values["amp_sense"] = block(drives, "sense_step")
+    values["amp_sense_low"] = block(drives, "sense_low")
 
     run_deck(out_dir, "params_pass", pass_deck(settings, op))
     drives = drives_from_log(os.path.join(out_dir, "params_pass.log"), "drive")

@@ -20,7 +20,7 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
     input vbg, code5, code4, code3, code2, code1, code0, cal, cmpen, done, tdie;
     electrical vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1, code0;
     electrical cal, cmpen, done, cmp, tdie;
-    electrical vref, vflt, ampin, gate, mirror, integ, ref_ripple, ntail_ripple, tail_bias;
+    electrical vref, vflt, ampin, gate, mirror, integ, ref_ripple, ntail_ripple, tail_bias, sense_lag;
 
     // ------------------------------------------------------------------------
     // Offset knobs
@@ -79,6 +79,9 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
     parameter real ntail_c_vin = 0.0;
     parameter real ntail_tau   = 0.0 from [0:inf);
     parameter real tail_tau    = 0.0 from [0:inf);
+    parameter real k_sense     = 0.0;
+    parameter real sense_tau   = 0.0 from [0:inf);
+    parameter real i_pass_op   = 0.0;
     parameter real i_inp       = 1.0e-5 from (0:inf);
     parameter real i_inn       = 1.0e-5 from (0:inf);
     parameter real i_int       = 1.0e-5 from (0:inf);
@@ -191,7 +194,22 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
                                 - ntail_c_vin * ddt(V(vin, gnd));
         I(tail_bias, gnd) <+ V(tail_bias, gnd) + ddt(tail_tau * V(tail_bias, gnd))
                              - ntail_g_vin * (V(vin, gnd) - vin_op) - V(ntail_ripple, gnd);
-        tail = i_tail + gm_tail * V(tail_bias, gnd);
+
+        // Pass device, ahead of the tail that its replica feeds
+        vsg = V(vin, gate);
+        vsd = V(vin, vout);
+        overdrive = `SOFTPLUS(vsg - vth_pass, smooth_width);
+        // Output conductance about the operating point, so that a short
+        // channel with gds over I above 1/VSD is still a positive current.
+        i_pass = k_pass * overdrive * overdrive
+                 * `SOFTPLUS(1.0 + lambda_pass * (vsd - vsd_pass), 0.05)
+                 * tanh(2.0 * vsd / max(overdrive, smooth_width));
+
+        // The replica's current reaches the tail through the sense mirror's
+        // low pass, one volt an ampere.
+        I(sense_lag, gnd) <+ V(sense_lag, gnd) + ddt(sense_tau * V(sense_lag, gnd))
+                             - (i_pass - i_pass_op);
+        tail = i_tail + gm_tail * V(tail_bias, gnd) + k_sense * V(sense_lag, gnd);
         tail = `SOFTPLUS(tail, smooth_width * i_tail);
 
         // Input noise of the whole amplifier, integrator included, on a copy
@@ -220,7 +238,6 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
         I(mirror, gnd)  <+ ddt(c_mirror_gnd * V(mirror, gnd));
 
         // Gate node: M5 diode, M4 out, M1 and M6 in
-        vsg = V(vin, gate);
         I(vin, gate)  <+ k_diode * pow(`SOFTPLUS(vsg - vth_diode, smooth_width), 2);
         I(vin, gate)  <+ ratio_out * i_mirror;
         I(gate, gnd)  <+ id_inp + id_int;
@@ -241,13 +258,6 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
         I(integ, gnd) <+ ddt(c_integ_gnd * V(integ, gnd));
 
         // Pass device
-        vsd = V(vin, vout);
-        overdrive = `SOFTPLUS(vsg - vth_pass, smooth_width);
-        // Output conductance about the operating point, so that a short
-        // channel with gds over I above 1/VSD is still a positive current.
-        i_pass = k_pass * overdrive * overdrive
-                 * `SOFTPLUS(1.0 + lambda_pass * (vsd - vsd_pass), 0.05)
-                 * tanh(2.0 * vsd / max(overdrive, smooth_width));
         I(vin, vout)  <+ i_pass;
         I(vin, gnd)   <+ ddt(c_vin_vin * V(vin, gnd) + c_vin_gate * V(gate, gnd)
                              + c_vin_vout * V(vout, gnd));

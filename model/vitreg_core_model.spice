@@ -43,6 +43,9 @@
 + ntail_c_vin  = {m_ntail_c_vin}
 + ntail_tau    = {m_ntail_tau}
 + tail_tau     = {m_tail_tau}
++ k_sense      = {m_k_sense}
++ sense_tau    = {m_sense_tau}
++ i_pass_op    = {m_i_pass_op}
 + i_inp        = {m_i_inp}
 + i_inn        = {m_i_inn}
 + i_int        = {m_i_int}
