@@ -123,6 +123,23 @@ layout-picture: layout
 FORCE:
 
 # ------------------------------------------------------------------------------
+# Output capacitor unit
+# ------------------------------------------------------------------------------
+
+.PHONY: capunit
+
+capunit: build/layout/vitreg_capunit.mag
+
+# Only this unit's cells are removed first, because build/layout also holds
+# the reference core's. make layout removes every cell there, so run this
+# target after it.
+build/layout/vitreg_capunit.mag: FORCE
+	@mkdir -p build/layout
+	rm -f build/layout/vitreg_capunit.mag build/layout/capunit_*.mag build/layout/capunit.log
+	cd build/layout && $(MAGIC) ../../layout/vitreg_capunit.tcl </dev/null > capunit.log 2>&1
+	@test -f build/layout/vitreg_capunit.mag || { echo "no vitreg_capunit.mag, see build/layout/capunit.log"; exit 1; }
+
+# ------------------------------------------------------------------------------
 # OpenROAD flow of the calibration logic
 # ------------------------------------------------------------------------------
 
