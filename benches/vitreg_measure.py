@@ -202,6 +202,47 @@ def undershoot_figures(table, tstep):
     return {"undershoot_mv": (level - float(vout[after].min())) * 1e3}
 
 
+def release_figures(table, trelease, band=10e-3, window=20e-6):
+    """Recovery after the load is released at `trelease`: the time until the
+    output stays within `band` of its final value (us), and its largest rise
+    above the level just before the release (mV).
+
+    The final value is the mean over the last `window`. An output that still
+    moves by more than a tenth of the band there has no known final value,
+    so the run was too short and that is an error.
+    """
+    t = column(table, "time")
+    vout = column(table, "vout")
+    if len(t) < 2 or np.any(np.diff(t) < 0):
+        raise MeasureError("time is not increasing")
+    before = (t >= trelease - 0.5e-6) & (t < trelease)
+    after = t >= trelease
+    if np.count_nonzero(before) < 2 or np.count_nonzero(after) < 2:
+        raise MeasureError("table does not span the release")
+    level = final_value(t[before], vout[before], 0.5e-6)
+
+    final = final_value(t, vout, window)
+    tail = vout[t >= t[-1] - window]
+    if tail.max() - tail.min() > band / 10:
+        raise MeasureError("output still moves at the end of the run")
+
+    outside = np.abs(vout - final) > band
+    outside[~after] = False
+    if not outside.any():
+        recovery = 0.0
+    else:
+        last = int(np.nonzero(outside)[0][-1])
+        y0, y1 = vout[last] - final, vout[last + 1] - final
+        edge = math.copysign(band, y0)
+        exit_time = t[last] + (edge - y0) * (t[last + 1] - t[last]) / (y1 - y0)
+        recovery = max(0.0, float(exit_time) - trelease)
+
+    return {
+        "release_us": recovery * 1e6,
+        "overshoot_mv": (float(vout[after].max()) - level) * 1e3,
+    }
+
+
 def loop_figures(table):
     """Phase margin and crossover of L = -v(out)/v(fb) from a broken loop,
     and the gate pole, where v(gate)/v(fb) falls 3 dB below its value at a
@@ -308,6 +349,8 @@ def main(argv):
                                      BIAS_CURRENTS[corner], tolerance=0.3)
     elif bench == "loadstep":
         figures = undershoot_figures(table, tstep=20e-6)
+    elif bench == "release":
+        figures = release_figures(table, trelease=20e-6)
     elif bench == "loop":
         figures = loop_figures(table)
     elif bench == "psrr":

@@ -238,3 +238,85 @@ def test_noise_fails_outside_band():
     f = np.logspace(5, 7, 101)
     with pytest.raises(m.MeasureError):
         m.noise_figures({"frequency": f, "onoise_spectrum": np.full(len(f), 20e-9)})
+
+
+# ------------------------------------------------------------------------------
+# Load release
+# ------------------------------------------------------------------------------
+
+def release_table(knots, t_end=400e-6, step=0.1e-6):
+    """Piecewise-linear output through (time, volts) knots, held at both ends."""
+    t = np.arange(0.0, t_end + step / 2, step)
+    times, volts = zip(*knots)
+    return {"time": t, "vout": np.interp(t, times, volts)}
+
+
+def test_release_known_answer():
+    # 60 mV rise in 1 us, back at 0.4 mV/us to a final value 2 mV above the
+    # level before the release; the 10 mV band is entered at 141 us.
+    table = release_table([(20e-6, 1.100), (21e-6, 1.160), (166e-6, 1.102)])
+    figures = m.release_figures(table, 20e-6)
+    assert figures["overshoot_mv"] == pytest.approx(60.0, abs=0.01)
+    assert figures["release_us"] == pytest.approx(121.0, abs=0.01)
+
+
+def test_release_counts_a_dip_below_the_band():
+    # After reaching its final value the output dips 14 mV below it and
+    # leaves the band again until 211.43 us.
+    table = release_table([(20e-6, 1.100), (21e-6, 1.160), (166e-6, 1.102),
+                           (200e-6, 1.088), (240e-6, 1.102)])
+    figures = m.release_figures(table, 20e-6)
+    assert figures["release_us"] == pytest.approx(200 + 4 / 0.35 - 20, abs=0.01)
+
+
+@pytest.mark.parametrize("first,second", [(0.050, 0.030), (0.030, 0.050)])
+def test_release_takes_the_highest_rise_and_the_last_exit(first, second):
+    table = release_table([(20e-6, 1.100), (21e-6, 1.100 + first), (60e-6, 1.100),
+                           (100e-6, 1.100), (101e-6, 1.100 + second), (140e-6, 1.100)])
+    figures = m.release_figures(table, 20e-6)
+    assert figures["overshoot_mv"] == pytest.approx(50.0, abs=0.01)
+    exit_time = 101e-6 + 39e-6 * (second - 0.010) / second
+    assert figures["release_us"] == pytest.approx((exit_time - 20e-6) * 1e6, abs=0.01)
+
+
+def test_release_with_a_dip_only_reads_no_overshoot():
+    table = release_table([(20e-6, 1.100), (21e-6, 1.080), (60e-6, 1.100)])
+    figures = m.release_figures(table, 20e-6)
+    assert figures["overshoot_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["release_us"] == pytest.approx(1 + 39 * 0.5, abs=0.01)
+
+
+def test_release_fails_when_still_moving():
+    # Falling at 0.4 mV/us until the end of the run: no final value
+    table = release_table([(20e-6, 1.100), (21e-6, 1.160), (400e-6, 1.0084)])
+    with pytest.raises(m.MeasureError, match="still moves"):
+        m.release_figures(table, 20e-6)
+
+
+def test_release_fails_without_the_edge():
+    table = release_table([(20e-6, 1.100), (21e-6, 1.160), (166e-6, 1.102)])
+    late = {name: values[table["time"] > 30e-6] for name, values in table.items()}
+    with pytest.raises(m.MeasureError):
+        m.release_figures(late, 20e-6)
+    with pytest.raises(m.MeasureError):
+        m.release_figures({"time": table["time"]}, 20e-6)
+
+
+def test_release_bench_reads_its_table(tmp_path, monkeypatch, capsys):
+    table = release_table([(20e-6, 1.100), (21e-6, 1.160), (166e-6, 1.102)])
+    write_table(tmp_path / "release.txt", ["time", "vout"],
+                np.column_stack([table["time"], table["vout"]]))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    m.main(["vitreg_measure.py", "release"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["release_us"]) == pytest.approx(121.0, abs=0.01)
+    assert float(printed["overshoot_mv"]) == pytest.approx(60.0, abs=0.01)
+
+
+@pytest.mark.parametrize("text", ["", "time vout\n0 1.1\n1e-6 garbled\n", "time\n0\n1e-6\n2e-6\n"])
+def test_release_bench_fails_on_missing_or_garbled_table(tmp_path, monkeypatch, text):
+    if text:
+        (tmp_path / "release.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(m.MeasureError):
+        m.main(["vitreg_measure.py", "release"])

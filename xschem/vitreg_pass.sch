@@ -28,10 +28,29 @@ C {lab_pin.sym} 20 -220 0 1 {name=l42 sig_type=std_logic lab=vout}
 C {lab_pin.sym} -20 -250 0 0 {name=l43 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 -250 0 1 {name=l44 sig_type=std_logic lab=vin}
 T {40 x 90/0.3: 3600 um, 5 mA at ss_cold with 121 mV left for the inp side. L = 0.3 for output resistance (PSRR at 1 MHz), the width for headroom} 60 -295 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=30 L=30 MF=1300 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0 model=cap_mim_m3_1 W=30 L=30 MF=500 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l45 sig_type=std_logic lab=vout}
 C {lab_pin.sym} 0 30 0 0 {name=l46 sig_type=std_logic lab=gnd}
-T {1300 x 30x30 um: about 2.4 nF, 1.17 mm2, PM at 0.1 mA with the larger gate} 40 40 0 0 0.2 0.2 {}
+T {500 units of 30x30 um, 1.82 pF each, one MC under each: 0.53 mm2 of array (vitreg_capunit)} 40 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MC
+W=20
+L=20
+nf=1
+mult=500
+ad=5.8
+as=5.8
+pd=40.58
+ps=40.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 130 0 1 {name=l90 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 20 190 0 1 {name=l91 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} -20 160 0 0 {name=l92 sig_type=std_logic lab=vout}
+C {lab_pin.sym} 20 160 0 1 {name=l93 sig_type=std_logic lab=gnd}
+T {500 x 20/20, 3.06 pF each at 1.1 V (tt): 2.44 nF with C0, for the phase margin at 0.1 mA} 60 175 0 0 0.2 0.2 {}
 C {capa.sym} 320 -120 0 0 {name=C1
 m=1
 value=20f
