@@ -633,3 +633,202 @@ leader's pins show, which done low already marks as not yet valid. The
 follower's done comes four cycles after the leader's, not three: two edges
 fill the done_in synchroniser, the copy is made on the next edge, at which
 the synchronised level is first seen, and done one edge later.
+
+9 Output capacitor
+==================
+
+The output capacitor is 500 units of vitreg_capunit, drawn by
+layout/vitreg_capunit.tcl (``make capunit``). Each unit is a 30 x 30 um
+cap_mim_m3_1 over a 20/20 nfet_01v8 whose gate is vout and whose source,
+drain and body are gnd. The nfet's diffusion, tap, poly, li1 and metal1 lie
+at least 4 um inside the MIM, so no shape of those layers crosses a MIM edge
+(capm.10). The pitch is 31.86 x 33.2 um (1057.8 um2, 0.53 mm2 for 500 units).
+vout runs on metal4 over the top plate's contact and gnd on metal4 over the
+bottom plate's via3 strip, both from the bottom edge to the top edge, so that
+units abut in columns. The bottom plates reach both side edges and join a
+row in metal3. The columns' vout strips must be joined by a strap above the
+array (metal5 in the array check of 9.3).
+
+9.1 Gate connection to the top plate
+------------------------------------
+
+The gate reaches vout through metal2, a metal3 island and via3, and the
+island must clear every MIM by 1.34 um (Magic's capm.11, KLayout's
+capm.2b_a). Between abutted units there is no such room, so the island sits
+in a gap above the unit's own MIM, which sets the vertical pitch to 33.2 um
+against 31.6 um for the generator's own array. The source and drain join the
+bottom plate through a metal2 strap and a via2 right of the MIM, because
+via2 may not sit under a MIM.
+
+9.2 Generator cell names repeat between runs
+--------------------------------------------
+
+The generator's cell names carry a suffix that was the same in two separate
+Magic runs (sky130_fd_pr__cap_mim_m3_1_M8ZV4L both times), and build/layout
+also holds the reference core's generator cells, so a unit cell could
+overwrite one of the core's with other parameters. The script renames its
+two kit cells to capunit_mim and capunit_nfet before placing them.
+
+9.3 DRC, LVS and extraction of the unit
+---------------------------------------
+
+The unit was checked with a scratch configuration of kind analog in build/
+that lists vitreg_capunit alone (``signoff run --only drc,lvs`` and
+``signoff extract``). The kit's older deck, libs.tech/klayout/drc/sky130A.lydrc,
+runs its capm rules only in its front-end section, which the deck as
+shipped switches off, so it was also run from a copy with FEOL = true and
+one thread. The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 36 24
+
+   * - check
+     - result
+     - time
+   * - Magic DRC, full rules
+     - 0 errors
+     - with KLayout, 12 s
+   * - KLayout, sky130A_mr.drc (signoff's deck), one thread
+     - 0 errors
+     - 9.5 s
+   * - netgen LVS against one MIM and one nfet
+     - match
+     - 2 s
+   * - sky130A.lydrc as shipped (back end only), one thread
+     - 0 errors
+     - 4.8 s
+   * - sky130A.lydrc with FEOL = true, one thread
+     - 88 capm.10 edges (metal1 40, li1 28, tap 12, diffusion 4, poly 4),
+       1 licon.12
+     - 9.0 s
+   * - Magic extraction (``signoff extract``)
+     - one MIM (w = l = 30), one nfet (w = l = 20), 44.6 fF of wiring
+     - 1.2 s (3.3 s with LVS)
+
+The older deck's capm.10 flags every edge of those layers inside the MIM, so
+it marks the whole nfet although nothing straddles a MIM edge. Its licon.12
+marks the 20 x 20 um channel, because that deck measures every diffusion
+next to a gate against the 5.7 um limit, channel included.
+
+The extracted unit was driven with 1.1 V and 1 V of AC at 1 MHz in a scratch
+ngspice deck at tt, beside a lone MIM and a lone nfet of the same sizes. The
+results are listed in the following table, against the figures assumed in
+the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - part at 1.1 V, tt
+     - measured
+     - assumed
+   * - cap_mim_m3_1, 30 x 30 um
+     - 1.820 pF
+     - 1.82 pF
+   * - nfet_01v8 20/20 gate
+     - 3.057 pF (2.945 ss, 3.177 ff)
+     - 3.06 pF
+   * - extracted unit with its wiring
+     - 4.921 pF
+     - 4.9 pF
+
+The unit therefore gives 4.65 fF/um2 of footprint against 1.74 fF/um2 for
+the MIM alone.
+
+9.4 Abutted array
+-----------------
+
+An 8 x 8 array of the unit at its pitch, with a metal5 strap joining the vout
+columns, was clean in Magic and in signoff's KLayout deck and matched 64 MIMs
+and 64 nfets (scratch configuration, 40 s for DRC and LVS). KLayout took
+15.3 s on it, against 43.7 s with the top plate fully contacted, which is why
+the unit contacts a fifth of the plate (the generator's ccov = 20). Magic's
+flat extraction took 12.7 s for 64 units and 61 s (256 MB) for a flattened
+16 x 16 array, so 500 units should take about two minutes.
+
+9.5 Number of units and loop margins
+------------------------------------
+
+At tt a unit on the schematic gives 1.820 + 3.057 = 4.877 pF at 1.1 V, so
+2.4 nF needs 492 units. The pass cell carries N = 500 (MF = 500 on C0,
+mult = 500 on MC), 2.44 nF at tt, 2.38 nF at ss and 2.50 nF at ff, before
+the array's own wiring (about 22 pF at 44.6 fF a unit). The figures below
+come from ``signoff sim signoff/vitreg.toml BENCH --corner C`` with the
+extracted reference core and the schematic amplifier, pass cell and
+comparator. They are listed in the following table, with the same benches'
+figures for the 1300-unit MIM capacitor of the previous design in brackets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - phase margin, no load (deg)
+     - 60.3 (61)
+     - 63.8 (63)
+     - 52.9 (55)
+   * - phase margin, 0.1 mA (deg)
+     - 54.4 (54)
+     - 56.8 (58)
+     - 54.9 (53)
+   * - phase margin, 5 mA (deg)
+     - 86.9 (87)
+     - 91.3 (91)
+     - 82.0 (81)
+   * - undershoot, 0.5 to 4 mA (mV)
+     - 45.7 (45.8)
+     - 55.4 (55.3)
+     - 38.5 (38.6)
+   * - PSRR at 1 MHz, 5 mA (dB)
+     - 29.9 (29.9)
+     - 23.8 (23.8)
+     - 33.7 (33.7)
+
+Every binding row holds. The largest change is at ff_hot with no load, where
+the margin fell by 2.1 degrees to 52.9 degrees. The PSRR stretch row is still
+missed at tt and ss_cold (pending row psrr_stretch), as before.
+
+9.6 Load release
+----------------
+
+The release bench (benches/release.sp) releases a 5 mA load to zero in
+100 ns after the trim search and runs 1 ms past the edge. release_us counts
+from the start of the edge until the output stays within 10 mV of its final
+value, and overshoot_mv is the largest rise above the level before the
+release. The results from ``signoff sim signoff/vitreg.toml release`` are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - release_us
+     - 200.7
+     - 273.0
+     - 151.1
+   * - overshoot_mv
+     - 68.5
+     - 84.6
+     - 58.2
+   * - dip below the final value (mV)
+     - 13.8
+     - 12.1
+     - 12.5
+
+Only the bleed pulls the output down after the release (about 0.4 mV/us at
+tt), and the output then falls 12 to 14 mV below its final value before the
+loop takes hold again, so the last exit from the band is on the low side.
+A sink at the output remains a candidate for later work.
+
+The first deck capped the step at 100 ns and read 69.20 mV and 202.4 us at
+tt. Caps of 50, 20 and 10 ns read 68.88, 68.26 and 68.11 mV (201.6, 200.2
+and 199.9 us), at 111, 207 and 511 s a run. The deck keeps the 100 ns cap
+and sets trtol = 1, which read 68.49 mV and 200.7 us in 72 s.
