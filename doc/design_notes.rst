@@ -792,6 +792,12 @@ Every binding row holds. The largest change is at ff_hot with no load, where
 the margin fell by 2.1 degrees to 52.9 degrees. The PSRR stretch row is still
 missed at tt and ss_cold (pending row psrr_stretch), as before.
 
+Other benches were run once each with the new capacitor and moved by no more
+than their rounding. The noise bench read 22.2 nV/rtHz at 100 kHz (tt), the
+model bench 0.92 dB of model against transistor PSRR (tt), and the startup
+bench 26.0 us with 0.15 mV (tt) and 0.05 mV (ss_cold) of output move after
+done.
+
 9.6 Load release
 ----------------
 
