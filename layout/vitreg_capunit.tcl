@@ -44,7 +44,6 @@ proc device {name generator cellname x y args} {
 # The MIM is centred on the origin. Its generator cell is offset by 0.73 um,
 # because the bottom plate's via3 strip sits on the right.
 set mim_offset  0.73
-set half_mim    15.0
 set plate_left  -15.2
 set plate_right 16.66
 set cell_bottom -15.8
