@@ -737,26 +737,24 @@ def trim_terms(trim_low, trim_mid, trim_code, trim_code_cal, code, vgs):
 def mirror_capacitance(p, amp_ac):
     """Mirror node capacitance to vin and to ground at 1 MHz.
 
-    The drain current of M2 is rebuilt from the steering of the shared tail,
-    with integ as the block run showed it, and the mirror's own admittance
-    follows from V(mirror). Driving inn gives the total, driving vin the part
-    to vin.
+    The drain current of M2 is rebuilt from its gate and drain moves against
+    the tail node that the block run printed, so that the current which the
+    tail node's own capacitance takes is not counted at the mirror. Driving
+    inn gives the total, driving vin the part to vin.
     """
-    tail = p["i_tail"]
-    share = {"inp": p["i_inp"] / tail, "inn": p["i_inn"] / tail, "int": p["i_int"] / tail}
-    slope = {"inp": p["s_inp"], "inn": p["s_inn"], "int": p["s_int"]}
+    gm2 = p["i_inn"] / p["s_inn"]
+    gds2 = p["g_mirror_gnd"]
 
-    def drain_current(moves):
-        common = sum(share[key] * moves[key] / slope[key] for key in moves)
-        return p["i_inn"] * (moves["inn"] / slope["inn"] - common)
+    def drain_current(drive, gate):
+        tail = drive["v(xamp.tail)"]
+        return gm2 * (gate - tail) + gds2 * (drive["v(xamp.mirror)"] - tail)
 
     gm3 = 2 * p["k_mirror"] * math.sqrt(p["i_inn"] / p["k_mirror"])
     inn = amp_ac["inn"]
-    current = drain_current({"inp": 0, "inn": 1, "int": inn["v(xamp.integ)"]})
-    total = (-current / inn["v(xamp.mirror)"]).imag / OMEGA
+    total = (-drain_current(inn, 1.0) / inn["v(xamp.mirror)"]).imag / OMEGA
 
     vin = amp_ac["vin"]
-    current = drain_current({"inp": 0, "inn": 0, "int": vin["v(xamp.integ)"]})
+    current = drain_current(vin, 0.0)
     follow = vin["v(xamp.mirror)"]
     # (g + jwCv)(1 - follow) - jwCg follow = current, with Cg = total - Cv
     to_vin = ((current + 1j * OMEGA * total * follow - gm3 * (1 - follow))
