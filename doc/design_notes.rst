@@ -633,3 +633,281 @@ leader's pins show, which done low already marks as not yet valid. The
 follower's done comes four cycles after the leader's, not three: two edges
 fill the done_in synchroniser, the copy is made on the next edge, at which
 the synchronised level is first seen, and done one edge later.
+
+8 Loop margins
+==============
+
+The amplifier's fixed tail (M0) and the offset integrator's tail (MI0) take
+their bias from ntail through a low-pass of res_high_po and cap_mim_m3_1,
+which is shorted until done. A replica of the pass device in vitreg_pass
+shares its gate and source, and its drain current leaves the cell as the port
+sense. In vitreg_erramp an NMOS mirror adds three times that current to the
+input pair's tail, so the tail grows with the load and fewer fixed units
+serve. The fast integrator's tail stays on ntail, because it is off after
+done. The devices added or resized are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 34 40
+
+   * - device
+     - cell
+     - size
+     - function
+   * - M0
+     - vitreg_erramp
+     - 18 units of nfet_01v8 2/1 (27 before)
+     - fixed tail, 171 uA at tt and 138 uA at ss_cold
+   * - RT[3:0]
+     - vitreg_erramp
+     - 4 res_high_po 0.35/90 in series, about 400 kOhm
+     - tail bias low-pass, pole near 18 kHz at tt
+   * - CT
+     - vitreg_erramp
+     - 12 cap_mim_m3_1 units of 30 x 30 um, 21.8 pF
+     - tail bias low-pass
+   * - MT2
+     - vitreg_erramp
+     - nfet_01v8_lvt 1/0.15
+     - shorts RT while done is low
+   * - MT0
+     - vitreg_erramp
+     - nfet_01v8 10/1
+     - diode on sense, 53 uA at 5 mA
+   * - MT1
+     - vitreg_erramp
+     - nfet_01v8 30/1
+     - three times the replica current into the tail
+   * - MR
+     - vitreg_pass
+     - pfet_01v8 36/0.3, 4 fingers
+     - replica, 1/100 of the pass device
+
+The figures below are schematic runs of the named bench (psrr, noise, loop,
+loadstep, accuracy and startup) with the extracted reference core, at the
+corners given, before and after the change. The phase margins are listed
+for no load, 0.1 mA and 5 mA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - figure (tt / ss_cold / ff_hot)
+     - before
+     - after
+   * - PSRR at 1 MHz, 5 mA (dB)
+     - 29.9 / 23.8 / 33.7
+     - 36.2 / 31.7 / 37.5
+   * - noise at 100 kHz, 1 mA (nV/rtHz)
+     - 22.2 / 24.8 / 21.9
+     - 16.7 / 16.0 / 18.8
+   * - noise from 10 kHz to 1 MHz (uVrms)
+     - 18.2 / 19.7 / 18.9
+     - 14.1 / 12.9 / 17.0
+   * - phase margin at tt (deg)
+     - 60.8 / 53.8 / 86.7
+     - 60.6 / 52.3 / 62.4
+   * - phase margin at ss_cold (deg)
+     - 63.2 / 57.6 / 91.4
+     - 63.1 / 56.8 / 65.2
+   * - phase margin at ff_hot (deg)
+     - 54.6 / 52.8 / 80.9
+     - 55.0 / 50.1 / 60.6
+   * - undershoot, 0.5 to 4 mA (mV)
+     - 45.8 / 55.3 / 38.6
+     - 36.5 / 40.0 / 34.7
+   * - quiescent current at tt (uA)
+     - 363.3
+     - 321.7
+   * - quiescent current, 10 samples at tt (uA)
+     - 351.1 to 376.9
+     - 312.4 to 331.5
+
+The comparator's bias is still on in these quiescent figures. The accuracy
+bench moved by at most 0.13 mV at any load and corner (1.79, -6.91 and
+-3.22 mV at 5 mA). On the startup bench the output error moved by at most
+0.07 mV, the settling stayed at 26.0 us, and the output move after done
+read 0.15, 0.06 and -0.64 mV at tt, ss_cold and ff_hot and -0.49 to
++0.61 mV over the 10 samples at tt, as before.
+
+8.1 Tail bias low-pass too slow for the start-up
+------------------------------------------------
+
+With RT at 400 kOhm and CT at 21.8 pF the output moved -2.13 mV at ss_cold
+and -0.96 mV at tt after done (startup bench), against 0.05 and 0.15 mV
+before. The tails were still charging with a time constant of about 9 us
+when the filter opened, and the integrator followed them. MT2 now shorts RT
+while done is low. Both ends sit at the level of ntail, and the switch's
+channel charge (about 0.2 fC) moves tailbias by an estimated 0.01 mV when it
+opens, and the output move
+after done returned to 0.06 mV (ss_cold), 0.15 mV (tt) and -0.64 mV
+(ff_hot).
+
+8.2 Noise at ff_hot over 20 nV/rtHz with a 200 kOhm low-pass
+------------------------------------------------------------
+
+With 2 units of RT (about 200 kOhm) and 10.9 pF, 18 fixed units and the
+1:3 mirror, the noise bench read 20.26 nV/rtHz at ff_hot. A pole near
+80 kHz passes most of ntail's noise at 100 kHz. The largest shares at
+ff_hot were the input pair's flicker noise (M2 8.3, M1 5.8 nV/rtHz), the
+offset integrator's pair (MI1 8.1, MI2 7.1 nV/rtHz), the tail generator's
+diode on ntail (5.8 nV/rtHz), its mirror (2.1 to 2.4 nV/rtHz a device) and
+RT itself (3.1 nV/rtHz). Four units of RT with 21.8 pF put the pole near
+18 kHz, and the noise bench read 18.78 nV/rtHz at ff_hot. The replica
+mirror adds 1.1 nV/rtHz (MT0) and 0.7 nV/rtHz (MT1).
+
+8.3 PSRR at ss_cold with a 1:2 replica mirror
+---------------------------------------------
+
+The planned 1:2 mirror with 20 fixed units and the 200 kOhm low-pass read
+30.2 dB at ss_cold and 35.2 dB at tt (psrr bench), against the 31 dB aimed
+for. The attempts are listed in the following table (schematic, psrr bench
+at 5 mA, startup bench for the quiescent current at tt).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - attempt
+     - change
+     - PSRR at 1 MHz (dB) at tt / ss_cold / ff_hot, quiescent (uA)
+     - result
+   * - 1
+     - 1:2 mirror, 20 fixed units, 200 kOhm and 10.9 pF
+     - 35.2 / 30.2 / not run
+     - ss_cold short of 31 dB. Not adopted.
+   * - 2
+     - 1:3 mirror, 19 fixed units
+     - 36.3 / 31.9 / 37.5, 331.1 uA
+     - Quiescent current over 327 uA. Not adopted.
+   * - 3
+     - 1:3 mirror, 18 fixed units
+     - 36.1 / 31.6 / 37.4, 321.7 uA
+     - Noise 20.26 nV/rtHz at ff_hot (note 8.2).
+   * - 4
+     - Attempt 3 with 400 kOhm and 21.8 pF, bypassed until done
+     - 36.2 / 31.7 / 37.5, 321.7 uA
+     - Adopted.
+
+The mirror's output sits at the tail, 0.37 V at ss_cold, so its ratio reads
+2.85 there at 5 mA (149 uA against the replica's 52 uA). The larger tail at
+5 mA also raises the pair's VGS, and the inp side now keeps 161 mV of VDS at
+ss_cold against 132 mV before.
+
+8.4 Phase margin spent at 5 mA (listed miss)
+--------------------------------------------
+
+The phase margin at 5 mA fell from 86.7, 91.4 and 80.9 degrees to 62.4,
+65.2 and 60.6 degrees (loop bench, tt, ss_cold, ff_hot), at 0.1 mA from
+53.8, 57.6 and 52.8 to 52.3, 56.8 and 50.1 degrees, and with no load by at
+most 0.2 degrees. The target was no loss against the design before this
+change, and it is missed. The 45 degree rows hold, with 5.1 degrees to
+spare at 0.1 mA and ff_hot (7.8 before) and at least 15.6 degrees at 5 mA.
+
+The replica closes a local loop around the gate node. A lower gate raises
+the replica's current, the tail grows, and the pair, which at 5 mA steers
+most of its tail to the inp side, pulls the gate lower still. At 5 mA and
+ss_cold the replica takes 0.4 of a change in M5's current, MT1 multiplies it
+by 2.85, and the pair passes about half of a tail change on to M5, so this
+positive feedback has a gain of about 0.5 and raises the gate node's
+impedance. The loop gain at 1 MHz and 5 mA rose from 7.9 to 18.9 dB at
+ss_cold, the crossover from 2.6 to 8.6 MHz, and the measured gate pole fell
+from 35 to 19 MHz. At 0.1 mA the gate pole fell from 2.85 to 2.27 MHz at
+tt. The smaller fixed tail leaves less output conductance on the gate node
+(77 against 89 uS, mostly M4's), and the replica loop costs about one more
+degree, which attempt 1 below gave back. A PSRR 7.9 dB higher at ss_cold from loop gain alone
+moves the crossover up 2.5 times, which with the gate pole left at 35 MHz
+would still cost about 6 degrees.
+
+The attempts to win the margin back put an RC low-pass (one res_high_po
+0.35/90 unit and a cap_mim_m3_1 unit) between sense and MT1's gate, so that
+the replica loop fades before the crossover. They are listed in the
+following table (schematic, loop and loadstep benches).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 40 30
+
+   * - attempt
+     - capacitor
+     - phase margin at 5 mA (deg), undershoot (mV), PSRR at ss_cold (dB)
+     - result
+   * - 1
+     - 30 x 30 um
+     - 80.1 (tt), 82.2 (ss_cold); 63.5 mV at ss_cold; 31.3 dB
+     - Undershoot worse than before (55.3 mV). Not adopted.
+   * - 2
+     - 15 x 15 um
+     - 72.7 (tt), 73.6 (ss_cold); 54.8 mV at ss_cold; 31.4 dB
+     - 0.5 mV left against the undershoot before. Not adopted.
+   * - 3
+     - 10 x 10 um
+     - 67.6 / 68.0 / 66.6; 44.6 / 50.8 / 40.1 mV; 31.5 dB
+     - Undershoot at ff_hot worse than before (38.6 mV). Not adopted.
+
+The undershoot and the margin at 5 mA both follow the crossover, so no
+corner of the filter keeps both, and the design keeps the replica's path
+unfiltered: the undershoot improves by 4 to 15 mV and the PSRR by 4 to
+8 dB, at the cost of the margin at 5 mA.
+
+8.5 Ripple paths at 1 MHz, 5 mA, ss_cold
+----------------------------------------
+
+Each branch's vin terminal was connected through its own 0 V source, every
+source carried the same operating point, and each was driven alone in an
+.ac run. The core was built with two copies of vitreg_ref, one supplying
+ntail and the other vref, vflt and nbias, so that the two paths of the
+reference core separate. The branch outputs add as phasors to the total
+(31.8 dB in this deck, 31.74 dB on the psrr bench, which drives ahead of
+its 0.2 Ohm source resistance). The pass device, its replica and M3 to M5
+form one branch, because the gate follows all three. Driven alone, each of
+them moves the output by 0.4 to 1.0 times the ripple, and together by
+0.025 times. The branches are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - branch
+     - output ripple below vin (dB)
+     - share of the output ripple
+   * - pass device, replica and M3 to M5
+     - 32.2
+     - 96%
+   * - integrators, comparator and other amplifier devices on vin
+     - 54.1
+     - 7.7%
+   * - tail bias through ntail
+     - 77.8
+     - 0.5%
+   * - reference through vref and vflt
+     - 80.6
+     - 0.4%
+
+The tail bias, which carried a gross 65% of the ripple in the signed-off
+design, is now negligible. The
+output stage sets the next limit. With fb and vout held by quiet sources at
+their operating points, the gate follows vin to 95.8% (97.4% before) and
+the pass device injects 4.2 mA/V (3.3 mA/V before), of which its own output
+conductance is 1.33 mS and the rest the gate's shortfall times its 70 mS of
+transconductance. More rejection needs either
+a gate that follows vin more closely, which the inp side's 161 mV of VDS
+limits, or more loop gain at 1 MHz, which the margin at 5 mA now limits.
+
+8.6 Pass short-channel fault at one corner
+------------------------------------------
+
+With the pass device, its replica and M3 to M5 at L = 0.15 um, the psrr
+bench read 20.3 dB (tt), 18.5 dB (ss_cold) and 22.5 dB (ff_hot), against
+17.0, 9.4 and 21.8 dB with the same fault before. The load-proportional tail
+raises the loop gain at 5 mA and makes up part of the larger conductance,
+so the fault now fails psrr_1m at ss_cold only.
+
+8.7 Model without the load-proportional tail
+--------------------------------------------
+
+The model's block runs hold vitreg_erramp alone with sense open, so the
+replica's part of the tail is missing from its parameters. The model bench
+read 16.5 dB against the transistors' 31.7 dB at ss_cold, and the rows
+model_psrr and model_psrr_own fail until the model and its block runs carry
+the replica's part.
