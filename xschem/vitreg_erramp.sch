@@ -570,21 +570,21 @@ device="wire load"}
 C {lab_pin.sym} 2360 670 0 0 {name=lw10a sig_type=std_logic lab=fref}
 C {lab_pin.sym} 2360 730 0 0 {name=lw10b sig_type=std_logic lab=gnd}
 T {wire load} 2380 690 0 0 0.2 0.2 {}
-T {Tail bias low-pass and load-proportional tail} 0 360 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 160 500 0 0 {name=RT[3:0]
+T {Tail bias low-pass and load-proportional tail} 0 1060 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 160 1200 0 0 {name=RT[3:0]
 L=90
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
-C {lab_pin.sym} 160 470 0 1 {name=lRTa sig_type=std_logic lab=ntail,tailmid[2:0]}
-C {lab_pin.sym} 160 530 0 1 {name=lRTb sig_type=std_logic lab=tailmid[2:0],tailbias}
-C {lab_pin.sym} 140 500 0 0 {name=lRTs sig_type=std_logic lab=gnd}
-T {4 x 0.35/90 in series, 400 kOhm: with CT a pole near 18 kHz, which keeps the tail generator's noise at 100 kHz and its ripple at 1 MHz off the tails} 220 475 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 160 700 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
-C {lab_pin.sym} 160 670 0 0 {name=lCTa sig_type=std_logic lab=tailbias}
-C {lab_pin.sym} 160 730 0 0 {name=lCTb sig_type=std_logic lab=gnd}
-T {12 x 30x30 um: 21.8 pF, bottom plate on gnd, the source of the tail units} 200 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 500 0 0 {name=MT2
+C {lab_pin.sym} 160 1170 0 1 {name=lRTa sig_type=std_logic lab=ntail,tailmid[2:0]}
+C {lab_pin.sym} 160 1230 0 1 {name=lRTb sig_type=std_logic lab=tailmid[2:0],tailbias}
+C {lab_pin.sym} 140 1200 0 0 {name=lRTs sig_type=std_logic lab=gnd}
+T {4 x 0.35/90 in series, 400 kOhm: with CT a pole near 18 kHz, which keeps the tail generator's noise at 100 kHz and its ripple at 1 MHz off the tails} 220 1175 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 1400 0 0 {name=CT model=cap_mim_m3_1 W=30 L=30 MF=12 spiceprefix=X}
+C {lab_pin.sym} 160 1370 0 0 {name=lCTa sig_type=std_logic lab=tailbias}
+C {lab_pin.sym} 160 1430 0 0 {name=lCTb sig_type=std_logic lab=gnd}
+T {12 x 30x30 um: 21.8 pF, bottom plate on gnd, the source of the tail units} 200 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 1200 0 0 {name=MT2
 W=1
 L=0.15
 nf=1
@@ -598,12 +598,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {lab_pin.sym} 420 470 0 1 {name=lMT2d sig_type=std_logic lab=ntail}
-C {lab_pin.sym} 420 530 0 1 {name=lMT2s sig_type=std_logic lab=tailbias}
-C {lab_pin.sym} 380 500 0 0 {name=lMT2g sig_type=std_logic lab=fast}
-C {lab_pin.sym} 420 500 0 1 {name=lMT2b sig_type=std_logic lab=gnd}
-T {1/0.15 lvt: shorts RT until done, so the tails are settled when the filter opens} 460 455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 500 0 0 {name=MT0
+C {lab_pin.sym} 420 1170 0 1 {name=lMT2d sig_type=std_logic lab=ntail}
+C {lab_pin.sym} 420 1230 0 1 {name=lMT2s sig_type=std_logic lab=tailbias}
+C {lab_pin.sym} 380 1200 0 0 {name=lMT2g sig_type=std_logic lab=fast}
+C {lab_pin.sym} 420 1200 0 1 {name=lMT2b sig_type=std_logic lab=gnd}
+T {1/0.15 lvt: shorts RT until done, so the tails are settled when the filter opens} 460 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1200 0 0 {name=MT0
 W=10
 L=1
 nf=5
@@ -617,12 +617,12 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 720 470 0 1 {name=lMT0d sig_type=std_logic lab=sense}
-C {lab_pin.sym} 720 530 0 1 {name=lMT0s sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 680 500 0 0 {name=lMT0g sig_type=std_logic lab=sense}
-C {lab_pin.sym} 720 500 0 1 {name=lMT0b sig_type=std_logic lab=gnd}
-T {10/1 diode for the replica, 53 uA at 5 mA. The replica's drain sits on its VGS, not on the gate node} 760 455 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MT1
+C {lab_pin.sym} 720 1170 0 1 {name=lMT0d sig_type=std_logic lab=sense}
+C {lab_pin.sym} 720 1230 0 1 {name=lMT0s sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 680 1200 0 0 {name=lMT0g sig_type=std_logic lab=sense}
+C {lab_pin.sym} 720 1200 0 1 {name=lMT0b sig_type=std_logic lab=gnd}
+T {10/1 diode for the replica, 53 uA at 5 mA. The replica's drain sits on its VGS, not on the gate node} 760 1155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MT1
 W=30
 L=1
 nf=15
@@ -636,24 +636,24 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 470 0 1 {name=lMT1d sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1020 530 0 1 {name=lMT1s sig_type=std_logic lab=gnd}
-C {lab_pin.sym} 980 500 0 0 {name=lMT1g sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1020 500 0 1 {name=lMT1b sig_type=std_logic lab=gnd}
-T {30/1: three times the replica into the tail, 150 uA at 5 mA. A 1:2 ratio left PSRR at 30.2 dB at ss_cold} 1060 455 0 0 0.2 0.2 {}
-C {capa.sym} 1200 700 0 0 {name=C11
+C {lab_pin.sym} 1020 1170 0 1 {name=lMT1d sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1020 1230 0 1 {name=lMT1s sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 980 1200 0 0 {name=lMT1g sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1020 1200 0 1 {name=lMT1b sig_type=std_logic lab=gnd}
+T {30/1: three times the replica into the tail, 150 uA at 5 mA. A 1:2 ratio left PSRR at 30.2 dB at ss_cold} 1060 1155 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1400 0 0 {name=C11
 m=1
 value=3f
 footprint=1206
 device="wire load"}
-C {lab_pin.sym} 1200 670 0 0 {name=lw11a sig_type=std_logic lab=tailbias}
-C {lab_pin.sym} 1200 730 0 0 {name=lw11b sig_type=std_logic lab=gnd}
-T {wire load} 1220 690 0 0 0.2 0.2 {}
-C {capa.sym} 1320 700 0 0 {name=C12
+C {lab_pin.sym} 1200 1370 0 0 {name=lw11a sig_type=std_logic lab=tailbias}
+C {lab_pin.sym} 1200 1430 0 0 {name=lw11b sig_type=std_logic lab=gnd}
+T {wire load} 1220 1390 0 0 0.2 0.2 {}
+C {capa.sym} 1320 1400 0 0 {name=C12
 m=1
 value=10f
 footprint=1206
 device="wire load"}
-C {lab_pin.sym} 1320 670 0 0 {name=lw12a sig_type=std_logic lab=sense}
-C {lab_pin.sym} 1320 730 0 0 {name=lw12b sig_type=std_logic lab=gnd}
-T {wire load} 1340 690 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 1370 0 0 {name=lw12a sig_type=std_logic lab=sense}
+C {lab_pin.sym} 1320 1430 0 0 {name=lw12b sig_type=std_logic lab=gnd}
+T {wire load} 1340 1390 0 0 0.2 0.2 {}
