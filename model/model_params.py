@@ -743,7 +743,7 @@ def mirror_capacitance(p, amp_ac):
     inn gives the total, driving vin the part to vin.
     """
     gm2 = p["i_inn"] / p["s_inn"]
-    gds2 = p["g_mirror_gnd"]
+    gds2 = p["lambda_inn"] * p["i_inn"]
 
     def drain_current(drive, gate):
         tail = drive["v(xamp.tail)"]
@@ -877,6 +877,8 @@ def derive_from(values):
     p["i_tail"] = i1 + i2 + i6
     p["i_inp"], p["i_inn"], p["i_int"] = i1, i2, i6
     p["s_inp"], p["s_inn"], p["s_int"] = i1 / g1, i2 / g2, i6 / g6
+    p["lambda_inp"], p["lambda_inn"], p["lambda_int"] = (
+        device(name, NFET, "gds") / current for name, current in (("xm1", i1), ("xm2", i2), ("xm6", i6)))
     p["v_inp"], p["v_inn"] = op["vflt"], op["vout"]
     p["v_int"] = take_real(amp, "v(xamp.integ)")
     p["ntail_g_vin"], p["ntail_c_vin"], p["ntail_tau"] = supply_path(
@@ -903,23 +905,26 @@ def derive_from(values):
     p["vth_mirror"], p["k_mirror"] = square_law(abs(i3), gm3, op["vin"] - vmirror)
     p["ratio_out"] = abs(device("xm4", PFET, "id")) / abs(i3)
     p["g_mirror_vin"] = device("xm3", PFET, "gds")
-    p["g_mirror_gnd"] = device("xm2", NFET, "gds")
     p["c_mirror_vin"], p["c_mirror_gnd"] = mirror_capacitance(p, amp_ac)
 
     # Gate node. The M5 diode, the output conductances and the capacitances
     # come from the gate currents of the block, less what M4 and the steering
-    # by integ add in the model, because M1 and M6 return their output
-    # conductance to the shared tail rather than to ground.
+    # of the shared tail add in the model: integ's move, and the drain moves
+    # through each device's output conductance.
     i5, gm5 = abs(device("xm5", PFET, "id")), device("xm5", PFET, "gm")
     gm4 = p["ratio_out"] * 2 * math.sqrt(p["k_mirror"] * abs(i3))
 
-    def amplifier_terms(drive, vin_move):
-        mirror_current = gm4 * (vin_move - amp_ac[drive]["v(xamp.mirror)"])
-        steered = p["i_int"] / p["i_tail"] * p["i_inn"] * amp_ac[drive]["v(xamp.integ)"] / p["s_int"]
-        return mirror_current - steered
+    def amplifier_terms(drive, vin_move, gate_move):
+        values = amp_ac[drive]
+        mirror_current = gm4 * (vin_move - values["v(xamp.mirror)"])
+        relative = {"inp": p["lambda_inp"] * gate_move,
+                    "inn": p["lambda_inn"] * values["v(xamp.mirror)"],
+                    "int": values["v(xamp.integ)"] / p["s_int"] + p["lambda_int"] * gate_move}
+        common = sum(p[f"i_{key}"] / p["i_tail"] * move for key, move in relative.items())
+        return mirror_current + p["i_inn"] * (relative["inn"] - common)
 
-    from_vin = amp_ac["vin"]["i(vgate)"] - amplifier_terms("vin", 1.0)
-    from_gate = -amp_ac["gate"]["i(vgate)"] + amplifier_terms("gate", 0.0)
+    from_vin = amp_ac["vin"]["i(vgate)"] - amplifier_terms("vin", 1.0, 0.0)
+    from_gate = -amp_ac["gate"]["i(vgate)"] + amplifier_terms("gate", 0.0, 1.0)
     p["g_gate_vin"] = device("xm4", PFET, "gds") + device("xm5", PFET, "gds")
     diode = from_vin.real - p["g_gate_vin"]
     if diode <= 0:

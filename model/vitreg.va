@@ -88,6 +88,9 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
     parameter real s_inp       = 0.05   from (0:inf);
     parameter real s_inn       = 0.05   from (0:inf);
     parameter real s_int       = 0.05   from (0:inf);
+    parameter real lambda_inp  = 0.0;
+    parameter real lambda_inn  = 0.0;
+    parameter real lambda_int  = 0.0;
     parameter real v_inp       = 1.1;
     parameter real v_inn       = 1.1;
     parameter real v_int       = 1.0;
@@ -101,7 +104,6 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
     parameter real v_mirror    = 0.9;
     parameter real v_gate      = 0.8;
     parameter real g_mirror_vin = 0.0;
-    parameter real g_mirror_gnd = 0.0;
     parameter real g_gate_vin  = 0.0;
     parameter real g_gate_gnd  = 0.0;
     parameter real c_amp_vin   = 0.0;
@@ -219,9 +221,14 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
         I(ampin, gnd) <+ flicker_noise(amp_flicker, 1.0, "amplifier_flicker");
 
         // Input pair and M6 share the tail, in weak inversion
-        w_inp = i_inp * limexp((V(ampin, gnd) - v_inp) / s_inp);
-        w_inn = i_inn * limexp((V(fb, gnd) - v_inn) / s_inn);
-        w_int = i_int * limexp((V(integ, gnd) - v_int) / s_int);
+        // Each drain's output conductance weighs its share, so that it
+        // returns through the shared tail as in the transistors.
+        w_inp = i_inp * limexp((V(ampin, gnd) - v_inp) / s_inp)
+                * `SOFTPLUS(1.0 + lambda_inp * (V(gate, gnd) - v_gate), 0.05);
+        w_inn = i_inn * limexp((V(fb, gnd) - v_inn) / s_inn)
+                * `SOFTPLUS(1.0 + lambda_inn * (V(mirror, gnd) - v_mirror), 0.05);
+        w_int = i_int * limexp((V(integ, gnd) - v_int) / s_int)
+                * `SOFTPLUS(1.0 + lambda_int * (V(gate, gnd) - v_gate), 0.05);
         total = w_inp + w_inn + w_int;
         id_inp = tail * w_inp / total;
         id_inn = tail * w_inn / total;
@@ -233,7 +240,6 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
         I(vin, mirror)  <+ i_mirror;
         I(mirror, gnd)  <+ id_inn;
         I(vin, mirror)  <+ g_mirror_vin * (V(vin, mirror) - vin_op + v_mirror);
-        I(mirror, gnd)  <+ g_mirror_gnd * (V(mirror, gnd) - v_mirror);
         I(vin, mirror)  <+ ddt(c_mirror_vin * V(vin, mirror));
         I(mirror, gnd)  <+ ddt(c_mirror_gnd * V(mirror, gnd));
 

@@ -52,6 +52,9 @@
 + s_inp        = {m_s_inp}
 + s_inn        = {m_s_inn}
 + s_int        = {m_s_int}
++ lambda_inp   = {m_lambda_inp}
++ lambda_inn   = {m_lambda_inn}
++ lambda_int   = {m_lambda_int}
 + v_inp        = {m_v_inp}
 + v_inn        = {m_v_inn}
 + v_int        = {m_v_int}
@@ -65,7 +68,6 @@
 + v_mirror     = {m_v_mirror}
 + v_gate       = {m_v_gate}
 + g_mirror_vin = {m_g_mirror_vin}
-+ g_mirror_gnd = {m_g_mirror_gnd}
 + g_gate_vin   = {m_g_gate_vin}
 + g_gate_gnd   = {m_g_gate_gnd}
 + c_amp_vin    = {m_c_amp_vin}
