@@ -14,7 +14,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 REFCORE  := vitreg_startup vitreg_bias vitreg_refstage
 COSIM    := build/cosim/vitreg_cal_cosim.so
 
-.PHONY: all netlists cosim model layout layout-picture setup calibrate test check crossings pending clean
+.PHONY: all netlists cosim model layout layout-picture layout-rules setup calibrate test check crossings pending clean
 
 all: netlists build/cells/vitreg_ref.spice cosim model layout
 
@@ -119,6 +119,24 @@ layout-picture: layout
 	cd build/layout && echo "load vitreg_ref; gds write vitreg_ref.gds; quit -noprompt" | $(MAGIC) >> magic.log 2>&1
 	@mkdir -p doc/img
 	$${PYTHON_EXE:-python3} layout/vitreg_ref_png.py build/layout/vitreg_ref.gds $(PICTURE) 900 420
+
+# ------------------------------------------------------------------------------
+# Own layout rules
+# ------------------------------------------------------------------------------
+
+# Magic's antenna check and SkyWater's capm.10 (no nwell, diffusion, tap,
+# poly, li1 or met1 shape across a cap_mim_m3_1 edge), neither of which the
+# sign-off decks run. One entry per drawn cell: CELL:MAG_FOLDER, with
+# :no-mim added for a cell that holds no MIM.
+RULES_CELLS := vitreg_ref:build/layout
+
+layout-rules: layout
+	@status=0; for entry in $(RULES_CELLS); do \
+	  cell=$${entry%%:*}; rest=$${entry#*:}; folder=$${rest%%:*}; option=""; \
+	  case $$entry in *:no-mim) option=--no-mim;; esac; \
+	  $${PYTHON_EXE:-python3} layout/layout_rules.py $$cell --mag $$folder \
+	    --work build/layout_rules/$$cell $$option || status=1; \
+	done; exit $$status
 
 FORCE:
 
