@@ -8,8 +8,9 @@
 vsupply vsupply 0   pwl(0 0 {tramp} {vdd})
 rsupply vsupply vin 0.2
 
-* Power-up state of the logic: reset code 100000, cal high, done low
+* Power-up state of the logic: reset code 100000, cal and cmpen high, done low
 rcal   vin cal   1k
+rcmpen vin cmpen 1k
 rdone  done  0   1k
 rcode5 vin code5 1k
 rcode4 code4 0   1k
@@ -18,7 +19,7 @@ rcode2 code2 0   1k
 rcode1 code1 0   1k
 rcode0 code0 0   1k
 
-xdut vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+xdut vin 0 cal cmpen done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
 
 * Next stages while done is low: the amplifier tail, its integrator and its
 * fast integrator (27, 4 and 96 units), the comparator tail (2 units), the

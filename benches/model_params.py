@@ -422,7 +422,7 @@ vvin  vin  0 dc {op['vin']:.10g} ac 1
 vinn  inn  0 dc {op['vout']:.10g}
 vgate gate 0 dc {op['gate']:.10g}
 {code_sources(vdd, code, 0)}
-xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+xref vin 0 cal 0 done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
 xamp vin 0 ntail done vref vflt inn gate vitreg_erramp
 
 .control
@@ -455,7 +455,7 @@ print i(vflt)""")
 vvin  vin  0 dc {op['vin']:.10g}
 vflt  vflt 0 dc {op['vflt']:.10g} ac 1
 {code_sources(vdd, code, 0)}
-xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+xref vin 0 cal 0 done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
 
 .control
 {chr(10).join(steps)}
@@ -474,7 +474,7 @@ def pair_deck(settings, netlist, code, offset):
 .param dvth_pair_probe = {offset:g}
 vvin vin 0 dc {vdd:.10g}
 {code_sources(vdd, code, 0)}
-xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+xref vin 0 cal 0 done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
 
 .control
 op

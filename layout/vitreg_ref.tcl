@@ -49,7 +49,7 @@ proc place {cell name x y} {
 # Placement
 # ------------------------------------------------------------------------------
 
-set shared  {vin gnd trim vref}
+set shared  {vin gnd trim vref pbias diode}
 set pitch   2.0
 set wire    1.0
 set margin  3.0
@@ -149,16 +149,66 @@ foreach net $shared {
 }
 
 # ------------------------------------------------------------------------------
+# Supply straps and filter shield
+# ------------------------------------------------------------------------------
+
+# vin runs along the north edge and gnd along the south edge, both on metal4
+# over the full width, and the subcells' supply taps climb to them on
+# metal3.
+set strap   2.0
+set left    0.0
+set right   [expr {$stage_x + $sx2}]
+set south   [expr {$by1 - 0.5 - $strap}]
+set north   [expr {max($by2, $stage_y + $sy2) + 0.5 + $strap}]
+rect metal4 $left $south $right [expr {$south + $strap}]
+rect metal4 $left [expr {$north - $strap}] $right $north
+
+proc tap_to_strap {rect strap_y} {
+    lassign $rect layer x1 y1 x2 y2
+    set x [expr {($x1 + $x2) / 2.0}]
+    rect metal3 [expr {$x - 0.3}] [expr {min($y1, $strap_y)}] [expr {$x + 0.3}] [expr {max($y2, $strap_y)}]
+    stack metal3 metal4 $x $strap_y
+}
+foreach {cell pins} [list bias $bias stage $stage] {
+    dict for {name rect} $pins {
+        if {[string match vin.* $name]} { tap_to_strap $rect [expr {$north - $strap / 2.0}] }
+        if {[string match gnd.* $name]} { tap_to_strap $rect [expr {$south + $strap / 2.0}] }
+    }
+}
+
+# A metal5 plate on gnd over the filter resistor and capacitor, reaching
+# down to the gnd strap
+set shield_x1 [expr {$stage_x + 66.5}]
+set shield_x2 [expr {$stage_x + $sx2}]
+set shield_y2 [expr {$stage_y + 111.5}]
+rect metal5 $shield_x1 $south $shield_x2 $shield_y2
+for {set x [expr {$shield_x1 + 2.0}]} {$x < $shield_x2 - 1.5} {set x [expr {$x + 4.0}]} {
+    set y [expr {$south + $strap / 2.0}]
+    rect via4 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+}
+
+# ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
-# Every port is labelled on metal drawn in this cell over its subcell's pin.
-set ports {vin gnd cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0}
+# Every port is labelled on metal drawn in this cell, at the cell's edge:
+# the supplies on their straps, the south pins of the bias cell and the
+# north pins of the stage carried out to the edges.
+box values [grid $left] [grid $south] [grid $right] [grid [expr {$south + $strap}]]
+label gnd c metal4
+port make
+box values [grid $left] [grid [expr {$north - $strap}]] [grid $right] [grid $north]
+label vin c metal4
+port make
+
+set ports {cal cmpen done nbias ntail vref vflt code5 code4 code3 code2 code1 code0}
 foreach net $ports {
     if {[dict exists $stage $net]} {
         lassign [dict get $stage $net] layer x1 y1 x2 y2
+        if {$y2 >= $stage_y + $sy2 - 0.01} { set y2 $north }
     } else {
         lassign [dict get $bias $net] layer x1 y1 x2 y2
+        if {$y1 <= $by1 + 0.01} { set y1 $south }
     }
     rect $layer $x1 $y1 $x2 $y2
     label $net c $layer

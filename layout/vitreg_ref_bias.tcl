@@ -218,9 +218,9 @@ proc track_clashes {} {
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# The resistor array and the mirror capacitor form the west column, the
-# MOSFET rows the east column, and the lanes between them carry the nets
-# that join the two.
+# The resistor array forms the west column, the MOSFET rows the east column,
+# and the lanes between them carry the nets that join the two. Nothing is
+# drawn over the array above metal1, so every unit sees the same cover.
 set ytop      118.22
 set unit_l    2.31
 set col_pitch 1.89
@@ -438,14 +438,15 @@ proc wire_row {devices gchan schan} {
 }
 
 # Loop mirror: MP1, MP2, MP4 and the two halves of MP8 interdigitated from one
-# 16/2 unit, dummies at both ends; the tail generator's core pair beside it
+# 16/2 unit as D-2-8-1-8-4-D, so that MP8 centres on MP1; the tail
+# generator's core pair beside it
 set row_pa {
     {dma   p 16 2 vin vin        vin}
+    {mp2   p 16 2 vin kick       pbias}
     {mp8a  p 16 2 vin vref       pbias}
     {mp1   p 16 2 vin diode      pbias}
-    {mp2   p 16 2 vin kick       pbias}
-    {mp4   p 16 2 vin nbias      pbias}
     {mp8b  p 16 2 vin vref       pbias}
+    {mp4   p 16 2 vin mp4d       pbias}
     {dmb   p 16 2 vin vin        vin}
     0.5
     {mp5a  p 16 4 vin kick_tail  kick_tail}
@@ -457,6 +458,7 @@ set row_pb {}
 foreach suffix {a b c d e f g h} {
     lappend row_pb [list mp7$suffix p 16 4 vin ntail kick_tail]
 }
+lappend row_pb 0.5 {mpg p 2 0.15 mp4d nbias cmpenb}
 set row_pc {
     {mu1  p 0.42 10   vin   pull0 gnd}
     {mu2  p 0.42 10   pull0 pull1 gnd}
@@ -467,6 +469,7 @@ set row_pc {
 for {set k 0} {$k < 6} {incr k} {
     lappend row_pc [list mi${k}p p 0.42 0.15 vin on$k code$k]
 }
+lappend row_pc {migp p 0.42 0.15 vin cmpenb cmpen}
 set row_na {}
 foreach suffix {a b c d e f g h} {
     lappend row_na [list mn6$suffix n 16 4 tsource tdrain sense_tail]
@@ -484,6 +487,8 @@ set row_nb {
     {mn7  n   2  1   gnd    ntail     ntail}
     {mk1  n   1  0.5 kick   vin       start}
     {mk2  n   1  0.5 gnd    kick_tail start}
+    {mign n   0.42 0.15 gnd cmpenb    cmpen}
+    {mng  n   0.42 0.15 gnd nbias     cmpenb}
 }
 # Each 40/0.15 trim switch is four 10/0.15 units in parallel
 set row_nc {}
@@ -507,29 +512,29 @@ set yb [expr {$y - 1.6 - 16}]
 set right(pa) [row $yb $row_pa]
 set strip(pa) [expr {$yb - 0.6}]
 set upper(pa) [expr {$yb + 17.0}]
-set y [channel cp1 [expr {$yb - 1.0}] {vin vref diode kick nbias sense_tail kick_tail}]
+set y [channel cp1 [expr {$yb - 1.0}] {vin vref diode kick mp4d sense_tail kick_tail cmpenb}]
 set yb [expr {$y - 1.6 - 16}]
 set right(pb) [row $yb $row_pb]
 set strip(pb) [expr {$yb - 0.6}]
 set upper(pb) [expr {$yb + 17.0}]
-set y [channel cp2 [expr {$yb - 1.0}] {vin ntail gnd code0 code1 code2 code3 code4 code5}]
+set y [channel cp2 [expr {$yb - 1.0}] {vin ntail mp4d nbias gnd code0 code1 code2 code3 code4 code5 cmpen}]
 set yb [expr {$y - 0.7 - 0.42}]
 set right(pc) [row $yb $row_pc]
 set strip(pc) [expr {$yb - 0.6}]
-set y [channel cp3 [expr {$yb - 1.0}] {vin pull0 pull1 pull2 start on0 on1 on2 on3 on4 on5 sense_tail gnd}]
+set y [channel cp3 [expr {$yb - 1.0}] {vin pull0 pull1 pull2 start on0 on1 on2 on3 on4 on5 cmpenb sense_tail gnd}]
 set nwell_bottom [expr {$strip(pc) - 0.6}]
 set yb [expr {$y - 1.6 - 16}]
 set right(na) [row $yb $row_na]
 set strip(na) [expr {$yb - 0.6}]
 set upper(na) [expr {$yb + 17.0}]
-set y [channel cn1 [expr {$yb - 1.0}] {tsource tdrain gnd sense_tail kick ntail diode sense nbias start}]
+set y [channel cn1 [expr {$yb - 1.0}] {tsource tdrain gnd sense_tail kick ntail diode sense nbias start cmpen cmpenb}]
 set yb [expr {$y - 1.6 - 16}]
 set right(nb) [row $yb $row_nb]
 set strip(nb) [expr {$yb - 0.6}]
 set upper(nb) [expr {$yb + 17.0}]
-set y [channel cn2 [expr {$yb - 1.0}] {sense diode tdrain kick_tail pbias vin gnd kick detect start nbias ntail}]
+set y [channel cn2 [expr {$yb - 1.0}] {sense diode tdrain kick_tail pbias vin gnd kick detect start nbias ntail cmpenb}]
 set pitch 1.2
-set y [channel cx $y {vin gnd vref trim}]
+set y [channel cx $y {vin gnd vref trim pbias diode}]
 set pitch 0.6
 set mos_bottom $y
 
@@ -589,27 +594,25 @@ set rl_foot [expr {$rl_top - $rl_span}]
 rect metal1 [expr {$rl_left - 0.125}] [expr {$rl_foot + 0.03}] [expr {$rl_right + 0.125}] [expr {$rl_foot + 2.135}]
 set east [expr {$rl_right + 0.175 + 1.0}]
 
-# CC: two 22 x 22 MIM units over the west half of the array, where nothing
-# else is drawn above metal2. Every row has its west half under the plates,
-# so R and the trim segment see the same cover. Both plates leave on
-# metal4, the top plate (diode) over its north edge, the bottom plate from
-# the kit's via strip on its east edge.
-set cap_straps {}
-set y [expr {$ytop - 2.0}]
-foreach cap {cca ccb} {
-    set y0 [expr {$y - 23.8}]
-    place $cap sky130_fd_pr__cap_mim_m3_1 metal3 0 $y0 {w 22 l 22 nx 1 ny 1}
-    rect metal4 2.0 [expr {$y0 + 21.0}] 3.0 [expr {$y0 + 23.8}]
-    lappend cap_straps diode [expr {$y0 + 23.3}] 2.0
-    lappend cap_straps pbias [expr {$y0 + 11.2}] 23.4
-    set y [expr {$y0 - 0.5}]
-}
-set cell_bottom [expr {min($switch_bottom, $mos_bottom) - 1.0}]
+# The antenna diodes take a band below the lowest channels.
+set band_top    [expr {min($switch_bottom, $mos_bottom) - 0.5}]
+set diode_y     [expr {$band_top - 0.8}]
+set band_strip  [expr {$band_top - 2.4}]
+set cell_bottom [expr {$band_top - 3.4}]
 
-proc via34 {x y} {
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3   [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+# Cuts with their pads, centred on (x, y)
+proc mcon {x y} {
+    rect locali [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect viali  [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+}
+
+proc via12 {x y} {
+    rect metal1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
 # ------------------------------------------------------------------------------
@@ -619,7 +622,7 @@ proc via34 {x y} {
 # Nets between the array and the rows, east of the links. The rows' tracks
 # reach west only as far as these lanes, and the array's tracks east only as
 # far as theirs, so the two never meet at one height.
-set pins_south {nbias ntail code5 code4 code3 code2 code1 code0 cal}
+set pins_south {nbias ntail code5 code4 code3 code2 code1 code0 cal cmpen}
 set x [expr {$link_x + 3.0}]
 array set lane_x {}
 foreach {net chans} {
@@ -649,46 +652,64 @@ foreach {net chans} {
     gnd     {cp0 cp2 cp3 cn1 cn2 cx}
 } {
     set extra {}
+    if {$net eq "gnd"} { lappend extra [expr {$cell_bottom + 0.2}] }
     if {$net in $pins_south} { lappend extra [expr {$cell_bottom + 0.2}] }
     lane $net $x $chans $extra
     set lane_x($net) $x
     set x [expr {$x + 1.0}]
 }
-lane gnd $array_gnd_x {c9 cs1 cx}
+lane gnd $array_gnd_x {c9 cs1 cx} [list [expr {$cell_bottom + 0.2}]]
 
 # Nets of the rows; those with a south pin run down to the cell's edge
 set x [expr {$mos_x + 0.6}]
 foreach {net chans} {
     vin        {cp0 cp1 cp2 cp3 cn2 cx}
-    pbias      {cp0 cn2}
+    pbias      {cp0 cn2 cx}
     kick_tail  {cp0 cp1 cn2}
     vref       {cp1 cx}
-    diode      {cp1 cn1 cn2}
+    diode      {cp1 cn1 cn2 cx}
     kick       {cp1 cn1 cn2}
     sense_tail {cp1 cp3 cn1}
     start      {cp3 cn1 cn2}
     tdrain     {cn1 cn2}
-    nbias      {cp1 cn1 cn2}
+    nbias      {cp2 cn1 cn2}
     ntail      {cp2 cn1 cn2}
+    mp4d       {cp1 cp2}
+    cmpenb     {cp1 cp3 cn1 cn2}
+    cmpen      {cp2 cn1}
 } {
     set extra {}
     if {$net in $pins_south} { lappend extra [expr {$cell_bottom + 0.2}] }
-    foreach {strap_net strap_y strap_x} $cap_straps {
-        if {$strap_net eq $net} { lappend extra $strap_y }
-    }
     lane $net $x $chans $extra
     set lane_x($net) $x
     set x [expr {$x + 1.0}]
 }
 
-# Capacitor straps on metal4 to their lanes
-foreach {net y x} $cap_straps {
-    rect metal4 $x [expr {$y - 0.5}] [expr {$lane_x($net) + 0.3}] [expr {$y + 0.5}]
-    via34 $lane_x($net) $y
+# ------------------------------------------------------------------------------
+# Antenna diodes
+# ------------------------------------------------------------------------------
+
+# The code and cmpen lanes run from their south pins to minimum inverter
+# gates only, so each gets a 0.45 x 0.45 n+ diode under its lane, with a
+# substrate strip on gnd below the row.
+foreach net {cmpen code5 code4 code3 code2 code1 code0} {
+    set x $lane_x($net)
+    rect ndiode  [expr {$x - 0.225}] [expr {$diode_y - 0.225}] [expr {$x + 0.225}] [expr {$diode_y + 0.225}]
+    rect ndiodec [expr {$x - 0.085}] [expr {$diode_y - 0.085}] [expr {$x + 0.085}] [expr {$diode_y + 0.085}]
+    rect locali  [expr {$x - 0.17}] [expr {$diode_y - 0.17}] [expr {$x + 0.17}] [expr {$diode_y + 0.17}]
+    mcon $x $diode_y
+    via12 $x $diode_y
 }
+set strip_x1 [expr {$lane_x(code5) - 1.0}]
+set strip_x2 [expr {$lane_x(cmpen) + 1.0}]
+rect psubdiff     $strip_x1 [expr {$band_strip - 0.25}] $strip_x2 [expr {$band_strip + 0.25}]
+rect psubdiffcont [expr {$strip_x1 + 0.1}] [expr {$band_strip - 0.085}] [expr {$strip_x2 - 0.1}] [expr {$band_strip + 0.085}]
+rect locali       [expr {$strip_x1 + 0.05}] [expr {$band_strip - 0.17}] [expr {$strip_x2 - 0.05}] [expr {$band_strip + 0.17}]
+mcon  $lane_x(gnd) $band_strip
+via12 $lane_x(gnd) $band_strip
 
 # East pins on the pin channel's tracks
-foreach net {vin gnd vref trim} {
+foreach net {vin gnd vref trim pbias diode} {
     lappend span(cx,$net) $east
 }
 
@@ -701,7 +722,7 @@ puts "clashes: $clash_count"
 # ------------------------------------------------------------------------------
 
 set pin_list {}
-foreach net {vin gnd vref trim} {
+foreach net {vin gnd vref trim pbias diode} {
     set y $track(cx,$net)
     lappend pin_list [list $net met2 [expr {$east - 1.5}] [expr {$y - 0.3}] $east [expr {$y + 0.3}]]
 }
@@ -710,13 +731,22 @@ foreach net $pins_south {
     lappend pin_list [list $net met3 [expr {$x - 0.3}] $cell_bottom [expr {$x + 0.3}] [expr {$cell_bottom + 1.0}]]
 }
 
+# Supply taps for the straps of the top cell: the vin lane up to the north
+# edge, both gnd lanes down to the south edge
+set vin_x $lane_x(vin)
+rect metal3 [expr {$vin_x - 0.2}] $track(cp0,vin) [expr {$vin_x + 0.2}] [expr {$ytop - 0.2}]
+lappend pin_list [list vin.north met3 [expr {$vin_x - 0.2}] [expr {$ytop - 1.2}] [expr {$vin_x + 0.2}] [expr {$ytop - 0.2}]]
+foreach {name x} [list gnd.south1 $array_gnd_x gnd.south2 $lane_x(gnd)] {
+    lappend pin_list [list $name met3 [expr {$x - 0.2}] $cell_bottom [expr {$x + 0.2}] [expr {$cell_bottom + 1.0}]]
+}
+
 set channel [open $top.pins w]
 foreach pin $pin_list {
     lassign $pin net layer x1 y1 x2 y2
     set layer_name [expr {$layer eq "met2" ? "metal2" : "metal3"}]
     rect $layer_name $x1 $y1 $x2 $y2
     box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $net c $layer_name
+    if {[string first . $net] < 0} { label $net c $layer_name }
     puts $channel [format "%-6s %s %9.3f %9.3f %9.3f %9.3f" $net $layer $x1 $y1 $x2 $y2]
 }
 close $channel

@@ -45,8 +45,9 @@ proc device {name generator x y args} {
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Pair column at the left, filter resistor in the middle, MIM array at the
-# right. Trunks run in metal2 (horizontal) and metal3 (vertical).
+# Pair column at the left with the loop's mirror capacitor CC above it,
+# filter resistor in the middle, MIM array at the right. Trunks run in metal2
+# (horizontal) and metal3 (vertical).
 set pair_x      37.0
 set ma_y        46.5
 set mb_y        15.0
@@ -57,6 +58,9 @@ set cap_x       137.5
 set cap_y       61.5
 set bypass_x    80.0
 set bypass_y    114.0
+set cc_x        25.03
+set cc_pitch    24.5
+set cc_y        71.5
 set top_edge    120.0
 
 set vref_y      108.3
@@ -82,6 +86,15 @@ device RF sky130::sky130_fd_pr__res_high_po_0p35 $res_x $res_y l 100 nx $units g
 device CF sky130::sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 30 l 30 nx 2 ny 3
 
 device MP9 sky130::sky130_fd_pr__pfet_01v8_lvt $bypass_x $bypass_y w 2 l 0.35 nf 1 topc 1 botc 0
+
+# CC of the bias loop, two 22 x 22 units side by side over the pocket of MA,
+# between the two vref straps. The second is mirrored, so that both
+# bottom-plate via strips face the gap between them.
+device CCA sky130::sky130_fd_pr__cap_mim_m3_1 $cc_x $cc_y w 22 l 22 nx 1 ny 1
+device CCB sky130::sky130_fd_pr__cap_mim_m3_1 [expr {$cc_x + $cc_pitch}] $cc_y w 22 l 22 nx 1 ny 1
+select cell CCB
+sideways
+select clear
 
 # ------------------------------------------------------------------------------
 # Isolated p-wells
@@ -136,8 +149,8 @@ foreach x {20.0 37.0 54.0} {
     rect metal1 [expr {$x - 0.5}] [expr {$mb_y + 10.005}] [expr {$x + 0.5}] [expr {$ma_y - 10.515}]
 }
 
-# vref: MA gate strap up to the vref trunk
-foreach x {20.0 54.0} {
+# vref: MA gate strap up to the vref trunk at both ends, clear of CC
+foreach x {11.95 62.05} {
     rect metal1 [expr {$x - 0.5}] [expr {$ma_y + 10.005}] [expr {$x + 0.5}] [expr {$vref_y + 0.18}]
     via1 $x $vref_y
 }
@@ -210,6 +223,34 @@ rect metal4 [expr {$cap_x + 15.54}] [expr {$cap_y + 47.4}] [expr {$cap_x + 16.06
 rect metal4 [expr {$cap_x - 17.52}] [expr {$strap_y - 0.5}] [expr {$cap_x + 16.06}] [expr {$strap_y + 0.5}]
 
 # ------------------------------------------------------------------------------
+# Loop capacitor
+# ------------------------------------------------------------------------------
+
+# Top plates (diode) joined on metal4 above the units and dropped to a metal2
+# line west; the bottom plates' via strips (pbias) joined on metal4 in the
+# gap and taken south, below the capacitor, to a second metal2 line. No
+# metal3 comes within 1.34 um of a plate (capm.11).
+set diode_y [expr {$cc_y + 13.5}]
+set pbias_y 57.9
+set ccb_x   [expr {$cc_x + $cc_pitch}]
+set gap_x   [expr {($cc_x + $ccb_x) / 2.0}]
+foreach x [list [expr {$cc_x - 8.0}] [expr {$ccb_x + 8.0}]] {
+    rect metal4 [expr {$x - 0.5}] [expr {$cc_y + 10.0}] [expr {$x + 0.5}] [expr {$diode_y + 0.5}]
+}
+rect metal4 [expr {$cc_x - 10.5}] [expr {$diode_y - 0.5}] [expr {$ccb_x + 8.5}] [expr {$diode_y + 0.5}]
+via3 [expr {$cc_x - 10.0}] $diode_y
+via2 [expr {$cc_x - 10.0}] $diode_y
+rect metal3 [expr {$cc_x - 10.3}] [expr {$diode_y - 0.3}] [expr {$cc_x - 9.7}] [expr {$diode_y + 0.3}]
+rect metal2 0.0 [expr {$diode_y - 0.3}] [expr {$cc_x - 10.0}] [expr {$diode_y + 0.3}]
+
+rect metal4 [expr {$cc_x + 10.6}] [expr {$cc_y - 8.0}] [expr {$ccb_x - 10.6}] [expr {$cc_y + 8.0}]
+rect metal4 [expr {$gap_x - 0.5}] [expr {$pbias_y - 0.3}] [expr {$gap_x + 0.5}] [expr {$cc_y - 8.0}]
+via3 $gap_x $pbias_y
+via2 $gap_x $pbias_y
+rect metal3 [expr {$gap_x - 0.3}] [expr {$pbias_y - 0.3}] [expr {$gap_x + 0.3}] [expr {$pbias_y + 0.3}]
+rect metal2 0.0 [expr {$pbias_y - 0.3}] $gap_x [expr {$pbias_y + 0.3}]
+
+# ------------------------------------------------------------------------------
 # Bypass switch
 # ------------------------------------------------------------------------------
 
@@ -246,21 +287,37 @@ via2 $cap_x $vflt_y
 via3 $cap_x $strap_y
 rect metal3 [expr {$cap_x - 0.4}] [expr {$vflt_y - 0.2}] [expr {$cap_x + 0.4}] $top_edge
 
+# Supply taps for the straps of the top cell: the vin trunk up to the north
+# edge, and gnd trunk drops at the south edge
+rect metal3 0.0 [expr {$vin_y + 0.4}] 1.5 $top_edge
+foreach x {20.0 60.0 110.0} {
+    via2 $x 0.6
+    rect metal3 [expr {$x - 0.3}] 0.0 [expr {$x + 0.3}] 1.2
+}
+
 set pins [list \
     vin   met3 0.0 2.0 1.5 [expr {$vin_y + 0.4}] \
+    vin.north  met3 0.0 [expr {$top_edge - 1.0}] 1.5 $top_edge \
+    gnd.south1 met3 19.7 0.0 20.3 1.2 \
+    gnd.south2 met3 59.7 0.0 60.3 1.2 \
+    gnd.south3 met3 109.7 0.0 110.3 1.2 \
     gnd   met2 0.0 0.0 1.2 1.2 \
     trim  met2 0.0 [expr {$mb_y - 10.83}] 1.18 [expr {$mb_y - 10.43}] \
     vref  met2 0.0 [expr {$vref_y - 0.3}] 1.2 [expr {$vref_y + 0.3}] \
+    diode met2 0.0 [expr {$diode_y - 0.3}] 1.2 [expr {$diode_y + 0.3}] \
+    pbias met2 0.0 [expr {$pbias_y - 0.3}] 1.2 [expr {$pbias_y + 0.3}] \
     done  met3 [expr {$bypass_x - 0.4}] [expr {$top_edge - 1.5}] [expr {$bypass_x + 0.4}] $top_edge \
     vflt  met3 [expr {$cap_x - 0.4}] [expr {$top_edge - 1.5}] [expr {$cap_x + 0.4}] $top_edge]
 
 set layer_of {met2 metal2 met3 metal3}
 set file [open ref_stage.pins w]
 foreach {net layer x1 y1 x2 y2} $pins {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    label $net c [dict get $layer_of $layer]
-    port make
-    puts $file [format "%-5s %s %8.3f %8.3f %8.3f %8.3f" $net $layer $x1 $y1 $x2 $y2]
+    if {[string first . $net] < 0} {
+        box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+        label $net c [dict get $layer_of $layer]
+        port make
+    }
+    puts $file [format "%-10s %s %8.3f %8.3f %8.3f %8.3f" $net $layer $x1 $y1 $x2 $y2]
 }
 close $file
 

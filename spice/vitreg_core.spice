@@ -8,7 +8,7 @@
 .subckt vitreg_core vin gnd vbg vout fb trim5 trim4 trim3 trim2 trim1 trim0
 + cal cmpen done cmp
 
-xref  vin gnd cal done nbias ntail vref vflt
+xref  vin gnd cal cmpen done nbias ntail vref vflt
 +     trim5 trim4 trim3 trim2 trim1 trim0     vitreg_ref
 xamp  vin gnd ntail done vref vflt fb gate    vitreg_erramp
 xpass vin gnd gate vout                       vitreg_pass

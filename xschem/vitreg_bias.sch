@@ -10,6 +10,7 @@ vitreg_bias.sch  Vth/R loop, tail generator and trim segment
 C {iopin.sym} -860 -900 0 0 {name=p1 lab=vin}
 C {iopin.sym} -860 -870 0 0 {name=p2 lab=gnd}
 C {ipin.sym} -860 -840 0 0 {name=p3 lab=cal}
+C {ipin.sym} -860 -390 0 0 {name=p18 lab=cmpen}
 C {opin.sym} -860 -810 0 0 {name=p4 lab=pbias}
 C {opin.sym} -860 -780 0 0 {name=p5 lab=nbias}
 C {opin.sym} -860 -750 0 0 {name=p6 lab=ntail}
@@ -158,7 +159,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 520 -230 0 1 {name=l46 sig_type=std_logic lab=vin}
-C {lab_pin.sym} 520 -170 0 1 {name=l47 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 520 -170 0 1 {name=l47 sig_type=std_logic lab=mp4d}
 C {lab_pin.sym} 480 -200 0 0 {name=l48 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 520 -200 0 1 {name=l49 sig_type=std_logic lab=vin}
 T {16/2: copy of the loop current} 570 -225 0 0 0.18 0.18 {}
@@ -742,3 +743,144 @@ C {lab_pin.sym} 1220 810 0 1 {name=l182 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 1180 780 0 0 {name=l183 sig_type=std_logic lab=cal}
 C {lab_pin.sym} 1220 780 0 1 {name=l184 sig_type=std_logic lab=gnd}
 T {shorts the half step while cal is high} 1270 755 0 0 0.18 0.18 {}
+T {Comparator bias gating} 500 150 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -100 0 0 {name=MPG
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58
+as=0.58
+pd=4.58
+ps=4.58
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 -130 0 1 {name=l185 sig_type=std_logic lab=mp4d}
+C {lab_pin.sym} 520 -70 0 1 {name=l186 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 480 -100 0 0 {name=l187 sig_type=std_logic lab=cmpenb}
+C {lab_pin.sym} 520 -100 0 1 {name=l188 sig_type=std_logic lab=vin}
+T {2/0.15 switch on the drain side: MP4 keeps its VSG, so nbias is unchanged when on, and VSD of MP4 stays 0.5 V at 1.62 V, ss, 0 C} 570 -125 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=MNG
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 220 0 1 {name=l189 sig_type=std_logic lab=nbias}
+C {lab_pin.sym} 520 280 0 1 {name=l190 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 480 250 0 0 {name=l191 sig_type=std_logic lab=cmpenb}
+C {lab_pin.sym} 520 250 0 1 {name=l192 sig_type=std_logic lab=gnd}
+T {minimum size: holds nbias at gnd while cmpen is low, so the comparator tail is off} 570 225 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 380 0 0 {name=MIGP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 350 0 1 {name=l193 sig_type=std_logic lab=vin}
+C {lab_pin.sym} 520 410 0 1 {name=l194 sig_type=std_logic lab=cmpenb}
+C {lab_pin.sym} 480 380 0 0 {name=l195 sig_type=std_logic lab=cmpen}
+C {lab_pin.sym} 520 380 0 1 {name=l196 sig_type=std_logic lab=vin}
+T {inverter of cmpen, minimum size} 570 355 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 450 0 0 {name=MIGN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218
+as=0.1218
+pd=1.42
+ps=1.42
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 520 420 0 1 {name=l197 sig_type=std_logic lab=cmpenb}
+C {lab_pin.sym} 520 480 0 1 {name=l198 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 480 450 0 0 {name=l199 sig_type=std_logic lab=cmpen}
+C {lab_pin.sym} 520 450 0 1 {name=l200 sig_type=std_logic lab=gnd}
+T {inverter of cmpen, minimum size} 570 425 0 0 0.18 0.18 {}
+T {Antenna diodes} 500 550 0 0 0.25 0.25 {}
+C {sky130_fd_pr/diode.sym} 500 650 0 0 {name=DAE
+model=diode_pw2nd_05v5
+area=2.025e11
+perim=1.8e6
+spiceprefix=X
+}
+C {lab_pin.sym} 500 680 0 1 {name=l201 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 500 620 0 1 {name=l202 sig_type=std_logic lab=cmpen}
+T {0.45 x 0.45 pw2nd diode: ties the cmpen gates to diffusion against the long metal3 lane from its pin} 570 635 0 0 0.18 0.18 {}
+C {sky130_fd_pr/diode.sym} 500 750 0 0 {name=DA5
+model=diode_pw2nd_05v5
+area=2.025e11
+perim=1.8e6
+spiceprefix=X
+}
+C {lab_pin.sym} 500 780 0 1 {name=l203 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 500 720 0 1 {name=l204 sig_type=std_logic lab=code5}
+T {0.45 x 0.45 pw2nd diode: ties the code5 gates to diffusion against the long metal3 lane from its pin} 570 735 0 0 0.18 0.18 {}
+C {sky130_fd_pr/diode.sym} 500 850 0 0 {name=DA4
+model=diode_pw2nd_05v5
+area=2.025e11
+perim=1.8e6
+spiceprefix=X
+}
+C {lab_pin.sym} 500 880 0 1 {name=l205 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 500 820 0 1 {name=l206 sig_type=std_logic lab=code4}
+T {0.45 x 0.45 pw2nd diode: ties the code4 gates to diffusion against the long metal3 lane from its pin} 570 835 0 0 0.18 0.18 {}
+C {sky130_fd_pr/diode.sym} 500 950 0 0 {name=DA3
+model=diode_pw2nd_05v5
+area=2.025e11
+perim=1.8e6
+spiceprefix=X
+}
+C {lab_pin.sym} 500 980 0 1 {name=l207 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 500 920 0 1 {name=l208 sig_type=std_logic lab=code3}
+T {0.45 x 0.45 pw2nd diode: ties the code3 gates to diffusion against the long metal3 lane from its pin} 570 935 0 0 0.18 0.18 {}
+C {sky130_fd_pr/diode.sym} 500 1050 0 0 {name=DA2
+model=diode_pw2nd_05v5
+area=2.025e11
+perim=1.8e6
+spiceprefix=X
+}
+C {lab_pin.sym} 500 1080 0 1 {name=l209 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 500 1020 0 1 {name=l210 sig_type=std_logic lab=code2}
+T {0.45 x 0.45 pw2nd diode: ties the code2 gates to diffusion against the long metal3 lane from its pin} 570 1035 0 0 0.18 0.18 {}
+C {sky130_fd_pr/diode.sym} 500 1150 0 0 {name=DA1
+model=diode_pw2nd_05v5
+area=2.025e11
+perim=1.8e6
+spiceprefix=X
+}
+C {lab_pin.sym} 500 1180 0 1 {name=l211 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 500 1120 0 1 {name=l212 sig_type=std_logic lab=code1}
+T {0.45 x 0.45 pw2nd diode: ties the code1 gates to diffusion against the long metal3 lane from its pin} 570 1135 0 0 0.18 0.18 {}
+C {sky130_fd_pr/diode.sym} 500 1250 0 0 {name=DA0
+model=diode_pw2nd_05v5
+area=2.025e11
+perim=1.8e6
+spiceprefix=X
+}
+C {lab_pin.sym} 500 1280 0 1 {name=l213 sig_type=std_logic lab=gnd}
+C {lab_pin.sym} 500 1220 0 1 {name=l214 sig_type=std_logic lab=code0}
+T {0.45 x 0.45 pw2nd diode: ties the code0 gates to diffusion against the long metal3 lane from its pin} 570 1235 0 0 0.18 0.18 {}
