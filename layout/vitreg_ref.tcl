@@ -49,7 +49,7 @@ proc place {cell name x y} {
 # Placement
 # ------------------------------------------------------------------------------
 
-set shared  {vin gnd trim vref pbias diode}
+set shared  {trim vref pbias diode}
 set pitch   2.0
 set wire    1.0
 set margin  3.0

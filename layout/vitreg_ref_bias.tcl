@@ -534,7 +534,7 @@ set strip(nb) [expr {$yb - 0.6}]
 set upper(nb) [expr {$yb + 17.0}]
 set y [channel cn2 [expr {$yb - 1.0}] {sense diode tdrain kick_tail pbias vin gnd kick detect start nbias ntail cmpenb}]
 set pitch 1.2
-set y [channel cx $y {vin gnd vref trim pbias diode}]
+set y [channel cx $y {gnd vref trim pbias diode}]
 set pitch 0.6
 set mos_bottom $y
 
@@ -663,7 +663,7 @@ lane gnd $array_gnd_x {c9 cs1 cx} [list [expr {$cell_bottom + 0.2}]]
 # Nets of the rows; those with a south pin run down to the cell's edge
 set x [expr {$mos_x + 0.6}]
 foreach {net chans} {
-    vin        {cp0 cp1 cp2 cp3 cn2 cx}
+    vin        {cp0 cp1 cp2 cp3 cn2}
     pbias      {cp0 cn2 cx}
     kick_tail  {cp0 cp1 cn2}
     vref       {cp1 cx}
@@ -709,7 +709,7 @@ mcon  $lane_x(gnd) $band_strip
 via12 $lane_x(gnd) $band_strip
 
 # East pins on the pin channel's tracks
-foreach net {vin gnd vref trim pbias diode} {
+foreach net {vref trim pbias diode} {
     lappend span(cx,$net) $east
 }
 
@@ -722,7 +722,7 @@ puts "clashes: $clash_count"
 # ------------------------------------------------------------------------------
 
 set pin_list {}
-foreach net {vin gnd vref trim pbias diode} {
+foreach net {vref trim pbias diode} {
     set y $track(cx,$net)
     lappend pin_list [list $net met2 [expr {$east - 1.5}] [expr {$y - 0.3}] $east [expr {$y + 0.3}]]
 }
