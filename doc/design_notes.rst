@@ -633,3 +633,174 @@ leader's pins show, which done low already marks as not yet valid. The
 follower's done comes four cycles after the leader's, not three: two edges
 fill the done_in synchroniser, the copy is made on the next edge, at which
 the synchronised level is first seen, and done one edge later.
+
+10 Reference core repairs
+=========================
+
+The comparator's bias branch (MP4 into MN1, about 10 uA, output nbias) now
+runs only while cmpen is high. A 2/0.15 pfet (MPG) sits between the drain
+of MP4 and nbias, and a minimum nfet (MNG) holds nbias at gnd while cmpen is
+low, so the comparator's tail is off. Both gates take cmpen through a
+minimum inverter powered from vin. cmpen is a port of vitreg_bias and
+vitreg_ref, placed after cal. The drawn core was repaired at the same time:
+CC moved off the resistor array, the loop mirror drawn as D-2-8-1-8-4-D,
+antenna diodes on the code and cmpen inputs, vin and gnd as metal4 straps
+along the north and south edges, and a metal5 shield on gnd over the filter
+resistor and capacitor. Every figure below comes from the extracted core,
+unless a run is named as schematic.
+
+10.1 Own layout rules failed on the signed-off core
+---------------------------------------------------
+
+``make layout-rules`` runs Magic's antennacheck on a fresh extraction and a
+capm.10 check on the GDS that Magic writes. On the core as signed off it
+failed both checks, as the following table shows, and it passes on the
+repaired core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - check
+     - core as signed off
+     - repaired core
+   * - antennacheck violations
+     - 6 (metal3, ratios 924 to 965 against 400, gates of mi0n to mi5n)
+     - 0
+   * - shapes across a cap_mim_m3_1 edge
+     - 28 poly, 22 li1, 11 met1, 0 nwell, diffusion or tap (8 MIM shapes)
+     - 0 (8 MIM shapes)
+
+The code lanes climb on metal3 from the south pins to the gates of the
+minimum inverters, and nothing else tied those nets to diffusion. Each code
+input and cmpen now has a 0.45 x 0.45 pw2nd diode under its lane, in a band
+below the lowest channels with a substrate strip on gnd. The MIM count is
+taken from merged shapes, one per connected shape of a layer in the
+flattened cell, and a shape wholly inside or wholly outside a MIM passes.
+
+The edges were those of CC over the west half of the array. CC now sits in
+the stage cell over the pocket of MA, between the two vref straps, which
+moved to the ends of MA's gate strap. With CC gone, every active resistor
+unit of the array has the same cover: 5% of its body under the metal1 head
+straps and nothing above, against 22 of 80 units of R and 11 of 65 of the
+trim segment under CC before.
+
+10.2 Bias switch at the source kicked vref
+------------------------------------------
+
+The switch was first placed between vin and the source of MP4. In a what-if
+transient of the schematic core with the comparator's schematic on nbias,
+cmpen high for 2 us, vref moved -10.8 mV at the enable and +6.2 mV at the
+disable at tt, against -4.9 and +2.4 mV with no gating. Cutting the source
+takes MP4 out of inversion and its gate charge leaves pbias. With the switch
+at the drain, MP4 keeps its VSG and only goes into triode, and vref moved
+-3.7 and +1.7 mV (tt) and -3.4 and +2.0 mV (ss_cold, against -4.5 and
++3.5 mV ungated). In all three cases vref was within 0.6 mV 1 us after the
+edge. At ss_cold the drain of MP4 sits at 1.09 V, which leaves MP4 0.53 V of
+VSD, and nbias is within 0.5 mV of its ungated level.
+
+10.3 CC's plates too close to other metal3
+------------------------------------------
+
+The first drawing of CC in the stage joined the two bottom plates with a
+metal3 bridge and took the top plates to a via stack 1.3 um above the
+plates. Magic reported 64 capm.11 and 64 met3.3d errors and KLayout two
+m3.3cd errors and one m3.6 error, because metal3 other than a plate must
+keep 1.34 um from the MIM and 0.4 um from a plate wider than 3 um, and the
+via stack's metal3 was under 0.24 um2. The second unit is now mirrored, so
+both bottom-plate via strips face the gap, and the plates are joined on
+metal4 there and leave southward on metal4. The units sit 24.5 um apart, so
+that the plates keep 0.64 um, and the top plates' via stack sits 2.0 um
+above the plates with a 0.6 um metal3 pad.
+
+10.4 Results
+------------
+
+The repaired core is clean in Magic and in the kit's KLayout deck and
+matches in netgen (``signoff run signoff/vitreg_ref.toml --only drc,lvs``).
+It measures 318.1 x 132.2 um (0.0421 mm2), against 316.9 x 128.5 um
+(0.0407 mm2) before, because the gating devices and their nets add channel
+tracks and the diode band and the straps add height. The whole-circuit
+figures in the following table come from ``signoff sim signoff/vitreg.toml``
+with the extracted core, one run per bench and corner, in build/sim_*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - figure (bench, corner)
+     - before
+     - repaired
+     - limit
+   * - quiescent current (startup, tt)
+     - 363 uA
+     - 353.3 uA
+     - at most 380 uA
+   * - calibrated output error (startup, tt / ss_cold)
+     - +2.2 / -6.6 mV
+     - +2.16 / -6.60 mV
+     - within 40 mV
+   * - done and settled after 1.62 V (startup, tt / ss_cold)
+     - 26.0 / 26.0 us
+     - 26.0 / 26.0 us
+     - at most 60 us
+   * - output move after done (startup, tt / ss_cold)
+     - +0.15 / +0.05 mV
+     - +0.16 / +0.05 mV
+     - within 1 mV
+   * - tracking error after two-step moves (tracking, ss_cold)
+     - +11.5 mV
+     - +11.5 mV
+     - within 40 mV
+   * - largest output move of a test (tracking, ss_cold)
+     - +0.56 mV
+     - -0.57 mV
+     - within 1.5 mV
+   * - code steps up, down, late moves (tracking, ss_cold)
+     - 2, 1, 0
+     - 2, 1, 0
+     - at least 1, 1, at most 0
+   * - reference at mid code minus 1.10 V (untrimmed, tt / ss_cold / ff_hot)
+     - +211 / +299 / +28 mV
+     - +210.7 / +299.3 / +28.0 mV
+     - reported
+   * - codes found (untrimmed, tt / ss_cold / ff_hot)
+     - 19 / 13 / 30
+     - 19 / 13 / 30
+     - reported
+   * - sigma of the reference at mid code (untrimmed, tt, 10 samples)
+     - 5.4 mV (7.0 mV schematic)
+     - 8.25 mV
+     - reported
+   * - bias start-up after 1.62 V, 10 us and 1 ms ramps (biasstart, core alone, tt / ss_cold / ff_hot)
+     - 0 / 0, 0.03 / 0, 0 / 0 us
+     - 1.00 / 0, 0.05 / 0, 0 / 0 us
+     - at most 8 us
+
+The search found the same codes as before, and every tracking test moved
+the code the right way. In a copy of the tracking run at ss_cold that also
+saved cmp and nbias, nbias reached 99% of its level within 5.1 ns of cmpen
+rising, and cmp made its last move within 48 ns in every one of the 20
+tests, well inside the two cycles before the decision is sampled. In the
+search, where cmpen stays high, cmp settled at most 607 ns after a trim
+step, which is the reference settling and not the enable.
+
+The tail current in the biasstart run at tt with the 10 us ramp peaks at
+1.0101 times its final value as the ramp ends, just outside the 1% band,
+and is inside it 0.5 us later, so the figure moved from 0 to 1.00 us. The
+same run with cmpen held low peaks at the same level, so the gating does
+not cause it. The row's limit is 8 us.
+
+The reference path holds the same devices as before (the extracted netlists
+differ only by the gating devices and the seven diodes), but every device
+after the new ones takes a different draw from the fixed seeds, so a
+10-sample sigma is a new estimate. Two 30-sample runs of the untrimmed bench
+at tt on the extracted core read 10.6 mV (seed 1) and 9.3 mV (seed 2), and
+a 30-sample run on the schematic 7.4 mV. A 10-sample sigma carries about
+24% of statistical error, so 5.4, 7.0 and 8.25 mV all fit a sigma of about
+8 to 10 mV. Three sigma is then about two steps, one code more at each end
+than the datasheet allows for, and the codes 9 to 37 that result still lie
+inside the 4 to 59 design range. A follower with track low adds the
+difference of two instances, about 1.4 sigma, so three sigma of it comes to
+about 40 mV rather than the 23 mV that the 5.4 mV figure gave.
+
