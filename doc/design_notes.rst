@@ -768,6 +768,18 @@ with the extracted core, one run per bench and corner, in build/sim_*.
      - 19 / 13 / 30
      - 19 / 13 / 30
      - reported
+   * - calibrated output error, 10 samples (startup, tt)
+     - -4.2 to +4.1 mV
+     - -8.4 to +8.0 mV
+     - within 40 mV
+   * - output move after done, 10 samples (startup, tt)
+     - -0.48 to +0.62 mV
+     - -0.36 to +0.71 mV
+     - within 1 mV
+   * - quiescent current, 10 samples (startup, tt)
+     - 351 to 377 uA
+     - 343 to 369 uA
+     - reported
    * - sigma of the reference at mid code (untrimmed, tt, 10 samples)
      - 5.4 mV (7.0 mV schematic)
      - 8.25 mV
@@ -792,15 +804,16 @@ same run with cmpen held low peaks at the same level, so the gating does
 not cause it. The row's limit is 8 us.
 
 The reference path holds the same devices as before (the extracted netlists
-differ only by the gating devices and the seven diodes), but every device
-after the new ones takes a different draw from the fixed seeds, so a
-10-sample sigma is a new estimate. Two 30-sample runs of the untrimmed bench
-at tt on the extracted core read 10.6 mV (seed 1) and 9.3 mV (seed 2), and
-a 30-sample run on the schematic 7.4 mV. A 10-sample sigma carries about
-24% of statistical error, so 5.4, 7.0 and 8.25 mV all fit a sigma of about
-8 to 10 mV. Three sigma is then about two steps, one code more at each end
-than the datasheet allows for, and the codes 9 to 37 that result still lie
+differ only by the gating devices and the seven diodes), but the added
+devices change the order in which instances take their draws from the
+fixed seeds, so a 10-sample sigma is a new estimate, with about 24% of
+statistical error. Two 30-sample runs of the untrimmed bench at tt on the
+extracted core read 10.6 mV (seed 1) and 9.3 mV (seed 2), and a 30-sample
+run on the schematic 7.4 mV. The gap between the extracted core and the
+schematic was not explained, since both hold the same devices of the same
+sizes, and it was not measured on the core as signed off. With a sigma of
+about 10 mV, three sigma is about two steps, one code more at each end than
+the datasheet allows for, and the codes 9 to 37 that result still lie
 inside the 4 to 59 design range. A follower with track low adds the
 difference of two instances, about 1.4 sigma, so three sigma of it comes to
 about 40 mV rather than the 23 mV that the 5.4 mV figure gave.
-
