@@ -762,7 +762,7 @@ C {lab_pin.sym} 520 -130 0 1 {name=l185 sig_type=std_logic lab=mp4d}
 C {lab_pin.sym} 520 -70 0 1 {name=l186 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 480 -100 0 0 {name=l187 sig_type=std_logic lab=cmpenb}
 C {lab_pin.sym} 520 -100 0 1 {name=l188 sig_type=std_logic lab=vin}
-T {2/0.15 switch on the drain side: MP4 keeps its VSG, so nbias is unchanged when on, and VSD of MP4 stays 0.5 V at 1.62 V, ss, 0 C} 570 -125 0 0 0.18 0.18 {}
+T {2/0.15 drain switch: MP4 keeps its VSG, and 0.5 V of VSD at ss, 0 C} 570 -125 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 250 0 0 {name=MNG
 W=0.42
 L=0.15
@@ -781,7 +781,7 @@ C {lab_pin.sym} 520 220 0 1 {name=l189 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 520 280 0 1 {name=l190 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 480 250 0 0 {name=l191 sig_type=std_logic lab=cmpenb}
 C {lab_pin.sym} 520 250 0 1 {name=l192 sig_type=std_logic lab=gnd}
-T {minimum size: holds nbias at gnd while cmpen is low, so the comparator tail is off} 570 225 0 0 0.18 0.18 {}
+T {minimum size: holds nbias at gnd while cmpen is low} 570 225 0 0 0.18 0.18 {}
 C {sky130_fd_pr/pfet_01v8.sym} 500 380 0 0 {name=MIGP
 W=0.42
 L=0.15
@@ -829,7 +829,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 500 680 0 1 {name=l201 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 500 620 0 1 {name=l202 sig_type=std_logic lab=cmpen}
-T {0.45 x 0.45 pw2nd diode: ties the cmpen gates to diffusion against the long metal3 lane from its pin} 570 635 0 0 0.18 0.18 {}
+T {0.45 x 0.45 antenna diode on the long cmpen lane} 570 635 0 0 0.18 0.18 {}
 C {sky130_fd_pr/diode.sym} 500 750 0 0 {name=DA5
 model=diode_pw2nd_05v5
 area=2.025e11
@@ -838,7 +838,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 500 780 0 1 {name=l203 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 500 720 0 1 {name=l204 sig_type=std_logic lab=code5}
-T {0.45 x 0.45 pw2nd diode: ties the code5 gates to diffusion against the long metal3 lane from its pin} 570 735 0 0 0.18 0.18 {}
+T {0.45 x 0.45 antenna diode on the long code5 lane} 570 735 0 0 0.18 0.18 {}
 C {sky130_fd_pr/diode.sym} 500 850 0 0 {name=DA4
 model=diode_pw2nd_05v5
 area=2.025e11
@@ -847,7 +847,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 500 880 0 1 {name=l205 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 500 820 0 1 {name=l206 sig_type=std_logic lab=code4}
-T {0.45 x 0.45 pw2nd diode: ties the code4 gates to diffusion against the long metal3 lane from its pin} 570 835 0 0 0.18 0.18 {}
+T {0.45 x 0.45 antenna diode on the long code4 lane} 570 835 0 0 0.18 0.18 {}
 C {sky130_fd_pr/diode.sym} 500 950 0 0 {name=DA3
 model=diode_pw2nd_05v5
 area=2.025e11
@@ -856,7 +856,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 500 980 0 1 {name=l207 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 500 920 0 1 {name=l208 sig_type=std_logic lab=code3}
-T {0.45 x 0.45 pw2nd diode: ties the code3 gates to diffusion against the long metal3 lane from its pin} 570 935 0 0 0.18 0.18 {}
+T {0.45 x 0.45 antenna diode on the long code3 lane} 570 935 0 0 0.18 0.18 {}
 C {sky130_fd_pr/diode.sym} 500 1050 0 0 {name=DA2
 model=diode_pw2nd_05v5
 area=2.025e11
@@ -865,7 +865,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 500 1080 0 1 {name=l209 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 500 1020 0 1 {name=l210 sig_type=std_logic lab=code2}
-T {0.45 x 0.45 pw2nd diode: ties the code2 gates to diffusion against the long metal3 lane from its pin} 570 1035 0 0 0.18 0.18 {}
+T {0.45 x 0.45 antenna diode on the long code2 lane} 570 1035 0 0 0.18 0.18 {}
 C {sky130_fd_pr/diode.sym} 500 1150 0 0 {name=DA1
 model=diode_pw2nd_05v5
 area=2.025e11
@@ -874,7 +874,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 500 1180 0 1 {name=l211 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 500 1120 0 1 {name=l212 sig_type=std_logic lab=code1}
-T {0.45 x 0.45 pw2nd diode: ties the code1 gates to diffusion against the long metal3 lane from its pin} 570 1135 0 0 0.18 0.18 {}
+T {0.45 x 0.45 antenna diode on the long code1 lane} 570 1135 0 0 0.18 0.18 {}
 C {sky130_fd_pr/diode.sym} 500 1250 0 0 {name=DA0
 model=diode_pw2nd_05v5
 area=2.025e11
@@ -883,4 +883,4 @@ spiceprefix=X
 }
 C {lab_pin.sym} 500 1280 0 1 {name=l213 sig_type=std_logic lab=gnd}
 C {lab_pin.sym} 500 1220 0 1 {name=l214 sig_type=std_logic lab=code0}
-T {0.45 x 0.45 pw2nd diode: ties the code0 gates to diffusion against the long metal3 lane from its pin} 570 1235 0 0 0.18 0.18 {}
+T {0.45 x 0.45 antenna diode on the long code0 lane} 570 1235 0 0 0.18 0.18 {}
