@@ -780,6 +780,14 @@ with the extracted core, one run per bench and corner, in build/sim_*.
      - 351 to 377 uA
      - 343 to 369 uA
      - reported
+   * - follower's output error, 10 samples (sibling, tt)
+     - -19.5 to +3.0 mV
+     - -11.3 to +11.4 mV
+     - within 40 mV
+   * - PSRR at 1 MHz, 5 mA (psrr, tt / ss_cold)
+     - 29.9 / 23.8 dB
+     - 29.6 / 23.6 dB
+     - at least 20 dB (30 dB stretch)
    * - sigma of the reference at mid code (untrimmed, tt, 10 samples)
      - 5.4 mV (7.0 mV schematic)
      - 8.25 mV
@@ -796,6 +804,10 @@ rising, and cmp made its last move within 48 ns in every one of the 20
 tests, well inside the two cycles before the decision is sampled. In the
 search, where cmpen stays high, cmp settled at most 607 ns after a trim
 step, which is the reference settling and not the enable.
+
+The PSRR lost 0.2 to 0.3 dB. The extra tracks of cmpenb and mp4d run in the
+channels beside kick_tail, which carries the tail generator's share of the
+ripple (note 5.7), and kick_tail now sees 4.7 fF to cmpenb.
 
 The tail current in the biasstart run at tt with the 10 us ramp peaks at
 1.0101 times its final value as the ramp ends, just outside the 1% band,
