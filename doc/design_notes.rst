@@ -805,9 +805,9 @@ tests, well inside the two cycles before the decision is sampled. In the
 search, where cmpen stays high, cmp settled at most 607 ns after a trim
 step, which is the reference settling and not the enable.
 
-The PSRR lost 0.2 to 0.3 dB. The extra tracks of cmpenb and mp4d run in the
-channels beside kick_tail, which carries the tail generator's share of the
-ripple (note 5.7), and kick_tail now sees 4.7 fF to cmpenb.
+The PSRR lost 0.2 to 0.3 dB. The new tracks of cmpenb and mp4d run in the
+channels beside kick_tail, whose couplings carry the tail generator's share
+of the ripple (note 5.7), but the loss was not traced to one capacitor.
 
 The tail current in the biasstart run at tt with the 10 us ramp peaks at
 1.0101 times its final value as the ramp ends, just outside the 1% band,
