@@ -607,7 +607,7 @@ proc mcon {x y} {
     rect metal1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
 }
 
-proc via12 {x y} {
+proc metal1_to_metal3 {x y} {
     rect metal1 [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     rect metal2 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
@@ -696,9 +696,8 @@ foreach net {cmpen code5 code4 code3 code2 code1 code0} {
     set x $lane_x($net)
     rect ndiode  [expr {$x - 0.225}] [expr {$diode_y - 0.225}] [expr {$x + 0.225}] [expr {$diode_y + 0.225}]
     rect ndiodec [expr {$x - 0.085}] [expr {$diode_y - 0.085}] [expr {$x + 0.085}] [expr {$diode_y + 0.085}]
-    rect locali  [expr {$x - 0.17}] [expr {$diode_y - 0.17}] [expr {$x + 0.17}] [expr {$diode_y + 0.17}]
     mcon $x $diode_y
-    via12 $x $diode_y
+    metal1_to_metal3 $x $diode_y
 }
 set strip_x1 [expr {$lane_x(code5) - 1.0}]
 set strip_x2 [expr {$lane_x(cmpen) + 1.0}]
@@ -706,7 +705,7 @@ rect psubdiff     $strip_x1 [expr {$band_strip - 0.25}] $strip_x2 [expr {$band_s
 rect psubdiffcont [expr {$strip_x1 + 0.1}] [expr {$band_strip - 0.085}] [expr {$strip_x2 - 0.1}] [expr {$band_strip + 0.085}]
 rect locali       [expr {$strip_x1 + 0.05}] [expr {$band_strip - 0.17}] [expr {$strip_x2 - 0.05}] [expr {$band_strip + 0.17}]
 mcon  $lane_x(gnd) $band_strip
-via12 $lane_x(gnd) $band_strip
+metal1_to_metal3 $lane_x(gnd) $band_strip
 
 # East pins on the pin channel's tracks
 foreach net {vref trim pbias diode} {
