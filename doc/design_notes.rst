@@ -717,7 +717,9 @@ above the plates with a 0.6 um metal3 pad.
 ------------
 
 The repaired core is clean in Magic and in the kit's KLayout deck and
-matches in netgen (``signoff run signoff/vitreg_ref.toml --only drc,lvs``).
+matches in netgen, and ``signoff run signoff/vitreg_ref.toml`` ends in
+SIGNOFF PASS with the layout fault caught (biasstart on the extracted core
+at all three corners).
 It measures 318.1 x 132.2 um (0.0421 mm2), against 316.9 x 128.5 um
 (0.0407 mm2) before, because the gating devices and their nets add channel
 tracks and the diode band and the straps add height. The whole-circuit
