@@ -490,7 +490,7 @@ vinn  inn  0 dc {op['vout']:.10g}
 vgate gate 0 dc {op['gate']:.10g}
 vsense sense 0 dc {op['sense']:.10g}
 {code_sources(vdd, code, 0)}
-xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+xref vin 0 cal 0 done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
 xamp vin 0 ntail done vref vflt inn gate sense vitreg_erramp
 
 .control
@@ -526,7 +526,7 @@ print i(vflt)""")
 vvin  vin  0 dc {op['vin']:.10g}
 vflt  vflt 0 dc {op['vflt']:.10g} ac 1
 {code_sources(vdd, code, 0)}
-xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+xref vin 0 cal 0 done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
 
 .control
 {chr(10).join(steps)}
@@ -545,7 +545,7 @@ def pair_deck(settings, netlist, code, offset):
 .param dvth_pair_probe = {offset:g}
 vvin vin 0 dc {vdd:.10g}
 {code_sources(vdd, code, 0)}
-xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+xref vin 0 cal 0 done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
 
 .control
 op
@@ -574,7 +574,7 @@ vinn  inn  0 dc {op['vout']:.10g}
 vgate gate 0 dc {op['gate']:.10g}
 vsense sense 0 dc {op['sense']:.10g}
 {code_sources(vdd, code, 0)}
-xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+xref vin 0 cal 0 done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
 xamp vin 0 ntail done vref vflt inn gate sense vitreg_erramp
 
 .control
@@ -605,7 +605,7 @@ vgate gate 0 dc {op['gate']:.10g}
 vsense sense 0 dc {op['sense']:.10g}
 {code_sources(vdd, code, 0)}
 hgate gate_current 0 vgate 1
-xref vin 0 cal done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+xref vin 0 cal 0 done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
 xamp vin 0 ntail done vref inp inn gate sense vitreg_erramp
 
 .control
