@@ -22,13 +22,15 @@ rcode0 code0 0   1k
 xdut vin 0 cal cmpen done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
 
 * Next stages while done is low: the amplifier tail, its integrator and its
-* fast integrator (27, 4 and 96 units), the comparator tail (2 units), the
+* fast integrator (18, 4 and 96 units), with the tail low-pass capacitor that
+* the bypass switch puts on ntail until done, the comparator tail (2 units), the
 * fast integrator's 480/2 input device on vref (its gate switch conducts
 * while done is low and is left out), and the main pair's gate on vflt. The
 * tails' drains sit at their common-source level, as in the amplifier and the
 * comparator, so that the probe reads the bias and not the load's own drain
 * modulation.
-xtail  ntaild  ntail 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=127
+xtail  ntaild  ntail 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=118
+xct    ntail   0 sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=12
 xcomp  nbiasd  nbias 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 xfast  vin     vref  nfast 0 sky130_fd_pr__nfet_01v8 W=480 L=2 nf=48 ad=69.6 as=72.5 pd=493.92 ps=514.5
 vtail  ntaild  0 0.45
@@ -45,7 +47,7 @@ cvflt  vflt    0 0.5p
 save xdut.sense vtail#branch
 run
 let iloop = v(xdut.sense) / 64.8e3
-let itail = -vtail#branch / 127
+let itail = -vtail#branch / 118
 set wr_singlescale
 set wr_vecnames
 wrdata biasstart.txt iloop itail
