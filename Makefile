@@ -128,9 +128,11 @@ layout-picture: layout
 # poly, li1 or met1 shape across a cap_mim_m3_1 edge), neither of which the
 # sign-off decks run. One entry per drawn cell: CELL:MAG_FOLDER, with
 # :no-mim added for a cell that holds no MIM.
-RULES_CELLS := vitreg_ref:build/layout
+RULES_CELLS := vitreg_ref:build/layout vitreg_capunit:build/layout
 
-layout-rules: layout
+# The capacitor unit comes after the core, because make layout clears
+# build/layout first.
+layout-rules: layout capunit
 	@status=0; for entry in $(RULES_CELLS); do \
 	  cell=$${entry%%:*}; rest=$${entry#*:}; folder=$${rest%%:*}; option=""; \
 	  case $$entry in *:no-mim) option=--no-mim;; esac; \
