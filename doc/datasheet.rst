@@ -18,7 +18,11 @@ res_high_po trim segment below them, so that
 VREF = VGSa + VGSb + I x Rtrim(code). A low-pass filter of res_high_po and
 cap_mim_m3_1 removes the reference's noise above a few kHz. The error
 amplifier and the pass device form a unity-gain buffer with no divider, so
-VOUT follows VREF directly.
+VOUT follows VREF directly. The amplifier's tails take their bias through a
+low-pass, and a 1/100 replica of the pass device adds three times its
+current to the input pair's tail, so that the loop gains where the load
+needs it. The output capacitor is on chip, 500 MIM units each over a MOS
+capacitor.
 
 At power-up a successive-approximation search compares VREF with a 1.10 V
 bandgap input (vbg) and sets the 6-bit trim code. The search takes 25 cycles
@@ -33,9 +37,9 @@ reference stage) is drawn in Magic, and every whole-circuit figure below is
 simulated with its extracted netlist (capacitance only). The error amplifier,
 the pass device and the comparator are schematic netlists with junction areas
 and estimated wire loads. Unless another run is named, the figures come from
-the CI run of ``make check`` at commit 40e24a0, which ran
-``signoff run signoff/vitreg_ref.toml`` and ``signoff run
-signoff/vitreg.toml``. Both ended in SIGNOFF PASS.
+the CI run of ``bash .ci/run`` at commit CIRUN, which ran ``make
+layout-rules``, ``signoff run signoff/vitreg_ref.toml`` and ``signoff run
+signoff/vitreg.toml``. Both configurations ended in SIGNOFF PASS.
 
 2 Pins
 ======
@@ -283,13 +287,14 @@ corners. In the pair_choice runs at tt, the built pair takes 805 mV at 0 C,
 756 mV at 27 C and 624 mV at 100 C, so its VGS falls by 0.90 mV/K per device,
 and the step falls from 16.36 to 15.42 mV over the same range. The code
 needed moves from 16 at 0 C to 28 at 100 C at tt. The mismatch of the
-reference at mid code has a sigma of 5.4 mV at tt on the extracted netlist
-(untrimmed bench, 10 samples), which is about a third of a step.
+reference at mid code has a sigma of 9.3 to 10.6 mV at tt on the extracted
+netlist (untrimmed bench, 30 samples with two seeds, section 6), which is
+about two thirds of a step.
 
 The codes found lie between 11 (ss_low_rc) and 35 (ff_high_rc) over the
 sign-off and crossed corners, a span of 25 codes, and three sigma of
-mismatch adds about one code at each end. Six bits of 14.3 to 17.5 mV leave
-6 codes below and 23 codes above the 10 to 36 that result, inside the 4 to
+mismatch adds about two codes at each end. Six bits of 14.3 to 17.5 mV leave
+5 codes below and 22 codes above the 9 to 37 that result, inside the 4 to
 59 design range. Five bits would have to hold the same 27 codes in 32, with
 no room for the half step, for the process spread beyond the corners or for
 a shift of the fixed part. The model's calibration spread of section 9 samples the same
@@ -300,15 +305,47 @@ threshold spread and the temperature together.
 
 The output pole is dominant at every load, and the light load sets the
 capacitor. At 0.1 mA M5 and the pass device are in moderate inversion, so
-the gate pole falls to 2.8 to 3.1 MHz against a crossover of 1.7 to 2.3 MHz
-(loop bench). The output holds 2.4 nF of cap_mim_m3_1 (1300 units of
-30 x 30 um, about 1.2 mm2), which gives 52.8 to 57.6 degrees at 0.1 mA and
-54.6 to 63.2 degrees with no load, where the 1 uA bleed keeps the pass
-device conducting. At 5 mA the gate pole moves to 35 to 41 MHz and the
-margin is above 80 degrees. With a 0.35 um pass device, 2.0 nF left 45.0
-degrees at 0.1 mA and ff_hot, and 2.7 nF was needed for the wider device
-(design notes 2.11). The 0.3 um device with 2.4 nF keeps 7.8 degrees of
-margin at the worst corner.
+the gate pole falls near the crossover, and about 2.4 nF is needed for
+45 degrees there (design notes 2.11). With no load the 1 uA bleed keeps the
+pass device conducting. The margins at every load are given in section 3.
+
+The capacitor is placed on chip as 500 units of 30 x 30 um cap_mim_m3_1,
+each over a 20/20 nfet_01v8 MOS capacitor whose gate is vout and whose
+source, drain and body are gnd. The nfet lies wholly inside the MIM's
+footprint with its gate brought out above met1, so no shape crosses a MIM
+edge. One unit is drawn (layout/vitreg_capunit.tcl, ``make capunit``) at a
+pitch of 31.86 x 33.2 um, so the array takes 0.53 mm2 (4.65 fF/um2 of
+footprint against 1.74 fF/um2 for MIM alone, which would need 1.36 mm2).
+The unit is clean in Magic and in the kit's KLayout deck, matches its
+schematic, and extracts as 4.92 pF at 1.1 V and tt (MIM 1.82 pF, nfet
+3.06 pF, wiring 0.05 pF). The array gives 2.44 nF at tt, 2.38 nF at ss and
+2.50 nF at ff. The MIM part (0.91 nF) does not depend on the voltage, but
+the MOS part does, as the following table shows (tt, 27 C).
+
+=========================  ======  ======  ======  ======
+vout                       0 V     0.5 V   1.1 V   1.8 V
+=========================  ======  ======  ======  ======
+one nfet 20/20 (pF)        0.874   2.289   3.057   3.144
+array with the MIM (nF)    1.35    2.05    2.44    2.48
+=========================  ======  ======  ======  ======
+
+During start-up, while the output is below the nfet's threshold, the array
+gives about 1.35 nF. The kit's models set igcmod = igbmod = 0, so no current
+through the 0.2 mm2 of gate oxide appears in any simulation, and the no-load
+figures hold only while that current stays well below the 1 uA bleed. The
+models are also quasi-static and leave out the channel resistance. By hand
+the 6.6 kOhm channel at 1.1 V (tt) puts about 0.55 kOhm in series with each
+unit's 3.06 pF, a corner near 95 MHz, far above the loop's crossover. The
+kit's older KLayout deck (libs.tech/klayout/drc/sky130A.lydrc), which signoff
+does not run, flags every edge of diffusion, tap, poly, li1 and met1 inside a
+MIM, including the nfet wholly under it, where SkyWater's rule capm.10
+forbids only shapes that straddle a MIM edge. Run on the unit with its
+front-end rules switched on, it reported 88 such edges and one licon.12 mark
+on the channel, and the project's own capm.10 check reports none (section 6).
+
+When a 5 mA load is released in 100 ns the output rises and returns within
+10 mV of its final value only as fast as the bleed discharges the capacitor,
+which the release rows of section 3 record.
 
 5.5 Headroom at 1.62 V
 ----------------------
@@ -360,9 +397,8 @@ bench).
 
 The reference core is drawn by three Magic Tcl scripts in layout/, which
 place the kit's device generators and join them with straight metal. It is
-316.7 x 128.5 um (40 707 um2) and holds 3.13 pF of extracted wiring
-capacitance. It has no DRC error in Magic's rules or in the kit's KLayout
-deck, and it matches its schematic in netgen.
+318.1 x 132.2 um (42 052 um2). It has no DRC error in Magic's rules or in
+the kit's KLayout deck, and it matches its schematic in netgen.
 
 .. image:: img/vitreg_ref_layout.png
 
@@ -370,30 +406,61 @@ The bias cell (west) holds the resistor array and the MOS rows. R, the tail
 generator's resistor and the trim segment come from one res_high_po_1p41
 unit in one orientation, interleaved by rows, so that the centroid rows of R
 and the trim segment lie within 0.1 row of each other, with dummy rows and
-columns at the edges. The loop's PMOS mirror (MP1, MP2, MP4 and the two
-halves of MP8) is interdigitated from one 16/2 unit with a dummy at each
-end. The stage cell (east) holds the lvt pair, each device in its own
+columns at the edges. Every active unit has the same cover, 5% of its body
+under the metal1 head straps and nothing above it. The loop's PMOS mirror is
+drawn from one 16/2 unit in the order D-2-8-1-8-4-D, so that MP8 centres on
+MP1. The comparator's bias switch, its clamp and the cmpen inverter sit
+beside MP4. The stage cell (east) holds the lvt pair, each device in its own
 isolated p-well (deep n-well, n-well ring on vin, p-tap ring on its own
 body), the filter resistor (42 res_high_po_0p35 units with end dummies), the
-filter capacitor array and the bypass switch.
+filter capacitor array under a metal5 gnd shield that also covers the
+resistor, the bypass switch, and the loop's capacitor CC, which sits over
+the pair's pocket and no longer over the resistor array. vin and gnd run as
+metal4 straps along the north and south edges. Each code input and cmpen has
+a 0.45 x 0.45 um antenna diode in a band below the lowest channels.
+
+signoff runs no antenna rules, and neither Magic's tech file nor the
+kit's KLayout deck implements SkyWater's capm.10, which forbids any nwell,
+diffusion, tap, poly, li1 or met1 shape across a cap_mim_m3_1 edge. ``make
+layout-rules`` runs both as the project's own checks on a fresh extraction
+and on the GDS that Magic writes, on the reference core and on the output
+capacitor unit, and CI runs it before ``make check``. The results are given
+in the following table.
+
+================================  ====================  ===============  ===============
+check                             core before repair    repaired core    capacitor unit
+================================  ====================  ===============  ===============
+antennacheck violations           6 (metal3)            0                0
+shapes across a MIM edge          28 poly, 22 li1,      0                0
+                                  11 met1
+================================  ====================  ===============  ===============
 
 The matching is shown by the mismatch runs on the extracted netlist, which
-are set beside the schematic's in the following table. Each sigma is taken
-from 10 samples, so it is known to about 25%.
+are set beside the earlier figures in the following table.
 
-==========================================  ===============  ===============
-figure (tt, 10 fixed-seed samples)          schematic        extracted
-==========================================  ===============  ===============
-reference at mid code, sigma (mV)           7.0              5.4
-calibrated output error, range (mV)         -7.6 to +9.4     -4.2 to +4.1
-output move after done, range (mV)          -0.51 to +0.48   -0.48 to +0.62
-==========================================  ===============  ===============
+==========================================  ===============  ===============  ===============
+figure (tt, fixed-seed samples)             schematic        extracted,       extracted,
+                                            before repair    before repair    repaired
+==========================================  ===============  ===============  ===============
+reference at mid code, sigma, 10 samples    7.0              5.4              UNTRIMMED10
+(mV)
+reference at mid code, sigma, 30 samples    7.4              8.2              9.3 and 10.6
+(mV)
+calibrated output error, range (mV)         -7.6 to +9.4     -4.2 to +4.1     STARTUPMM
+output move after done, range (mV)          -0.51 to +0.48   -0.48 to +0.62   DONEMM
+==========================================  ===============  ===============  ===============
 
-The schematic figures come from startup and untrimmed bench runs with
-``signoff sim --samples 10`` on the schematic netlists before the layout key
-was set. The extraction moves the calibrated output by about +6.5 mV at tt,
-which the trim search absorbs, and costs about 2 dB of PSRR at 1 MHz
-through the coupling of the tail generator's gate (design notes 5.7).
+The 10-sample figures come from the CI runs named in section 1 and in the
+previous release of this datasheet (commit 40e24a0). The 30-sample sigmas
+come from ``signoff sim signoff/vitreg.toml untrimmed --corner tt --samples
+30``: on the schematic, on the core before the repair (one seed), and on
+the repaired core (two seeds). A sigma from 10 samples is known to about 25%
+and one from 30 to about 13%, and the repair renumbers the extracted devices,
+so each sample draws other offsets than before. The 30-sample runs place
+the repaired core's sigma 1 to 2 mV above the earlier core's, which the
+difference between seeds does not fully explain. Its cause was not found.
+The calibration removes it at the calibrated code, and the follower budget
+of section 10.3 uses the larger figure.
 
 7 Crossed corners
 =================
@@ -433,21 +500,42 @@ threshold terms, the lvt pair's VGS, the trim segment against code and cal,
 the filter and its bypass, the comparator as a smooth function of VREF - VBG,
 the error amplifier with its offset integrator, the pass device's square law
 with its output conductance and capacitances, and the output capacitor and
-bleed. Every parameter is derived at the corner by model/model_params.py
-from block runs with the ports held at the transistor core's operating point
-(calibrated code, 5 mA, done high), and none is kept from an earlier run.
-The model bench runs the transistor core's PSRR, derives the parameters, and
-runs the model's PSRR in the same fixture. The results of the CI run are
-given in the following table.
+bleed. The reference and the tail bias follow vin through a conductance and
+a capacitance that levels off at high frequency, the tails take the bias
+through their low-pass, and the replica's current reaches the tail through
+its mirror. The input devices' output conductances weigh their shares of the
+tail, and the integrator carries its own offset against the supply. White and
+1/f noise sources sit at the reference, at the filter resistor and at the
+amplifier's input, the last standing for the whole amplifier with its tail
+bias.
 
-====================================  =========  =======  =======  =======
-figure at 1 MHz, 5 mA                 limit      tt       ss_cold  ff_hot
-====================================  =========  =======  =======  =======
-PSRR, transistors (dB)                20         29.86    23.83    33.74
-PSRR, model (dB)                      20 (own)   30.78    25.22    34.97
-model minus transistors (dB)          +-3        +0.92    +1.39    +1.23
-calibrated code, transistors/model               19/19    13/13    30/30
-====================================  =========  =======  =======  =======
+Every parameter is derived at the corner by model/model_params.py from block
+runs with the ports held at the transistor core's operating point
+(calibrated code, done high), and none is kept from an earlier run. The
+noise densities are fitted to .noise runs of the reference core (vref and
+vflt) and of the amplifier referred to its input. The model bench derives
+the parameters at the load of each comparison (5 mA for the PSRR, 1 mA for
+the noise, 0.1 mA for the phase margin) and runs the psrr, noise and loop
+decks on the transistors and on the model. A failed analysis or a missing
+value fails the bench. The results of the CI run are given in the following
+table.
+
+==========================================  =========  ========  ========  ========
+figure                                      limit      tt        ss_cold   ff_hot
+==========================================  =========  ========  ========  ========
+PSRR at 1 MHz, 5 mA, transistors (dB)       20         MP1T
+PSRR at 1 MHz, 5 mA, model (dB)             20 (own)   MP1M
+model minus transistors, 1 MHz (dB)         +-3        MP1D
+model minus transistors, 100 kHz (dB)       +-3 (own)  MP100D
+model minus transistors, 10 MHz (dB)        +-3 (own)  MP10D
+noise at 100 kHz, 1 mA, transistors         MNT
+(nV/rtHz)
+model minus transistors, noise (dB)         +-1.5      MND
+                                            (own)
+phase margin at 0.1 mA, transistors (deg)   MPMT
+model minus transistors, margin (deg)       +-5 (own)  MPMD
+calibrated code, transistors/model                     MCODE
+==========================================  =========  ========  ========  ========
 
 8.2 Calibration logic
 ---------------------
@@ -695,11 +783,13 @@ over 38 edges at tt.
 With track low the follower's error is the sum of three terms: the leader's
 calibrated error (-9.1 to +2.4 mV over corners, -6.0 to +4.6 mV under
 mismatch), the difference of the two instances'
-untrimmed references (sigma about 1.4 times one instance's 5.4 mV, so about
-23 mV at three sigma), and 1.95 mV/K times the temperature difference
-between the two dies. After the worst leader error and three sigma of
-mismatch, about 8 mV of the 40 mV window remain, so the two dies must stay
-within about 4 K of each other with track low. In the CI run's worst sample
+untrimmed references (sigma about 1.4 times one instance's, which reads 9.3
+to 10.6 mV on the repaired core in section 6, so 39 to 45 mV at three
+sigma), and 1.95 mV/K times the temperature difference between the two
+dies. Three sigma of mismatch alone therefore fills the 40 mV window, and a
+follower must run with track high wherever its error matters. The earlier
+figure of 5.4 mV (10 samples) had left about 8 mV of the window, or 4 K
+between the dies. In the CI run's worst sample
 the two instances' references differed by 12.8 mV. With track high the follower
 copies once and then tracks, which removes both the mismatch and the
 temperature terms.

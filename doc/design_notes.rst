@@ -1314,3 +1314,81 @@ the datasheet allows for, and the codes 9 to 37 that result still lie
 inside the 4 to 59 design range. A follower with track low adds the
 difference of two instances, about 1.4 sigma, so three sigma of it comes to
 about 40 mV rather than the 23 mV that the 5.4 mV figure gave.
+
+11 Model over frequency, load and noise
+=======================================
+
+The model now carries white and 1/f noise at the reference, the filter and
+the amplifier's input, the supply paths of the reference and of the tail
+bias, the tail's low-pass and its load-proportional part, the integrator's
+own offset against the supply, and the input devices' output conductances
+inside the tail's steering. The model bench derives the parameters three
+times at each corner, at the load of each comparison: 5 mA for the PSRR at
+100 kHz, 1 MHz and 10 MHz, 1 mA for the noise at 100 kHz, and 0.1 mA for the
+phase margin. The noise and loop benches run on the transistors and on the
+model from the same deck. The notes below record the versions that missed,
+each from ``signoff sim signoff/vitreg.toml model`` at the corner named.
+
+11.1 Noise low without the tail bias
+------------------------------------
+
+The first amplifier noise run held ntail with an ideal source, and the model
+read 16.3 against 22.2 nV/rtHz at tt (-2.7 dB) on the design before section
+8. A narrow-band .noise run of the transistor core named the tail
+generator's diode on ntail as the largest single contributor (13% of the
+power at 100 kHz). The amplifier noise run now takes ntail from the
+reference core, with inp, inn and the gate held, and the model read 24.0
+nV/rtHz (+0.7 dB).
+
+11.2 Tail pole read from the integrator
+---------------------------------------
+
+The tail's low-pass was first fitted from the gate current's response to
+ntail at 1 kHz and 1 MHz, and read 163 ns on a tail with no filter. With the
+gate held, the integrator answers at 1 kHz (phase -85 degrees, against -167
+degrees at 10 kHz and -179 degrees from 100 kHz up). The fit now compares 100 kHz with 1 MHz, and reads
+1.9 ns on the unfiltered tail (tt) and 8.3 us with RT and CT (ss_cold,
+against 8.7 us from their nominal values).
+
+11.3 Supply paths without a limit
+---------------------------------
+
+The reference's and the tail bias's supply paths were first a conductance
+and a capacitance to vin. At 10 MHz the model's vref ripple read 2.05 times
+vin's against 0.71 on the transistors, and the PSRR at 10 MHz read -7.4 dB
+from the transistors' at tt. Each path is now g + j w c / (1 + j w tau),
+with g from the ripple at 1 kHz and c and tau from the ripple at 1 MHz. vref
+then follows the transistors' within 1% up to 1 MHz and within 1.1 dB at
+10 MHz.
+
+11.4 Integrator offset against the supply
+-----------------------------------------
+
+With the supply paths right at low frequency, the model read +3.3 dB at
+100 kHz (tt). At 1 kHz the transistors' output moved 18.7 mV per volt of
+ripple against 11.3 mV at vflt, and the model's followed vflt. The
+difference is the integrator's own offset against vin, about 7.8 mV/V,
+which the block run shows as a real current that a vin drive pushes into
+integ. That current is now the term g_integ_vin, and the model read
++0.9 dB at 100 kHz.
+
+11.5 Mirror capacitance below zero
+----------------------------------
+
+On the design of section 8 the mirror capacitance derived at ss_cold was
+-0.8 pF, clipped to zero, because M2's current was rebuilt from the tail's
+steering as if the tail node held still, while the block run showed it
+moving 0.24 V per volt of inn. M2's current is now taken from its gate and
+drain moves against the printed tail node, which gives 6.4 pF to vin.
+
+11.6 M2's output conductance to ground
+--------------------------------------
+
+After the change of section 8 the model read +3.2 dB at 1 MHz at ss_cold,
+against the specification's 3 dB. The model's mirror node followed vin to
+97.5% against 98.7% on the transistors, even at 1 kHz, because M2's output
+conductance ran to ground. In the transistors it returns through the shared
+tail, as M1's and M6's do (note 6.2). Each input device's drain now weighs
+its share of the tail with its own output conductance over its current, and
+the gate node's fitted conductances leave that part out. The model then read
+-0.5 dB at 1 MHz at ss_cold.

@@ -458,6 +458,18 @@ def set_code(vdd, code, cal):
                      for source, _, level in code_levels(vdd, code, cal))
 
 
+def reference_with_load(op, vdd, code, amplifier_input="vflt"):
+    """The reference core at `code` with the amplifier as its load, the
+    amplifier's other ports held at the core's operating point."""
+    return f"""vvin  vin  0 dc {op['vin']:.10g} ac 1
+vinn  inn  0 dc {op['vout']:.10g}
+vgate gate 0 dc {op['gate']:.10g}
+vsense sense 0 dc {op['sense']:.10g}
+{code_sources(vdd, code, 0)}
+xref vin 0 cal 0 done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
+xamp vin 0 ntail done vref {amplifier_input} inn gate sense vitreg_erramp"""
+
+
 REFERENCE_POINTS = [("low", 0, 0), ("mid", 32, 0)]
 
 
@@ -485,13 +497,7 @@ def reference_deck(settings, netlist, op, code):
 
 .param dvth_m1_probe = 0
 .param dvth_pair_probe = 0
-vvin  vin  0 dc {op['vin']:.10g} ac 1
-vinn  inn  0 dc {op['vout']:.10g}
-vgate gate 0 dc {op['gate']:.10g}
-vsense sense 0 dc {op['sense']:.10g}
-{code_sources(vdd, code, 0)}
-xref vin 0 cal 0 done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
-xamp vin 0 ntail done vref vflt inn gate sense vitreg_erramp
+{reference_with_load(op, vdd, code)}
 
 .control
 op
@@ -569,13 +575,7 @@ def reference_noise_deck(settings, op, code):
 .include {settings['header']}
 .include {settings['netlist']}
 
-vvin  vin  0 dc {op['vin']:.10g} ac 1
-vinn  inn  0 dc {op['vout']:.10g}
-vgate gate 0 dc {op['gate']:.10g}
-vsense sense 0 dc {op['sense']:.10g}
-{code_sources(vdd, code, 0)}
-xref vin 0 cal 0 done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
-xamp vin 0 ntail done vref vflt inn gate sense vitreg_erramp
+{reference_with_load(op, vdd, code)}
 
 .control
 option sparse
@@ -598,15 +598,9 @@ def amplifier_noise_deck(settings, op, code):
 .include {settings['header']}
 .include {settings['netlist']}
 
-vvin  vin  0 dc {op['vin']:.10g}
 vinp  inp  0 dc {op['vflt']:.10g} ac 1
-vinn  inn  0 dc {op['vout']:.10g}
-vgate gate 0 dc {op['gate']:.10g}
-vsense sense 0 dc {op['sense']:.10g}
-{code_sources(vdd, code, 0)}
 hgate gate_current 0 vgate 1
-xref vin 0 cal 0 done nbias ntail vref vflt code5 code4 code3 code2 code1 code0 vitreg_ref
-xamp vin 0 ntail done vref inp inn gate sense vitreg_erramp
+{reference_with_load(op, vdd, code, amplifier_input="inp")}
 
 .control
 option sparse

@@ -11,14 +11,16 @@ vitreg is a fully on-chip, capacitor-less low-noise LDO regulator in SKY130 for 
   │ vitreg_   │   │ vitreg_    ├───────►│ vitreg_refstage │   │ vitreg_    │
   │ startup   ├──►│ bias       │  trim  │ lvt diode pair  │   │ pass       │
   └───────────┘   │ Vth/R loop │◄──────►│ RC filter with  │   │ pfet_01v8, │
-                  │ constant-gm│        │ bypass switch   │   │ 2.4 nF MIM ├──► vout
-  trim[5:0] ─────►│ trim       │        └──┬───────────┬──┘   └─────▲──────┘
-  cal ───────────►│ segment    │       vref│       vflt│            │ gate
-                  └──┬──────┬──┘           │           │      ┌─────┴──────┐
-                nbias│ ntail└──────────────┼───────────┼─────►│ vitreg_    │
-                     │                     │           └─────►│ erramp inp │
-                ┌────▼────────┐            │        vout=fb ─►│ 4:3:1 load │
-   vbg ────────►│ vitreg_comp │◄───────────┘                  └────────────┘
+                  │ constant-gm│        │ bypass switch   │   │ replica,   │
+  trim[5:0] ─────►│ trim       │        └──┬───────────┬──┘   │ 2.4 nF MIM ├──► vout
+  cal ───────────►│ segment,   │       vref│       vflt│      │ over MOS   │
+  cmpen ─────────►│ comp. bias │           │           │      └──▲─────┬───┘
+                  └──┬──────┬──┘           │           │    gate │     │ sense
+                nbias│ ntail└──────────────┼───────────┼──►┌─────┴─────▼┐
+                     │                     │           └──►│ vitreg_    │
+                     │                     │    vout=fb ──►│ erramp,    │
+                ┌────▼────────┐            │               │ 4:3:1 load │
+   vbg ────────►│ vitreg_comp │◄───────────┘               └────────────┘
    cmpen (en) ─►│ comparator  ├── cmp ──► vitreg_cal (SystemVerilog) ──► trim[5:0], cal, cmpen, done
                 └─────────────┘            ▲                        └─► code[5:0], done (pins)
                               clk, rst_n, track, follow, code_in[5:0], done_in
@@ -98,6 +100,8 @@ Two commands do all the set-up on a fresh machine, each installing the Python pa
 | `make check` | unit tests, then `signoff run` of signoff/vitreg_ref.toml (the drawn reference core) and of signoff/vitreg.toml (the regulator), and the pending list |
 | `make crossings` | the shortest benches of each block at six crossed corners outside the sign-off set, recorded in doc/crossings.txt (too long for CI) |
 | `make layout-picture` | the PNG of the reference core's layout in doc/img |
+| `make layout-rules` | the project's own layout checks, which signoff does not run: Magic's antenna check and SkyWater's capm.10 (no shape across a MIM edge) on the reference core and the output capacitor unit; CI runs it before `make check` |
+| `make capunit` | the output capacitor unit (a 30 x 30 um MIM over a 20/20 nfet) in build/layout |
 | `make model` | the Verilog-A model of the core, compiled by OpenVAF into build/model (also part of every build) |
 | `make flow` | the calibration logic through the stock OpenROAD flow on sky130hd, routed and timed at the slow and fast corners, in build/flow |
 | `make alternatives` | the device-choice and headroom decks behind the datasheet's design choices, recorded in doc/alternatives.txt |
@@ -113,10 +117,10 @@ The folders hold the following.
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics: vitreg_startup, vitreg_bias, vitreg_refstage, vitreg_erramp, vitreg_pass, vitreg_comp |
-| layout/ | Magic Tcl scripts of the reference core (ref_bias, ref_stage and the top cell vitreg_ref) and the layout picture script |
+| layout/ | Magic Tcl scripts of the reference core (ref_bias, ref_stage and the top cell vitreg_ref) and of the output capacitor unit, the own layout checks and the layout picture script |
 | spice/ | levels above: vitreg_ref, vitreg_core, vitreg, vitreg_logic (d_cosim and kit standard cells), and vitreg_pair (two regulators whose logic copies share one d_cosim instance) |
 | rtl/ | calibration logic vitreg_cal, its d_cosim wrapper and the two-copy wrapper |
-| model/ | Verilog-A model of the core and the subcircuit that puts it in place of the transistors |
+| model/ | Verilog-A model of the core, the subcircuit that puts it in place of the transistors, and the derivation of its parameters from block runs |
 | flow/ | OpenROAD flow script, its configuration, constraints and timing script for vitreg_cal |
 | benches/ | ngspice decks, measurement scripts, the model's parameter derivation and bench, the logic bench, the reset test and its Icarus testbenches, the calibration spread, the tracking record and the configurations of the make targets outside CI |
 | signoff/ | sign-off configurations of the regulator and of the drawn reference core, the locked limits and the pending list |
