@@ -46,12 +46,9 @@ def margin_of(folder):
     return vm.loop_figures(vm.read_table(os.path.join(folder, "loop.txt")))["pm_deg"]
 
 
-def main():
-    settings = mp.environment()
-    folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
-
-    # Supply rejection at 5 mA. The parameters' first run is the transistor
-    # core in the psrr bench's circuit, which also gives the transistors' PSRR.
+def rejection(settings, folder):
+    """Supply rejection at 5 mA. The parameters' first run is the transistor
+    core in the psrr bench's circuit, which also gives the transistors' PSRR."""
     parameters = os.path.join(folder, "parameters")
     derived = mp.derive(parameters, PSRR_LOAD)
     model = os.path.join(folder, "model")
@@ -65,10 +62,6 @@ def main():
     for name, frequency in (("100k", 1e5), ("1m", 1e6), ("10m", 1e7)):
         psrr[name] = (psrr_at(parameters, frequency), psrr_at(model, frequency))
 
-    # Noise at 1 mA and the light-load margin at 0.1 mA
-    noise = bench_pair(settings, folder, "noise", NOISE_LOAD, noise_at)
-    margin = bench_pair(settings, folder, "loop", LIGHT_LOAD, margin_of)
-
     print(f"transistor_psrr_db = {psrr['1m'][0]:.4f}")
     print(f"transistor_code = {derived['code']}")
     print(f"model_code = {model_code}")
@@ -79,6 +72,12 @@ def main():
         print(f"psrr_{name}_transistor_db = {psrr[name][0]:.4f}")
         print(f"psrr_{name}_db = {psrr[name][1]:.4f}")
         print(f"psrr_{name}_delta_db = {psrr[name][1] - psrr[name][0]:.4f}")
+
+
+def loads(settings, folder):
+    """Noise at 1 mA and the phase margin at 0.1 mA."""
+    noise = bench_pair(settings, folder, "noise", NOISE_LOAD, noise_at)
+    margin = bench_pair(settings, folder, "loop", LIGHT_LOAD, margin_of)
     print(f"noise_transistor_nv = {noise[0]:.4f}")
     print(f"noise_nv = {noise[1]:.4f}")
     print(f"noise_delta_db = {20 * math.log10(noise[1] / noise[0]):.4f}")
@@ -87,9 +86,20 @@ def main():
     print(f"pm_light_delta_deg = {margin[1] - margin[0]:.3f}")
 
 
+COMPARISONS = {"psrr": rejection, "loads": loads}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in COMPARISONS:
+        raise mp.ModelError(f"usage: model_bench.py {{{'|'.join(COMPARISONS)}}}")
+    settings = mp.environment()
+    folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
+    COMPARISONS[argv[0]](settings, folder)
+
+
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (mp.ModelError, vm.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(1)

@@ -387,7 +387,11 @@ corners) removes the reference current's noise, which the trim drop would
 otherwise multiply. The small capacitor lets vref settle within the
 calibration cycle while the filter is bypassed. The filter resistor leaves
 about 9 nV/rtHz at 100 kHz. The rest is the amplifier, its tail, the
-integrator and the pass device. Noise figures come from ngspice .noise on
+integrator and the pass device. The amplifier's fixed tail and the
+integrator's tail take their bias from ntail through 400 kOhm and 21.8 pF
+(a pole near 18 kHz), which keeps the tail generator's noise off the tails
+at 100 kHz. The largest remaining shares are the input pair's and the
+integrator pair's 1/f noise (design note 8.2). Noise figures come from ngspice .noise on
 the calibrated operating point, because the logic can't run in .noise, and
 every resistor device of the design makes its thermal noise there (resnoise
 bench).

@@ -1392,3 +1392,26 @@ tail, as M1's and M6's do (note 6.2). Each input device's drain now weighs
 its share of the tail with its own output conductance over its current, and
 the gate node's fitted conductances leave that part out. The model then read
 -0.5 dB at 1 MHz at ss_cold.
+
+11.7 Logic bench stalled at power-up
+------------------------------------
+
+With the drain terms of note 11.6 written as linear terms, the logic bench
+stopped in every case at about 1 ps with a time step too small at the
+comparator's output buffer (CI run on the sources of commit 2fbf0a1). At
+power-up every drain sits far from its operating point, and the three terms
+together gave a stiff start, while setting any one of them to zero let the
+run through. Each drain move now levels off a quarter volt from the
+operating point (a tanh), which leaves the small-signal slope and every
+model row unchanged, and the logic bench read no failure.
+
+11.8 A fault hid the model's rejection
+--------------------------------------
+
+In the same CI run the pass device's short-channel fault was not caught on
+the model's own rejection row. At ff_hot the faulty transistor core's loop
+at 0.1 mA never fell below unity gain, the single model bench stopped there,
+and the row had no value at that corner. The rejection and the two load
+comparisons are now two command benches (model and modelload), so a fault
+that breaks the light-load loop still leaves the rejection measured. In a
+patched copy the model read 18.9 dB at ss_cold and 22.1 dB at ff_hot.

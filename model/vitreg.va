@@ -8,6 +8,9 @@
 // Logic level read against half the input supply
 `define LEVEL(node) (0.5 * (1.0 + tanh((V(node) - 0.5 * V(vin)) / logic_width)))
 
+// Drain move about the operating point, levelling off at drain_swing
+`define DRAIN(move) (drain_swing * tanh((move) / drain_swing))
+
 // Smooth overdrive, never negative, in a form that never overflows
 `define SOFTPLUS(x, width) (max((x), 0.0) + (width) * ln(1.0 + exp(-abs(x) / (width))))
 
@@ -142,6 +145,7 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
     parameter real logic_width   = 0.02;
     parameter real compare_width = 1.0e-3;
     parameter real smooth_width  = 0.01;
+    parameter real drain_swing   = 0.25 from (0:inf);
 
     real temp_delta, vgs, current_ratio, pair, code, trim, reference;
     real cal_level, cmpen_level, done_level, tail, w_inp, w_inn, w_int, total;
@@ -222,13 +226,16 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
 
         // Input pair and M6 share the tail, in weak inversion
         // Each drain's output conductance weighs its share, so that it
-        // returns through the shared tail as in the transistors.
+        // returns through the shared tail as in the transistors. The drain
+        // term levels off a quarter volt from the operating point, because
+        // at power-up the drains sit far from it and an unbounded term
+        // stalled the logic bench's first picoseconds.
         w_inp = i_inp * limexp((V(ampin, gnd) - v_inp) / s_inp)
-                * `SOFTPLUS(1.0 + lambda_inp * (V(gate, gnd) - v_gate), 0.05);
+                * (1.0 + lambda_inp * `DRAIN(V(gate, gnd) - v_gate));
         w_inn = i_inn * limexp((V(fb, gnd) - v_inn) / s_inn)
-                * `SOFTPLUS(1.0 + lambda_inn * (V(mirror, gnd) - v_mirror), 0.05);
+                * (1.0 + lambda_inn * `DRAIN(V(mirror, gnd) - v_mirror));
         w_int = i_int * limexp((V(integ, gnd) - v_int) / s_int)
-                * `SOFTPLUS(1.0 + lambda_int * (V(gate, gnd) - v_gate), 0.05);
+                * (1.0 + lambda_int * `DRAIN(V(gate, gnd) - v_gate));
         total = w_inp + w_inn + w_int;
         id_inp = tail * w_inp / total;
         id_inn = tail * w_inn / total;
