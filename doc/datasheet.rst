@@ -37,8 +37,8 @@ reference stage) is drawn in Magic, and every whole-circuit figure below is
 simulated with its extracted netlist (capacitance only). The error amplifier,
 the pass device and the comparator are schematic netlists with junction areas
 and estimated wire loads. Unless another run is named, the figures come from
-the CI run of ``bash .ci/run`` at commit CIRUN, which ran ``make
-layout-rules``, ``signoff run signoff/vitreg_ref.toml`` and ``signoff run
+the CI run of ``bash .ci/run`` on the sources of commit b4aaa49, which ran
+``make layout-rules``, ``signoff run signoff/vitreg_ref.toml`` and ``signoff run
 signoff/vitreg.toml``. Both configurations ended in SIGNOFF PASS.
 
 2 Pins
@@ -79,50 +79,59 @@ the last column gives the margin to the limit at the worst corner.
 ==================================  ============  =======  =======  =======  =========  ========
 parameter                           limit         tt       ss_cold  ff_hot   bench      margin
 ==================================  ============  =======  =======  =======  =========  ========
-output error, 1 mA, calibrated      +-40 mV       +2.2     -6.6     -2.0     startup    33.4 mV
+output error, 1 mA, calibrated      +-40 mV       +2.1     -6.7     -2.0     startup    33.3 mV
 (mV)
 calibration and settling after      60 us         26.0     26.0     26.0     startup    34.0 us
 1.62 V (us)
-quiescent current (uA)              380 (tt)      363      299      493      startup    17 uA
+quiescent current (uA)              380 (tt)      312      263      407      startup    68 uA
 calibrated code                                   19       13       30       startup
 output move after done (mV)         +-1 (own)     +0.15    +0.05    -0.64    startup    0.36 mV
-noise at 100 kHz, 1 mA (nV/rtHz)    60            22.2     24.8     21.9     noise      35.2
-noise 10 kHz to 1 MHz (uVrms)       50 (stretch)  18.2     19.7     18.9     noise      30.3
-PSRR at 1 MHz, 5 mA (dB)            20            29.9     23.8     33.7     psrr       3.8 dB
-PSRR at 1 MHz, 5 mA (dB)            30 (stretch)  29.9     23.8     33.7     psrr       missed
-input-device VDS at 5 mA, inp/inn                 373/507  132/295  700/802  psrr
+noise at 100 kHz, 1 mA (nV/rtHz)    60            16.7     16.0     18.8     noise      41.2
+noise 10 kHz to 1 MHz (uVrms)       50 (stretch)  14.0     12.9     16.9     noise      33.1
+PSRR at 1 MHz, 5 mA (dB)            20            36.2     31.7     37.5     psrr       11.7 dB
+PSRR at 1 MHz, 5 mA (dB)            30 (stretch)  36.2     31.7     37.5     psrr       1.7 dB
+input-device VDS at 5 mA, inp/inn                 390/499  161/280  706/799  psrr
 (mV)
-phase margin at 0.1 mA (deg)        45            53.8     57.6     52.8     loop       7.8 deg
-phase margin at 5 mA (deg)          45            86.7     91.4     80.9     loop       35.9 deg
-phase margin at no load (deg)       45 (own)      60.8     63.2     54.6     loop       9.6 deg
-crossover at 0.1 / 5 mA (MHz)                     2.1/4.5  1.7/2.6  2.3/7.0  loop
-gate pole at 0.1 / 5 mA (MHz)                     2.9/41   2.8/35   3.1/38   loop
-undershoot, 0.5 to 4 mA (mV)        80            45.8     55.3     38.6     loadstep   24.7 mV
-bias start-up, 10 us / 1 ms ramp    8 us          0 / 0    0.03/0   0 / 0    biasstart  7.97 us
+phase margin at 0.1 mA (deg)        45            52.8     56.0     52.1     loop       7.1 deg
+phase margin at 5 mA (deg)          45            63.0     64.5     62.7     loop       17.7 deg
+phase margin at no load (deg)       45 (own)      60.2     63.6     53.3     loop       8.3 deg
+crossover at 0.1 / 5 mA (MHz)                     1.7/10   1.5/8.9  1.9/10   loop
+gate pole at 0.1 / 5 mA (MHz)                     2.3/20   2.3/19   2.4/21   loop
+undershoot, 0.5 to 4 mA (mV)        80            36.5     40.0     34.6     loadstep   40.0 mV
+release from 5 mA, within 10 mV     (stretch)     162      197      135      release
 (us)
-output error at no load (mV)        +-40 (own)    +2.6     -6.1     -2.4     accuracy   33.9 mV
-output error at 0.1 mA (mV)         +-40 (own)    +2.4     -6.2     -2.6     accuracy   33.8 mV
-output error at 5 mA (mV)           +-40 (own)    +1.7     -7.1     -3.3     accuracy   32.9 mV
+release from 5 mA, overshoot (mV)   (stretch)     51.9     56.0     50.3     release
+bias start-up, 10 us / 1 ms ramp    8 us          0.36/0   0.53/0   0.00/0   biasstart  7.47 us
+(us)
+output error at no load (mV)        +-40 (own)    +2.5     -6.1     -2.5     accuracy   33.9 mV
+output error at 0.1 mA (mV)         +-40 (own)    +2.4     -6.3     -2.6     accuracy   33.7 mV
+output error at 5 mA (mV)           +-40 (own)    +1.8     -6.9     -3.2     accuracy   33.1 mV
 resistor noise over 4kTR            0.95 to 1.05  1.00     1.00     1.00     resnoise   0.05
 (own)
 ==================================  ============  =======  =======  =======  =========  ========
 
-The quiescent current is specified at tt only. Of the 363 uA at tt the
-error amplifier's tail takes about 270 uA, its integrator 40 uA and the
-output bleed about 1 uA. At ff_hot the constant-gm tail rises to about
-13.3 uA per unit, and the total reaches 493 uA. During calibration the fast
-integrator adds about 960 uA, which ends when done rises.
+The quiescent current is specified at tt only. Of the 312 uA at tt the
+error amplifier's fixed tail takes about 171 uA (18 units), the replica and
+the load-proportional tail about 40 uA at 1 mA (10 uA of replica current and
+three times that in the tail), the integrator 40 uA, the reference core
+about 60 uA and the output bleed about 1 uA. The comparator's bias branch is
+off while cmpen is low. At ff_hot the constant-gm tail rises to about 13.3 uA per
+unit, and the total reaches 407 uA. During calibration the fast integrator
+adds about 960 uA, which ends when done rises. The release rows are
+recorded and gate nothing: after a 5 mA load is released only the 1 uA bleed
+brings the output down.
 
 Under mismatch (10 fixed-seed samples at tt, startup bench) the calibrated
-error lies between -4.2 and +4.1 mV (margin 35.8 mV), the output move after
-done between -0.49 and +0.61 mV (margin 0.39 mV), the code is 18 or 19 and
-the quiescent current lies between 351 and 377 uA (sigma 9.5 uA). The
-reference at mid code (code 32, untrimmed bench) lies 211 mV above 1.10 V at
-tt, 299 mV at ss_cold and 28 mV at ff_hot, with a mismatch sigma of 5.4 mV
-at tt.
+error lies between -8.5 and +7.2 mV (margin 31.5 mV), the output move after
+done between -0.37 and +0.66 mV (margin 0.34 mV), the code is 18 or 19 and
+the quiescent current lies between 305 and 322 uA, 20 uA inside the own row
+of 342 uA (10% inside the specification's limit). The reference at mid code
+(code 32, untrimmed bench) lies 211 mV above 1.10 V at tt, 299 mV at ss_cold
+and 28 mV at ff_hot, with a mismatch sigma of 8.2 mV at tt over 10 samples
+(section 6 gives 30-sample figures).
 
 The drawn reference core alone (signoff/vitreg_ref.toml, extracted) starts
-within 1% of its final bias currents no later than 0.03 us after the input
+within 1% of its final bias currents no later than 0.53 us after the input
 reaches 1.62 V, at every corner and for both the 10 us and the 1 ms ramp,
 against the specification's 8 us.
 
@@ -176,8 +185,8 @@ equals the filtered reference at any load. The output lies within 8 mV of
 The figures of this section that are not from the sign-off benches come from
 ``make alternatives``, which runs the decks of benches/alternatives.toml at
 the sign-off corners and at two crossed corners and writes the printed lines
-to doc/alternatives.txt. The record was rewritten unchanged by a run on the
-sources of commit 29c9f53. The pair_choice deck holds kit devices only (a
+to doc/alternatives.txt. The record was rewritten by a run on the sources of
+commit b4aaa49, in which only the input devices' VDS moved. The pair_choice deck holds kit devices only (a
 replica of M1 and R, and the candidate pairs, with the devices of the
 schematics). The headroom deck runs the core with the extracted reference
 core and the other blocks as schematics.
@@ -364,8 +373,8 @@ following table.
 figure at 5 mA (mV)                     tt       ss_cold  ff_hot
 ======================================  =======  =======  =======
 input supply (V)                        1.80     1.62     1.98
-VDS of the inp device                   373      132      700
-VDS of the inn device                   507      295      802
+VDS of the inp device                   390      161      706
+VDS of the inn device                   499      280      799
 pass device VSG                         1011     1086     848
 pass device threshold                   948      1017     795
 pass device overdrive (VSG - Vth)       63       69       53
@@ -373,11 +382,12 @@ pass device VDSAT                       118      114      130
 pass device VSD                         697      526      882
 ======================================  =======  =======  =======
 
-At ss_cold the inp side keeps 132 mV, 32 mV above the 100 mV design floor,
+At ss_cold the inp side keeps 161 mV, 61 mV above the 100 mV design floor,
 and the pass device needs only 69 mV of overdrive, so it stays in saturation
-with 412 mV of VSD above its VDSAT. The psrr bench at ss_cold
-(``signoff sim signoff/vitreg.toml psrr --corner ss_cold --samples 0``) read
-the same 132.5 and 295.2 mV.
+with 412 mV of VSD above its VDSAT. The psrr bench at ss_cold in
+the CI run read the same 160.8 and 279.7 mV. The larger tail at 5 mA raises
+the pair's VGS, which left the inp side 29 mV more than before (design note
+8.3).
 
 5.6 Noise
 ---------
@@ -395,6 +405,32 @@ integrator pair's 1/f noise (design note 8.2). Noise figures come from ngspice .
 the calibrated operating point, because the logic can't run in .noise, and
 every resistor device of the design makes its thermal noise there (resnoise
 bench).
+
+5.7 Area
+--------
+
+The output capacitor sets the area. Only the reference core and one
+capacitor unit are drawn, so the other parts are given by the area of their
+devices (gate, MIM plate and resistor body), which the drawing will exceed
+by its spacing and wiring. The parts are listed in the following table.
+
+================================================  ===========================  ==========
+part                                              basis                        area (mm2)
+================================================  ===========================  ==========
+reference core (vitreg_ref)                       drawn, signoff's area        0.042
+output capacitor, 500 units of MIM over MOS       drawn unit, 31.86 x 33.2 um  0.529
+amplifier: integrator MOS capacitor, 150 x 20/20  device area                  0.060
+amplifier: tail low-pass capacitor CT, 12 MIM     device area                  0.011
+units
+amplifier: other devices, pass device, replica,   device area                  0.012
+bleed, comparator
+calibration logic                                 flow die, 110 x 110 um       0.012
+total                                                                          0.666
+================================================  ===========================  ==========
+
+The target for the whole regulator is 0.75 mm2, which leaves about 0.08 mm2
+for the spacing and wiring of the parts not yet drawn. The capacitor with
+MIM alone would have taken 1.36 mm2.
 
 6 Layout of the reference core
 ==============================
@@ -446,19 +482,21 @@ are set beside the earlier figures in the following table.
 figure (tt, fixed-seed samples)             schematic        extracted,       extracted,
                                             before repair    before repair    repaired
 ==========================================  ===============  ===============  ===============
-reference at mid code, sigma, 10 samples    7.0              5.4              UNTRIMMED10
+reference at mid code, sigma, 10 samples    7.0              5.4              8.2
 (mV)
 reference at mid code, sigma, 30 samples    7.4              8.2              9.3 and 10.6
 (mV)
-calibrated output error, range (mV)         -7.6 to +9.4     -4.2 to +4.1     STARTUPMM
-output move after done, range (mV)          -0.51 to +0.48   -0.48 to +0.62   DONEMM
+calibrated output error, range (mV)         -7.6 to +9.4     -4.2 to +4.1     -8.5 to +7.2
+output move after done, range (mV)          -0.51 to +0.48   -0.48 to +0.62   -0.37 to +0.66
 ==========================================  ===============  ===============  ===============
 
-The 10-sample figures come from the CI runs named in section 1 and in the
-previous release of this datasheet (commit 40e24a0). The 30-sample sigmas
-come from ``signoff sim signoff/vitreg.toml untrimmed --corner tt --samples
-30``: on the schematic, on the core before the repair (one seed), and on
-the repaired core (two seeds). A sigma from 10 samples is known to about 25%
+The 10-sample figures of the repaired core come from the CI run named in
+section 1, and the others from the CI run at commit 40e24a0 and the
+schematic runs before the core was drawn. The 30-sample sigmas come from
+``signoff sim signoff/vitreg.toml untrimmed --corner tt --samples 30``: on
+the schematic of the repaired core, on the core as drawn before the repair
+(its sources as at commit ca87ea2, one seed), and on the repaired core (two
+seeds). A sigma from 10 samples is known to about 25%
 and one from 30 to about 13%, and the repair renumbers the extracted devices,
 so each sample draws other offsets than before. The 30-sample runs place
 the repaired core's sigma 1 to 2 mV above the earlier core's, which the
@@ -527,18 +565,18 @@ table.
 ==========================================  =========  ========  ========  ========
 figure                                      limit      tt        ss_cold   ff_hot
 ==========================================  =========  ========  ========  ========
-PSRR at 1 MHz, 5 mA, transistors (dB)       20         MP1T
-PSRR at 1 MHz, 5 mA, model (dB)             20 (own)   MP1M
-model minus transistors, 1 MHz (dB)         +-3        MP1D
-model minus transistors, 100 kHz (dB)       +-3 (own)  MP100D
-model minus transistors, 10 MHz (dB)        +-3 (own)  MP10D
-noise at 100 kHz, 1 mA, transistors         MNT
+PSRR at 1 MHz, 5 mA, transistors (dB)       20         36.24     31.74     37.51
+PSRR at 1 MHz, 5 mA, model (dB)             20 (own)   35.48     31.27     36.52
+model minus transistors, 1 MHz (dB)         +-3        -0.76     -0.47     -0.99
+model minus transistors, 100 kHz (dB)       +-3 (own)  -0.39     -0.34     -0.62
+model minus transistors, 10 MHz (dB)        +-3 (own)  +0.31     +0.15     +0.32
+noise at 100 kHz, 1 mA, transistors                    16.66     16.00     18.76
 (nV/rtHz)
-model minus transistors, noise (dB)         +-1.5      MND
+model minus transistors, noise (dB)         +-1.5      +0.18     +0.08     +0.33
                                             (own)
-phase margin at 0.1 mA, transistors (deg)   MPMT
-model minus transistors, margin (deg)       +-5 (own)  MPMD
-calibrated code, transistors/model                     MCODE
+phase margin at 0.1 mA, transistors (deg)              52.8      56.0      52.1
+model minus transistors, margin (deg)       +-5 (own)  +1.0      +0.8      +1.0
+calibrated code, transistors/model                     19/19     13/13     30/30
 ==========================================  =========  ========  ========  ========
 
 8.2 Calibration logic
@@ -686,9 +724,9 @@ settle. Its results from the CI run are given in the following table.
 =========================================  ===========  ========  ========  ========
 figure                                     limit        tt        ss_cold   ff_hot
 =========================================  ===========  ========  ========  ========
-output minus vbg at the end of each hold,  +-40 (own)   -14.3     +11.5     +13.0
+output minus vbg at the end of each hold,  +-40 (own)   -14.4     +11.5     +13.0
 worst (mV)
-largest output move of a test, vbg still   +-1.5 (own)  +0.66     +0.56     -0.87
+largest output move of a test, vbg still   +-1.5 (own)  +0.65     +0.56     -0.87
 (mV)
 code steps up / down after the moves       1 (own)      1 / 1     2 / 1     2 / 1
 code changes in the second half of a hold  0 (own)      0         0         0
@@ -704,14 +742,15 @@ and one up test from the tracking run at tt, extends each by the filter's
 exponential tail, and computes the lines of the alternating train that the
 product repeats every 131 ms (lines 7.63 Hz apart). The largest line near
 each frequency and the density of those lines are given in the following
-table, beside the output noise at 100 kHz of 22.2 nV/rtHz (noise bench, tt).
-The script ran on the tracking bench's output at tt from the CI run.
+table, beside the output noise at 100 kHz of 16.7 nV/rtHz (noise bench, tt).
+The script ran on the tracking bench's output at tt from the CI run named in
+section 1.
 
 =============  ============  ====================
 frequency      line (rms)    equivalent density
 =============  ============  ====================
-1 kHz          661 nV        185 nV/rtHz
-10 kHz         206 nV        58 nV/rtHz
+1 kHz          591 nV        166 nV/rtHz
+10 kHz         207 nV        58 nV/rtHz
 100 kHz        14.5 nV       4.1 nV/rtHz
 1 MHz          below 0.1 nV  below 0.1 nV/rtHz
 =============  ============  ====================
@@ -719,7 +758,7 @@ frequency      line (rms)    equivalent density
 At 100 kHz the lines lie below the output noise. Below about 10 kHz they
 exceed it, so a PLL whose loop is sensitive there can hold track low while
 the die temperature is steady. The down and up tests of that run peak at
--0.55 and +0.57 mV and recover with time constants of 48 and 53 us.
+-0.55 and +0.57 mV and recover with time constants of 46 and 42 us.
 
 ``make tracking-record`` runs a leader and a follower on the model at tt,
 both copies of the RTL in one d_cosim instance with the product's
@@ -773,8 +812,8 @@ the following table.
 =======================================  ==========  =======  =======  =======  ===============
 figure                                   limit       tt       ss_cold  ff_hot   10 samples, tt
 =======================================  ==========  =======  =======  =======  ===============
-follower error from its done on (mV)     +-40 (own)  +2.8     -7.9     -4.8     -19.5 to +3.0
-leader error from its done on (mV)                   +2.4     -9.1     -3.2     -6.0 to +4.6
+follower error from its done on (mV)     +-40 (own)  +2.9     -6.4     -3.2     -22.3 to +16.1
+leader error from its done on (mV)                   +2.4     -6.7     -2.7     -8.6 to +7.4
 follower's done after the leader's (us)  5 (own)     4.0      4.0      4.0      4.0
 codes, leader / follower                             19 / 19  13 / 13  30 / 30  18 or 19, equal
 =======================================  ==========  =======  =======  =======  ===============
@@ -785,7 +824,7 @@ through the RTL in Icarus edge by edge, and found no error on either copy
 over 38 edges at tt.
 
 With track low the follower's error is the sum of three terms: the leader's
-calibrated error (-9.1 to +2.4 mV over corners, -6.0 to +4.6 mV under
+calibrated error (-6.7 to +2.4 mV over corners, -8.6 to +7.4 mV under
 mismatch), the difference of the two instances'
 untrimmed references (sigma about 1.4 times one instance's, which reads 9.3
 to 10.6 mV on the repaired core in section 6, so 39 to 45 mV at three
@@ -793,8 +832,8 @@ sigma), and 1.95 mV/K times the temperature difference between the two
 dies. Three sigma of mismatch alone therefore fills the 40 mV window, and a
 follower must run with track high wherever its error matters. The earlier
 figure of 5.4 mV (10 samples) had left about 8 mV of the window, or 4 K
-between the dies. In the CI run's worst sample
-the two instances' references differed by 12.8 mV. With track high the follower
+between the dies. In the CI run's worst sample the two instances'
+references differed by 17.9 mV. With track high the follower
 copies once and then tracks, which removes both the mismatch and the
 temperature terms.
 
@@ -820,17 +859,20 @@ and the inverted bit-clear fault 49 failures of the logic bench.
 11 Open items
 =============
 
-The open items are listed in signoff/pending. Every binding row and every
-own row is met at every corner and under mismatch, and every planted fault is
-caught. The one item left is the PSRR stretch row (30 dB), which gates
-nothing and is missed at tt (29.9 dB) and ss_cold (23.8 dB) after four
-recorded attempts on the schematic (design notes 2.11 and 5.7). The
-extraction of the reference core is capacitance only, so wire resistance is
-not simulated, and signoff runs no antenna check on the drawn core. The
-comparator's bias branch still draws its 10 uA while cmpen is low. The
-review findings on supply rejection, quiescent margin, output capacitor
-area, load release, the model's noise and range, and the drawn core's
-antennas, MIM edges and matching are not yet covered by a run.
+The open items are listed in signoff/pending. Every binding row, every
+stretch row and every own row is met at every corner and under mismatch, and
+every planted fault is caught. The error amplifier, the comparator and the
+pass cell are not drawn yet, and their locked configurations wait for their
+layouts, so the regulator's figures are schematic figures on the extracted
+reference core. signoff runs no antenna rules and no check of SkyWater's
+capm.10, so both stand in the pending list with the project's own check
+(``make layout-rules``) in their place. The extraction is capacitance only,
+so wire resistance is not simulated. The reference's mismatch sigma on the
+repaired core is 1 to 2 mV above the earlier core's in 30-sample runs, for a
+reason not found (section 6), and three sigma of the difference between two
+instances fills the 40 mV window of a follower with track low (section
+10.3). A released 5 mA load leaves the output high for 135 to 197 us,
+because only the bleed discharges the capacitor.
 
 12 Plots
 ========

@@ -47,33 +47,37 @@ The top cell vitreg has the pins in the following table. Digital levels are thos
 
 ## Results
 
-The figures below come from the CI run of `make check` at commit 40e24a0: `signoff run signoff/vitreg.toml` at the three locked corners, tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 100 C, low R and C). The reference core is simulated from its extracted layout (capacitance only), and the error amplifier, pass device and comparator from their schematic netlists with junction areas and estimated wire loads. signoff's own table labels these rows "schematic", because not every block is drawn. The model rows come from the Verilog-A model with its parameters derived from block runs at the same corner. Each row names the bench that made it. The whole table, with margins, is in the datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
+The figures below come from the CI run of `bash .ci/run` on the sources of commit b4aaa49: `make layout-rules`, then `signoff run signoff/vitreg_ref.toml` and `signoff run signoff/vitreg.toml` at the three locked corners, tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 100 C, low R and C). The reference core is simulated from its extracted layout (capacitance only), and the error amplifier, pass device and comparator from their schematic netlists with junction areas and estimated wire loads. signoff's own table labels these rows "schematic", because not every block is drawn. The model rows come from the Verilog-A model with its parameters derived from block runs at the same corner and load. Each row names the bench that made it. The whole table, with margins, is in the datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| calibrated output error, 1 mA, logic acting | within 40 mV | +2.2 mV | -6.6 mV | -2.0 mV | startup |
-| the same, 10 mismatch samples at tt | within 40 mV | -4.2 to +4.1 mV | | | startup |
+| calibrated output error, 1 mA, logic acting | within 40 mV | +2.1 mV | -6.7 mV | -2.0 mV | startup |
+| the same, 10 mismatch samples at tt | within 40 mV | -8.5 to +7.2 mV | | | startup |
 | calibration done and output settled after 1.62 V | at most 60 us | 26.0 us | 26.0 us | 26.0 us | startup |
-| quiescent current, comparator idle | at most 380 uA (tt) | 363 uA | | | startup |
-| the same, 10 mismatch samples at tt (reported) | | 351 to 377 uA | | | startup |
+| quiescent current, comparator idle | at most 380 uA (tt) | 312 uA | | | startup |
+| the same, 10 mismatch samples at tt (own row) | at most 342 uA | 305 to 322 uA | | | startup |
 | calibrated code | | 19 | 13 | 30 | startup |
 | output move after the filter opens (own row) | within 1 mV | +0.15 mV | +0.05 mV | -0.64 mV | startup |
-| output noise at 100 kHz, 1 mA | at most 60 nV/rtHz | 22.2 | 24.8 | 21.9 | noise |
-| output noise, 10 kHz to 1 MHz | at most 50 uVrms (stretch) | 18.2 | 19.7 | 18.9 | noise |
-| PSRR at 1 MHz, 5 mA | at least 20 dB (30 stretch) | 29.9 dB | 23.8 dB | 33.7 dB | psrr |
-| phase margin, no load / 0.1 mA / 5 mA | at least 45 deg | 61 / 54 / 87 | 63 / 58 / 91 | 55 / 53 / 81 | loop |
-| undershoot, 0.5 to 4 mA in 100 ns | at most 80 mV | 45.8 mV | 55.3 mV | 38.6 mV | loadstep |
-| bias start-up after 1.62 V, 10 us and 1 ms ramps | at most 8 us | 0 / 0 us | 0.03 / 0 us | 0 / 0 us | biasstart |
+| output noise at 100 kHz, 1 mA | at most 60 nV/rtHz | 16.7 | 16.0 | 18.8 | noise |
+| output noise, 10 kHz to 1 MHz | at most 50 uVrms (stretch) | 14.0 | 12.9 | 16.9 | noise |
+| PSRR at 1 MHz, 5 mA | at least 20 dB (30 stretch) | 36.2 dB | 31.7 dB | 37.5 dB | psrr |
+| phase margin, no load / 0.1 mA / 5 mA | at least 45 deg | 60 / 53 / 63 | 64 / 56 / 64 | 53 / 52 / 63 | loop |
+| undershoot, 0.5 to 4 mA in 100 ns | at most 80 mV | 36.5 mV | 40.0 mV | 34.6 mV | loadstep |
+| release of 5 mA: back within 10 mV / overshoot (stretch rows) | reported | 162 us / 52 mV | 197 us / 56 mV | 135 us / 50 mV | release |
+| bias start-up after 1.62 V, 10 us and 1 ms ramps | at most 8 us | 0.36 / 0 us | 0.53 / 0 us | 0.00 / 0 us | biasstart |
 | reference at mid code minus 1.10 V (untrimmed) | reported | +211 mV | +299 mV | +28 mV | untrimmed |
-| output error at no load / 0.1 mA / 5 mA (own rows) | within 40 mV | +2.6 / +2.4 / +1.7 mV | -6.1 / -6.2 / -7.1 mV | -2.4 / -2.6 / -3.3 mV | accuracy |
-| PSRR at 1 MHz, 5 mA, model minus transistors | within 3 dB | +0.92 dB | +1.39 dB | +1.23 dB | model |
-| PSRR at 1 MHz, 5 mA, model alone (own row) | at least 20 dB | 30.8 dB | 25.2 dB | 35.0 dB | model |
-| output at 0 / 100 C minus 27 C, code found at 27 C held (reported) | | +52.5 / -142.3 mV | +52.2 / -141.9 mV | +51.9 / -140.4 mV | drift |
-| tracking: output minus vbg after vbg moves two steps and back (own row) | within 40 mV | -14.3 mV | +11.5 mV | +13.0 mV | tracking |
-| tracking: largest output move of one test (own row) | within 1.5 mV | +0.66 mV | +0.56 mV | -0.87 mV | tracking |
+| output error at no load / 0.1 mA / 5 mA (own rows) | within 40 mV | +2.5 / +2.4 / +1.8 mV | -6.1 / -6.3 / -6.9 mV | -2.5 / -2.6 / -3.2 mV | accuracy |
+| PSRR at 1 MHz, 5 mA, model minus transistors | within 3 dB | -0.76 dB | -0.47 dB | -0.99 dB | model |
+| PSRR at 1 MHz, 5 mA, model alone (own row) | at least 20 dB | 35.5 dB | 31.3 dB | 36.5 dB | model |
+| PSRR at 100 kHz / 10 MHz, model minus transistors (own rows) | within 3 dB | -0.39 / +0.31 dB | -0.34 / +0.15 dB | -0.62 / +0.32 dB | model |
+| noise at 100 kHz, 1 mA, model minus transistors (own row) | within 1.5 dB | +0.18 dB | +0.08 dB | +0.33 dB | modelload |
+| phase margin at 0.1 mA, model minus transistors (own row) | within 5 deg | +1.0 deg | +0.8 deg | +1.0 deg | modelload |
+| output at 0 / 100 C minus 27 C, code found at 27 C held (reported) | | +52.5 / -142.4 mV | +52.2 / -141.9 mV | +51.9 / -140.4 mV | drift |
+| tracking: output minus vbg after vbg moves two steps and back (own row) | within 40 mV | -14.4 mV | +11.5 mV | +13.0 mV | tracking |
+| tracking: largest output move of one test (own row) | within 1.5 mV | +0.65 mV | +0.56 mV | -0.87 mV | tracking |
 | tracking: code steps up / down, code changes late in a hold (own rows) | at least 1 / 0 | 1, 1 / 0 | 2, 1 / 0 | 2, 1 / 0 | tracking |
-| follower's output error after its done, track low (own row) | within 40 mV | +2.8 mV | -7.9 mV | -4.8 mV | sibling |
-| the same, 10 mismatch samples at tt | within 40 mV | -19.5 to +3.0 mV | | | sibling |
+| follower's output error after its done, track low (own row) | within 40 mV | +2.9 mV | -6.4 mV | -3.2 mV | sibling |
+| the same, 10 mismatch samples at tt | within 40 mV | -22.3 to +16.1 mV | | | sibling |
 | follower's done after the leader's (own row) | at most 5 us | 4.0 us | 4.0 us | 4.0 us | sibling |
 | pair-sequence errors, two logic copies in one d_cosim against the RTL | 0 | 0 | | | pairseq |
 | logic bench failures, RTL around the model (18 cases) | 0 | 0 | | | logicbench |
@@ -82,13 +86,13 @@ The figures below come from the CI run of `make check` at commit 40e24a0: `signo
 | setup / hold slack, slow Liberty view, 5% derate | at least 0 ns | 795 / 1.15 ns | | | flow |
 | setup / hold slack, fast Liberty view, 5% derate | at least 0 ns | 798 / 0.21 ns | | | flow |
 
-The drawn reference core has its own configuration, signoff/vitreg_ref.toml. In the same CI run both configurations ended in SIGNOFF PASS. The reference core showed no DRC error in Magic or in the kit's KLayout deck, an LVS match, start-up within 0.03 us of the input reaching 1.62 V at every corner and both ramps on the extracted netlist, and the layout fault caught. The regulator met every binding row and every own row at every corner and under mismatch, and its five planted faults were caught (comparator inputs swapped, the pass device and its mirror at L = 0.15 um on the transistors and on the model, the inverted bit-clear decision in the logic, and a register left out of the logic's reset branch). The PSRR stretch row (30 dB) is missed at tt and ss_cold and gates nothing. It stands in [signoff/pending](signoff/pending), which CI prints. The whole CI run took 22 minutes on 8 cores and 108 minutes of CPU.
+The drawn reference core has its own configuration, signoff/vitreg_ref.toml. In the same CI run both configurations ended in SIGNOFF PASS, and `make layout-rules` found no antenna violation and no shape across a MIM edge on the reference core and the output capacitor unit (signoff runs neither check, which signoff/pending states). The reference core showed no DRC error in Magic or in the kit's KLayout deck, an LVS match, start-up within 0.53 us of the input reaching 1.62 V at every corner and both ramps on the extracted netlist, and the layout fault caught. The regulator met every binding row, every stretch row and every own row at every corner and under mismatch, and its five planted faults were caught (comparator inputs swapped, the pass device and its mirror at L = 0.15 um on the transistors and on the model, the inverted bit-clear decision in the logic, and a register left out of the logic's reset branch). A CI run on the sources of commit 2fbf0a1, which differ from these only in the model's drain terms and in the model bench's split, took 29.6 minutes on 8 cores and 154 minutes of CPU.
 
 With track high the logic keeps the code centred on vbg as the die temperature moves, and with follow high a regulator takes its code from another instance. The datasheet's section 10 describes both modes, the tracking record over 0 to 100 C on the model (`make tracking-record`) and the follower's error budget.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the design machine. It runs the benches at every corner, holds each figure to the specification's limits (locked copies in `signoff/vitreg.limits.toml` and `signoff/vitreg_ref.limits.toml`), plants the faults in `tests/faults/` and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command, which is installed on the design machine. It runs the benches at every corner, holds each figure to the specification's limits (locked copies in `signoff/vitreg.limits.toml` and `signoff/vitreg_ref.limits.toml`, and the limits of the amplifier, comparator and pass cell, which wait for their drawings), plants the faults in `tests/faults/` and prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Use
 
