@@ -861,7 +861,10 @@ and the inverted bit-clear fault 49 failures of the logic bench.
 
 The open items are listed in signoff/pending. Every binding row, every
 stretch row and every own row is met at every corner and under mismatch, and
-every planted fault is caught. The error amplifier, the comparator and the
+every planted fault is caught. The design target of keeping every binding
+row's margin is missed on the phase margin, which the load-proportional tail
+took from 81 to 91 degrees to 63 to 65 degrees at 5 mA and by 0.7 degrees at
+0.1 mA and ff_hot (design note 8.4). The error amplifier, the comparator and the
 pass cell are not drawn yet, and their locked configurations wait for their
 layouts, so the regulator's figures are schematic figures on the extracted
 reference core. signoff runs no antenna rules and no check of SkyWater's
