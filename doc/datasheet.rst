@@ -768,20 +768,23 @@ at 5 K/s, once with track low and once with track high. Ideal bridges and a
 d_osc clock take the place of the buffer cells, so that about 45 million
 clock cycles run in about 8 minutes, and the output is recorded every 1 ms.
 The record (doc/tracking.txt), from a run of ``make tracking-record`` on the
-sources of commit 40e24a0, gives the results in the following table.
+sources of commit b4aaa49, gives the results in the following table.
 
 =================================  ================  ==================
 output minus vbg (mV)              track low         track high
 =================================  ================  ==================
-leader, 0 to 100 C                 -141.0 to +56.6   -16.5 to +18.1
-follower, 10 to 110 C              -160.8 to +36.9   -16.5 to +17.8
-follower, its own 0 to 100 C       -141.0 to +36.9   -16.5 to +17.8
+leader, 0 to 100 C                 -141.2 to +56.5   -16.6 to +18.0
+follower, 10 to 110 C              -160.9 to +36.8   -16.6 to +17.7
+follower, its own 0 to 100 C       -141.2 to +36.8   -16.6 to +17.7
 codes, leader / follower           19 / 19           16-28 / 17-29
 =================================  ================  ==================
 
 With track high both regulators stay within one step plus the amplifier's
 offset of vbg over the whole ramp, against -141 to +57 mV with the code
-held. The follower copied the leader's code 19 and then moved 28 times on
+held. In both runs d_cosim warned five times between 19.9 and 28.8 us, during
+the search, that XSPICE's time was behind its own, which the earlier model
+had not caused. The record moved by at most 0.2 mV against the run on the
+earlier model. The follower copied the leader's code 19 and then moved 28 times on
 its own comparator. With track low it keeps code 19 and reads 19.7 to 19.8 mV
 below the leader at both ends of the ramp, about 1.95 mV/K times its 10 K.
 
