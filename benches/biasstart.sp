@@ -39,7 +39,9 @@ vfast  nfast   0 0.45
 cvref  vref    0 0.2p
 cvflt  vflt    0 0.5p
 
-.tran 10n {1.1*tramp+20u}
+* The print step caps ngspice's time step, so it follows the ramp: 10 ns on
+* the 10 us ramp, 1 us on the 1 ms one, where 10 ns took 7.5 minutes a run.
+.tran {tramp/1000} {1.1*tramp+20u}
 
 * The loop current is read as the voltage on R over its typical 64.8 kOhm
 * (80 units of 810 Ohm).

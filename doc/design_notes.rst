@@ -406,6 +406,18 @@ while done is low, and vref drives the fast integrator's 480/2 input device.
 The bench now loads ntail with 127 units and vref with that device. The
 figure stayed within 0.03 us at every corner and both ramps.
 
+4.6 Bias start-up bench at 7.5 minutes a run
+--------------------------------------------
+
+The CI run on the sources of commit cb6861e took 33 minutes on 8 cores,
+over the 30 aimed for. Each 1 ms ramp of the biasstart bench took about
+7.5 minutes and 112 000 time points, because the deck's print step of 10 ns
+also capped ngspice's time step, and the three corners of vitreg_ref's own
+configuration ran 482 s. The print step is now a thousandth of the ramp,
+10 ns on the 10 us ramp and 1 us on the 1 ms one. The figures did not move
+(0.36, 0.53 and 0.003 us on the 10 us ramp and 0 on the 1 ms ramp at tt,
+ss_cold and ff_hot), and the three corners ran in 32 s each.
+
 5 Layout
 ========
 
