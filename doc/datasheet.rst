@@ -37,7 +37,7 @@ reference stage) is drawn in Magic, and every whole-circuit figure below is
 simulated with its extracted netlist (capacitance only). The error amplifier,
 the pass device and the comparator are schematic netlists with junction areas
 and estimated wire loads. Unless another run is named, the figures come from
-the CI run of ``bash .ci/run`` on the sources of commit b4aaa49, which ran
+the CI run of ``bash .ci/run`` at commit 1913440, which ran
 ``make layout-rules``, ``signoff run signoff/vitreg_ref.toml`` and ``signoff run
 signoff/vitreg.toml``. Both configurations ended in SIGNOFF PASS.
 
@@ -186,9 +186,9 @@ The figures of this section that are not from the sign-off benches come from
 ``make alternatives``, which runs the decks of benches/alternatives.toml at
 the sign-off corners and at two crossed corners and writes the printed lines
 to doc/alternatives.txt. The record was rewritten by a run on the sources of
-commit b4aaa49, in which only the input devices' VDS moved. The pair_choice deck holds kit devices only (a
-replica of M1 and R, and the candidate pairs, with the devices of the
-schematics). The headroom deck runs the core with the extracted reference
+commit b4aaa49, in which only the input devices' VDS moved. The pair_choice
+deck holds kit devices only (a replica of M1 and R, and the candidate pairs,
+with the devices of the schematics). The headroom deck runs the core with the extracted reference
 core and the other blocks as schematics.
 
 5.1 Reference pair

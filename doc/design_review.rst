@@ -274,8 +274,8 @@ R5.7 and R5.8 are answered by the calibration modes, and their benches and
 rows ran in the CI run at commit 40e24a0, with the tracking record from a
 run of ``make tracking-record`` on the same sources. The other rows are
 answered by the loop, capacitor, model and layout changes of design notes
-sections 8 to 11, and their benches and rows ran in the CI run on the
-sources of commit b4aaa49.
+sections 8 to 11, and their benches and rows ran in the CI run at
+commit 1913440.
 
 .. list-table::
    :header-rows: 1

@@ -47,7 +47,7 @@ The top cell vitreg has the pins in the following table. Digital levels are thos
 
 ## Results
 
-The figures below come from the CI run of `bash .ci/run` on the sources of commit b4aaa49: `make layout-rules`, then `signoff run signoff/vitreg_ref.toml` and `signoff run signoff/vitreg.toml` at the three locked corners, tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 100 C, low R and C). The reference core is simulated from its extracted layout (capacitance only), and the error amplifier, pass device and comparator from their schematic netlists with junction areas and estimated wire loads. signoff's own table labels these rows "schematic", because not every block is drawn. The model rows come from the Verilog-A model with its parameters derived from block runs at the same corner and load. Each row names the bench that made it. The whole table, with margins, is in the datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
+The figures below come from the CI run of `bash .ci/run` at commit 1913440: `make layout-rules`, then `signoff run signoff/vitreg_ref.toml` and `signoff run signoff/vitreg.toml` at the three locked corners, tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 100 C, low R and C). The reference core is simulated from its extracted layout (capacitance only), and the error amplifier, pass device and comparator from their schematic netlists with junction areas and estimated wire loads. signoff's own table labels these rows "schematic", because not every block is drawn. The model rows come from the Verilog-A model with its parameters derived from block runs at the same corner and load. Each row names the bench that made it. The whole table, with margins, is in the datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -86,7 +86,7 @@ The figures below come from the CI run of `bash .ci/run` on the sources of commi
 | setup / hold slack, slow Liberty view, 5% derate | at least 0 ns | 795 / 1.15 ns | | | flow |
 | setup / hold slack, fast Liberty view, 5% derate | at least 0 ns | 798 / 0.21 ns | | | flow |
 
-The drawn reference core has its own configuration, signoff/vitreg_ref.toml. In the same CI run both configurations ended in SIGNOFF PASS, and `make layout-rules` found no antenna violation and no shape across a MIM edge on the reference core and the output capacitor unit (signoff runs neither check, which signoff/pending states). The reference core showed no DRC error in Magic or in the kit's KLayout deck, an LVS match, start-up within 0.53 us of the input reaching 1.62 V at every corner and both ramps on the extracted netlist, and the layout fault caught. The regulator met every binding row, every stretch row and every own row at every corner and under mismatch, and its five planted faults were caught (comparator inputs swapped, the pass device and its mirror at L = 0.15 um on the transistors and on the model, the inverted bit-clear decision in the logic, and a register left out of the logic's reset branch). A CI run on the sources of commit 2fbf0a1, which differ from these only in the model's drain terms and in the model bench's split, took 29.6 minutes on 8 cores and 154 minutes of CPU.
+The drawn reference core has its own configuration, signoff/vitreg_ref.toml. In the same CI run both configurations ended in SIGNOFF PASS, and `make layout-rules` found no antenna violation and no shape across a MIM edge on the reference core and the output capacitor unit (signoff runs neither check, which signoff/pending states). The reference core showed no DRC error in Magic or in the kit's KLayout deck, an LVS match, start-up within 0.53 us of the input reaching 1.62 V at every corner and both ramps on the extracted netlist, and the layout fault caught. The regulator met every binding row, every stretch row and every own row at every corner and under mismatch, and its five planted faults were caught (comparator inputs swapped, the pass device and its mirror at L = 0.15 um on the transistors and on the model, the inverted bit-clear decision in the logic, and a register left out of the logic's reset branch). The whole CI run took 17.3 minutes on 8 cores and 93 minutes of CPU.
 
 With track high the logic keeps the code centred on vbg as the die temperature moves, and with follow high a regulator takes its code from another instance. The datasheet's section 10 describes both modes, the tracking record over 0 to 100 C on the model (`make tracking-record`) and the follower's error budget.
 
