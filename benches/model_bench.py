@@ -19,8 +19,11 @@ NOISE_LOAD = 1.0e-3
 LIGHT_LOAD = 1.0e-4
 
 
-def psrr_at(folder, frequency):
-    table = vm.read_table(os.path.join(folder, "psrr.txt"))
+def psrr_table(folder):
+    return vm.read_table(os.path.join(folder, "psrr.txt"))
+
+
+def psrr_at(table, frequency):
     return vm.psrr_figures(table, at=frequency)["psrr_1m_db"]
 
 
@@ -58,9 +61,10 @@ def rejection(settings, folder):
     printed = mp.run_deck(model, "psrr", deck, osdi=True)
     model_code = mp.read_code(os.path.join(model, "psrr.log"))
     model_vout = mp.take_real(printed, "v(vout)")
+    transistor_table, model_table = psrr_table(parameters), psrr_table(model)
     psrr = {}
     for name, frequency in (("100k", 1e5), ("1m", 1e6), ("10m", 1e7)):
-        psrr[name] = (psrr_at(parameters, frequency), psrr_at(model, frequency))
+        psrr[name] = (psrr_at(transistor_table, frequency), psrr_at(model_table, frequency))
 
     print(f"transistor_psrr_db = {psrr['1m'][0]:.4f}")
     print(f"transistor_code = {derived['code']}")

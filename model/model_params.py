@@ -299,6 +299,23 @@ def amplifier_ports(op):
     return held, sources
 
 
+def tail_drive(port, level, step):
+    """A drive of `port` at TAIL_FREQUENCY, then an operating point with the
+    port raised by `step`, printing the tail devices' currents and the
+    port's own."""
+    devices = " ".join(f"@m.xamp.{name}.{NFET}[id]" for name in ("xm1", "xm2", "xm6"))
+    return f"""alter v{port} acmag = 1
+ac lin 1 {TAIL_FREQUENCY:g} {TAIL_FREQUENCY:g}
+echo "drive {port}_low"
+print i(vgate)
+alter v{port} acmag = 0
+alter v{port} dc = {level + step:.10g}
+op
+echo "drive {port}_step"
+print {devices} i(v{port})
+alter v{port} dc = {level:.10g}"""
+
+
 def amplifier_deck(settings, op):
     """vitreg_erramp alone, every port held at the core's operating point."""
     held, sources = amplifier_ports(op)
@@ -330,26 +347,8 @@ print {' '.join(probes[:15])}
 print {' '.join(probes[15:])}
 print v(xamp.integ) v(xamp.mirror) v(xamp.tail) i(vsense)
 {chr(10).join(drives)}
-alter vntail acmag = 1
-ac lin 1 {TAIL_FREQUENCY:g} {TAIL_FREQUENCY:g}
-echo "drive ntail_low"
-print i(vgate)
-alter vntail acmag = 0
-alter vntail dc = {held['ntail'] + TAIL_STEP:.10g}
-op
-echo "drive tail_step"
-print {' '.join(f"@m.xamp.{name}.{NFET}[id]" for name in ("xm1", "xm2", "xm6"))}
-alter vntail dc = {held['ntail']:.10g}
-alter vsense acmag = 1
-ac lin 1 {TAIL_FREQUENCY:g} {TAIL_FREQUENCY:g}
-echo "drive sense_low"
-print i(vgate)
-alter vsense acmag = 0
-alter vsense dc = {held['sense'] + SENSE_STEP:.10g}
-op
-echo "drive sense_step"
-print {' '.join(f"@m.xamp.{name}.{NFET}[id]" for name in ("xm1", "xm2", "xm6"))} i(vsense)
-alter vsense dc = {held['sense']:.10g}
+{tail_drive("ntail", held["ntail"], TAIL_STEP)}
+{tail_drive("sense", held["sense"], SENSE_STEP)}
 alter vdone dc = 0
 op
 echo "drive fast"
@@ -996,7 +995,7 @@ def measure(out_dir, settings, load=LOAD_CURRENT):
     values["amp_ac"] = {port: block(drives, port)
                         for port in ("vin", "inp", "inn", "gate", "ntail", "sense")}
     values["amp_ac_low"] = block(drives, "ntail_low")
-    values["amp_tail"] = block(drives, "tail_step")
+    values["amp_tail"] = block(drives, "ntail_step")
     values["amp_sense"] = block(drives, "sense_step")
     values["amp_sense_low"] = block(drives, "sense_low")
 
