@@ -140,17 +140,22 @@ def settle_time(t, y, t0, band=0.01, final=None, window=None):
 # Bench figures
 # ------------------------------------------------------------------------------
 
+def start_settle(t, vout, done, vdd, t0, final):
+    """Later of done's rise and the output's last exit from 1% of `final`,
+    after t0, and done's rise itself, in s."""
+    done_time = rising_crossing(t, done, vdd / 2, after=t0)
+    vout_settle = settle_time(t, vout, t0, band=0.01, final=final)
+    return max(done_time - t0, vout_settle), done_time
+
+
 def startup_figures(table, vdd, vbg, tramp, window=2e-6):
     """Start-up time, output error, quiescent current and code."""
     t = column(table, "time")
     vout = column(table, "vout")
-    done = column(table, "done")
     t0 = ramp_t0(tramp, vdd)
 
-    done_time = rising_crossing(t, done, vdd / 2, after=t0)
     vout_final = final_value(t, vout, window)
-    vout_settle = settle_time(t, vout, t0, band=0.01, final=vout_final)
-    settle = max(done_time - t0, vout_settle)
+    settle, done_time = start_settle(t, vout, column(table, "done"), vdd, t0, vout_final)
 
     iin = final_value(t, column(table, "iin"), window)
     iload = final_value(t, column(table, "iload"), window)
@@ -167,6 +172,25 @@ def startup_figures(table, vdd, vbg, tramp, window=2e-6):
         "iq_ua": (iin - iload) * 1e6,
         "code": code,
     }
+
+
+def startup_light_figures(table, steady, vdd, tramp):
+    """Start-up time against `steady`, the output at the kept code and load
+    from an operating point, and the distance of the run's end from it.
+
+    A run's own end does not serve as final here, because with a light load
+    the output may still slide towards its level there.
+    """
+    t = column(table, "time")
+    vout = column(table, "vout")
+    if not 0.5 < steady < vdd:
+        raise MeasureError(f"steady output {steady:g} V is not a regulated level")
+    offset = float(vout[-1]) - steady
+    if abs(offset) > 0.01 * steady:
+        raise MeasureError(f"output ends {offset * 1e3:+.1f} mV from its steady {steady:.4f} V, "
+                           "outside 1%: it settles after the end of the run")
+    settle, _ = start_settle(t, vout, column(table, "done"), vdd, ramp_t0(tramp, vdd), steady)
+    return {"settle_us": settle * 1e6, "end_offset_mv": offset * 1e3}
 
 
 def bias_start_figures(table, vdd, tramp, expected, tolerance=0.3):
@@ -314,12 +338,13 @@ def noise_figures(table, at=1e5, band=(1e4, 1e6)):
 # Command line
 # ------------------------------------------------------------------------------
 
-SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9}
+SUFFIXES = {"meg": 1e6, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "g": 1e9,
+            "t": 1e12}
 
 
 def spice_number(text):
     """A SPICE number such as 10u, 1m, 1meg or 1.62."""
-    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?\s*", text.lower())
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?\s*", text.lower())
     if not match:
         raise MeasureError(f"'{text}' is not a number")
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)

@@ -57,7 +57,8 @@ def test_missing_column_fails():
         m.column({"time": np.zeros(3)}, "vout")
 
 
-@pytest.mark.parametrize("text,value", [("10u", 1e-5), ("1m", 1e-3), ("1meg", 1e6), ("1.62", 1.62), ("2e-3", 2e-3)])
+@pytest.mark.parametrize("text,value", [("10u", 1e-5), ("1m", 1e-3), ("1meg", 1e6), ("1.62", 1.62), ("2e-3", 2e-3),
+                                        ("1T", 1e12), ("55k", 5.5e4)])
 def test_spice_number(text, value):
     assert m.spice_number(text) == pytest.approx(value)
 
@@ -154,6 +155,58 @@ def test_startup_fails_without_done():
     table["done"] = np.zeros_like(table["time"])
     with pytest.raises(m.MeasureError):
         m.startup_figures(table, 1.8, 1.10, 10e-6)
+
+
+# ------------------------------------------------------------------------------
+# Light-load start-up bench
+# ------------------------------------------------------------------------------
+
+def sliding_table(offset, slope, done_at=35e-6, steady=1.10, vdd=1.8, t_end=160e-6):
+    """Output `offset` above `steady` at done, then sliding down at `slope`
+    (V/s) until it reaches steady, as the bleed alone discharges it."""
+    t = np.linspace(0, t_end, 160001)
+    vout = np.where(t < done_at, steady + offset,
+                    np.maximum(steady, steady + offset - slope * (t - done_at)))
+    return {"time": t, "vout": vout, "done": np.where(t > done_at, vdd, 0.0)}
+
+
+def test_light_start_reads_the_slide_against_the_steady_output():
+    table = sliding_table(offset=0.030, slope=400.0)
+    figures = m.startup_light_figures(table, 1.10, 1.8, 10e-6)
+    # 30 mV down to the 11 mV band at 0.4 mV/us: 47.5 us after done
+    assert figures["settle_us"] == pytest.approx(35 + 47.5 - 9, abs=0.01)
+    assert figures["end_offset_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_light_start_takes_done_when_the_output_is_already_there():
+    table = sliding_table(offset=0.004, slope=400.0, done_at=30e-6)
+    assert m.startup_light_figures(table, 1.10, 1.8, 10e-6)["settle_us"] == pytest.approx(21.0, abs=0.01)
+
+
+def test_light_start_offset_sign():
+    table = sliding_table(offset=0.004, slope=0.0)
+    assert m.startup_light_figures(table, 1.10, 1.8, 10e-6)["end_offset_mv"] == pytest.approx(4.0, abs=1e-6)
+    table["vout"] = 2 * 1.10 - table["vout"]
+    assert m.startup_light_figures(table, 1.10, 1.8, 10e-6)["end_offset_mv"] == pytest.approx(-4.0, abs=1e-6)
+
+
+def test_light_start_fails_when_the_run_ends_outside_the_band():
+    table = sliding_table(offset=0.200, slope=400.0)
+    with pytest.raises(m.MeasureError):
+        m.startup_light_figures(table, 1.10, 1.8, 10e-6)
+
+
+@pytest.mark.parametrize("steady", [0.0, 2.5, -1.1])
+def test_light_start_fails_on_an_unregulated_steady_output(steady):
+    with pytest.raises(m.MeasureError):
+        m.startup_light_figures(sliding_table(offset=0.0, slope=0.0), steady, 1.8, 10e-6)
+
+
+def test_light_start_fails_without_done():
+    table = sliding_table(offset=0.0, slope=0.0)
+    table["done"] = np.zeros_like(table["time"])
+    with pytest.raises(m.MeasureError):
+        m.startup_light_figures(table, 1.10, 1.8, 10e-6)
 
 
 # ------------------------------------------------------------------------------
