@@ -15,6 +15,11 @@ lbreak  vout    fb  1meg
 cinject ninject fb  1
 vinject ninject 0   dc 0 ac 1
 
+* KLU: with no load the output node's conductance is about 1 uS, and the
+* Sparse solver's AC solution broke down above 30 kHz once the output sinks'
+* off switches hung on it, while KLU's agrees with the design without them.
+.options klu
+
 .control
 op
 let vds_inp = (v(xdut.gate) - v(xdut.xamp.tail)) * 1000

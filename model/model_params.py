@@ -362,6 +362,7 @@ def pass_deck(settings, op):
     held = {"vin": op["vin"], "gate": op["gate"], "vout": op["vout"]}
     sources = "\n".join(f"v{port:<5} {port:<5} 0 dc {value:.10g} ac 0" for port, value in held.items())
     sources += f"\nvsense sense 0 dc {op['sense']:.10g}"
+    sources += f"\nvntail ntail 0 dc {op['ntail']:.10g}\nvcal   cal   0 dc 0\nvdone  done  0 dc {op['vin']:.10g}"
     device = f"@m.xpass.xmp.{PFET}"
     drives = []
     for port in held:
@@ -376,13 +377,21 @@ alter v{port} acmag = 0""")
 .include {settings['netlist']}
 
 {sources}
-xpass vin 0 gate vout sense vitreg_pass
+xpass vin 0 gate vout sense ntail cal done vitreg_pass
 
 .control
 op
 echo "drive op"
 print {device}[id] {device}[gm] {device}[gds] i(vvout)
 {chr(10).join(drives)}
+alter vdone dc = 0
+op
+echo "drive last"
+print i(vvout)
+alter vcal dc = {op['vin']:.10g}
+op
+echo "drive search"
+print i(vvout)
 .endc
 .end
 """
@@ -727,6 +736,17 @@ def trim_terms(trim_low, trim_mid, trim_code, trim_code_cal, code, vgs):
     return gain, fixed, half
 
 
+def sink_currents(idle, last, search):
+    """Currents of the search's and the last cycle's output sinks, from the
+    held output's source current with both off, with done low, and with cal
+    high as well."""
+    i_last = idle - last
+    i_search = last - search
+    if i_last <= 0 or i_search <= 0:
+        raise ModelError(f"output sinks draw no current (last {i_last:.3e} A, search {i_search:.3e} A)")
+    return i_search, i_last
+
+
 def mirror_capacitance(p, amp_ac):
     """Mirror node capacitance to vin and to ground at 1 MHz.
 
@@ -957,6 +977,9 @@ def derive_from(values):
     if bleed <= 0:
         raise ModelError("no bleed conductance seen at vout")
     p["r_bleed"] = 1 / bleed
+    p["i_search"], p["i_last"] = sink_currents(
+        take_real(passdev, "i(vvout)"), take_real(values["pass_sink"]["last"], "i(vvout)"),
+        take_real(values["pass_sink"]["search"], "i(vvout)"))
 
     # Capacitance matrix: charge into each port for a move of each port
     for row in ("vin", "gate", "vout"):
@@ -1002,6 +1025,7 @@ def measure(out_dir, settings, load=LOAD_CURRENT):
     run_deck(out_dir, "params_pass", pass_deck(settings, op))
     drives = drives_from_log(os.path.join(out_dir, "params_pass.log"), "drive")
     values["pass"] = block(drives, "op")
+    values["pass_sink"] = {name: block(drives, name) for name in ("last", "search")}
     values["pass_ac"] = {}
     for port in ("vin", "gate", "vout"):
         for frequency in (LOW_FREQUENCY, ONE_MEG):

@@ -131,6 +131,9 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
     parameter real lambda_pass = 0.0;
     parameter real vsd_pass    = 0.7;
     parameter real r_bleed     = 1.0e6  from (0:inf);
+    parameter real i_search    = 0.0 from [0:inf);
+    parameter real i_last      = 0.0 from [0:inf);
+    parameter real v_sink      = 0.2 from (0:inf);
     parameter real c_vin_vin   = 0.0;
     parameter real c_vin_gate  = 0.0;
     parameter real c_vin_vout  = 0.0;
@@ -281,6 +284,11 @@ module vitreg_model(vin, gnd, vbg, vout, fb, code5, code4, code3, code2, code1,
 
         // Bleed
         I(vout, gnd) <+ V(vout, gnd) / r_bleed;
+
+        // Output sinks of the search, on while cal is high and while done is
+        // low, each a current source that fades out near 0 V
+        I(vout, gnd) <+ (i_search * cal_level + i_last * (1.0 - done_level))
+                        * tanh(V(vout, gnd) / v_sink);
     end
 
 endmodule

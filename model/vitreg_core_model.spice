@@ -84,6 +84,8 @@
 + lambda_pass  = {m_lambda_pass}
 + vsd_pass     = {m_vsd_pass}
 + r_bleed      = {m_r_bleed}
++ i_search     = {m_i_search}
++ i_last       = {m_i_last}
 + c_vin_vin    = {m_c_vin_vin}
 + c_vin_gate   = {m_c_vin_gate}
 + c_vin_vout   = {m_c_vin_vout}

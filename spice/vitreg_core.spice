@@ -11,7 +11,7 @@
 xref  vin gnd cal cmpen done nbias ntail vref vflt
 +     trim5 trim4 trim3 trim2 trim1 trim0     vitreg_ref
 xamp  vin gnd ntail done vref vflt fb gate sense  vitreg_erramp
-xpass vin gnd gate vout sense                 vitreg_pass
+xpass vin gnd gate vout sense ntail cal done  vitreg_pass
 xcomp vin gnd nbias vref vbg cmpen cmp        vitreg_comp
 
 .ends vitreg_core

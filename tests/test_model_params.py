@@ -223,3 +223,20 @@ def test_bench_deck_at_load_on_both_cores(tmp_path):
     model = mp.bench_deck(settings, "loop", 1e-4, str(tmp_path / "m"), parameters="p.spice")
     assert ".include p.spice" in model and ".lib" not in model
     assert "xdut.xamp" not in model and "n.xdut.ncore#gate" in model
+
+
+# ------------------------------------------------------------------------------
+# Output sinks of the search
+# ------------------------------------------------------------------------------
+
+def test_sink_currents_from_held_output():
+    i_search, i_last = mp.sink_currents(idle=2.0e-6, last=-36.0e-6, search=-188.0e-6)
+    assert i_search == pytest.approx(152.0e-6)
+    assert i_last == pytest.approx(38.0e-6)
+
+
+@pytest.mark.parametrize("idle,last,search", [(2.0e-6, 2.0e-6, -150.0e-6), (2.0e-6, -36.0e-6, -36.0e-6),
+                                              (-36.0e-6, 2.0e-6, -150.0e-6)])
+def test_sink_currents_fail_when_a_sink_draws_nothing(idle, last, search):
+    with pytest.raises(mp.ModelError):
+        mp.sink_currents(idle, last, search)
