@@ -76,39 +76,41 @@ tt (tt process, 1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and
 ff_hot (ff, 1.98 V, 100 C, low R and C). The bench of each row is named, and
 the last column gives the margin to the limit at the worst corner.
 
-==================================  ============  =======  =======  =======  =========  ========
-parameter                           limit         tt       ss_cold  ff_hot   bench      margin
-==================================  ============  =======  =======  =======  =========  ========
-output error, 1 mA, calibrated      +-40 mV       +2.1     -6.7     -2.0     startup    33.3 mV
+==================================  ============  =======  =======  =======  =============  ========
+parameter                           limit         tt       ss_cold  ff_hot   bench          margin
+==================================  ============  =======  =======  =======  =============  ========
+output error, 1 mA, calibrated      +-40 mV       +2.1     -6.7     -2.0     startup        33.3 mV
 (mV)
-calibration and settling after      60 us         26.0     26.0     26.0     startup    34.0 us
-1.62 V (us)
-quiescent current (uA)              380 (tt)      312      263      407      startup    68 uA
+calibration and settling after      60 us         26.0     26.0     26.0     startup        34.0 us
+1.62 V, 1 mA (us)
+the same, no load (us)              60 us         26.0     26.0     26.0     startup_light  34.0 us
+the same, 55 kOhm, 20 uA (us)       60 us         26.0     26.0     26.0     startup_light  34.0 us
+quiescent current (uA)              380 (tt)      312      263      407      startup        68 uA
 calibrated code                                   19       13       30       startup
-output move after done (mV)         +-1 (own)     +0.15    +0.05    -0.64    startup    0.36 mV
-noise at 100 kHz, 1 mA (nV/rtHz)    60            16.7     16.0     18.8     noise      41.2
-noise 10 kHz to 1 MHz (uVrms)       50 (stretch)  14.0     12.9     16.9     noise      33.1
-PSRR at 1 MHz, 5 mA (dB)            20            36.2     31.7     37.5     psrr       11.7 dB
-PSRR at 1 MHz, 5 mA (dB)            30 (stretch)  36.2     31.7     37.5     psrr       1.7 dB
+output move after done (mV)         +-1 (own)     +0.15    +0.05    -0.64    startup        0.36 mV
+noise at 100 kHz, 1 mA (nV/rtHz)    60            16.7     16.0     18.8     noise          41.2
+noise 10 kHz to 1 MHz (uVrms)       50 (stretch)  14.0     12.9     16.9     noise          33.1
+PSRR at 1 MHz, 5 mA (dB)            20            36.2     31.7     37.5     psrr           11.7 dB
+PSRR at 1 MHz, 5 mA (dB)            30 (stretch)  36.2     31.7     37.5     psrr           1.7 dB
 input-device VDS at 5 mA, inp/inn                 390/499  161/280  706/799  psrr
 (mV)
-phase margin at 0.1 mA (deg)        45            52.8     56.0     52.1     loop       7.1 deg
-phase margin at 5 mA (deg)          45            63.0     64.5     62.7     loop       17.7 deg
-phase margin at no load (deg)       45 (own)      60.2     63.6     53.3     loop       8.3 deg
+phase margin at 0.1 mA (deg)        45            52.8     56.0     52.1     loop           7.1 deg
+phase margin at 5 mA (deg)          45            63.0     64.5     62.7     loop           17.7 deg
+phase margin at no load (deg)       45 (own)      60.2     63.6     53.3     loop           8.3 deg
 crossover at 0.1 / 5 mA (MHz)                     1.7/10   1.5/8.9  1.9/10   loop
 gate pole at 0.1 / 5 mA (MHz)                     2.3/20   2.3/19   2.4/21   loop
-undershoot, 0.5 to 4 mA (mV)        80            36.5     40.0     34.6     loadstep   40.0 mV
+undershoot, 0.5 to 4 mA (mV)        80            36.5     40.0     34.6     loadstep       40.0 mV
 release from 5 mA, within 10 mV     (stretch)     162      197      135      release
 (us)
 release from 5 mA, overshoot (mV)   (stretch)     51.9     56.0     50.3     release
-bias start-up, 10 us / 1 ms ramp    8 us          0.36/0   0.53/0   0.00/0   biasstart  7.47 us
+bias start-up, 10 us / 1 ms ramp    8 us          0.36/0   0.53/0   0.00/0   biasstart      7.47 us
 (us)
-output error at no load (mV)        +-40 (own)    +2.5     -6.1     -2.5     accuracy   33.9 mV
-output error at 0.1 mA (mV)         +-40 (own)    +2.4     -6.3     -2.6     accuracy   33.7 mV
-output error at 5 mA (mV)           +-40 (own)    +1.8     -6.9     -3.2     accuracy   33.1 mV
-resistor noise over 4kTR            0.95 to 1.05  1.00     1.00     1.00     resnoise   0.05
+output error at no load (mV)        +-40 (own)    +2.5     -6.1     -2.5     accuracy       33.9 mV
+output error at 0.1 mA (mV)         +-40 (own)    +2.4     -6.3     -2.6     accuracy       33.7 mV
+output error at 5 mA (mV)           +-40 (own)    +1.8     -6.9     -3.2     accuracy       33.1 mV
+resistor noise over 4kTR            0.95 to 1.05  1.00     1.00     1.00     resnoise       0.05
 (own)
-==================================  ============  =======  =======  =======  =========  ========
+==================================  ============  =======  =======  =======  =============  ========
 
 The quiescent current is specified at tt only. Of the 312 uA at tt the
 error amplifier's fixed tail takes about 171 uA (18 units), the replica and
@@ -117,7 +119,8 @@ three times that in the tail), the integrator 40 uA, the reference core
 about 60 uA and the output bleed about 1 uA. The comparator's bias branch is
 off while cmpen is low. At ff_hot the constant-gm tail rises to about 13.3 uA per
 unit, and the total reaches 407 uA. During calibration the fast integrator
-adds about 960 uA, which ends when done rises. The release rows are
+adds about 960 uA, which ends when done rises, and the output sinks of
+section 4.1 about 200 uA at tt, which end with cal and done. The release rows are
 recorded and gate nothing: after a 5 mA load is released only the 1 uA bleed
 brings the output down.
 
@@ -160,9 +163,28 @@ step within the cycle. At done it hands over through lvt switches that open
 before its tail collapses, and the output moves by less than 1 mV when the
 filter opens.
 
-Note that the output follows the reset code during the settling wait, about
-210 mV (tt) to 300 mV (ss_cold) above its final level for about 13 us. A
-load that cannot take 1.4 V must wait for done.
+The output follows VREF through the whole sequence. During the settling
+wait it stands at the reset code's level, about 200 mV (tt) to 290 mV
+(ss_cold) above its final level, so the highest output before done is about
+1.30 V at tt and 1.39 V at ss_cold, and a load that cannot take that must
+wait for done. The trial codes then move VREF down as well as up, while the
+pass device can only source current. Two sinks in the pass cell, copies of
+the amplifier's tail unit on ntail, therefore pull the output down during
+the search: 16 units (160 uA at tt) while cal is high, and 4 units (40 uA)
+while done is low. The second carries the last bit's drop, which comes with
+cal's fall, through the cycle before done. Each trial thus lands within its
+two cycles, and when done rises the output stands within a few mV of its
+final level at any load from zero to 5 mA. The sinks are off once done is
+high, so they add nothing to the quiescent current, and the tracking tests
+leave them off.
+
+With no load and with 55 kOhm (20 uA), calibration ended and the output
+stayed within 1% of its steady value (an operating point of the core at the
+kept code and load) from 26.0 us after the input reached 1.62 V at every
+corner, as at 1 mA (startup_light and startup benches). The largest move
+after done was +5.4 mV, at ff_hot and 55 kOhm. The 4-unit sink's release at
+done lifts the output by 2 to 4 mV, which with no load the 1 uA bleed takes
+about 8 us to remove.
 
 4.2 Load range
 --------------
@@ -423,7 +445,7 @@ amplifier: integrator MOS capacitor, 150 x 20/20  device area                  0
 amplifier: tail low-pass capacitor CT, 12 MIM     device area                  0.011
 units
 amplifier: other devices, pass device, replica,   device area                  0.012
-bleed, comparator
+bleed, output sinks, comparator
 calibration logic                                 flow die, 110 x 110 um       0.012
 total                                                                          0.666
 ================================================  ===========================  ==========
@@ -541,8 +563,9 @@ the ports of vitreg_core. It holds the Vth/R current with its temperature and
 threshold terms, the lvt pair's VGS, the trim segment against code and cal,
 the filter and its bypass, the comparator as a smooth function of VREF - VBG,
 the error amplifier with its offset integrator, the pass device's square law
-with its output conductance and capacitances, and the output capacitor and
-bleed. The reference and the tail bias follow vin through a conductance and
+with its output conductance and capacitances, the output capacitor and
+bleed, and the output sinks of the search, each a current source switched by
+cal or done. The reference and the tail bias follow vin through a conductance and
 a capacitance that levels off at high frequency, the tails take the bias
 through their low-pass, and the replica's current reaches the tail through
 its mirror. The input devices' output conductances weigh their shares of the

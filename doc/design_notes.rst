@@ -1427,3 +1427,69 @@ and the row had no value at that corner. The rejection and the two load
 comparisons are now two command benches (model and modelload), so a fault
 that breaks the light-load loop still leaves the rejection measured. In a
 patched copy the model read 18.9 dB at ss_cold and 22.1 dB at ff_hot.
+
+12 Start-up with no load or a light load
+========================================
+
+The start-up row had been run at 1 mA only (startup bench), where the load
+brings the output down as fast as the search moves VREF. The startup_light
+bench runs the same start-up at the load rload and reads the settling
+against an operating point of the core at the kept code and the same load,
+because the mean of a run's last 2 us reads a slowly sliding output as
+settled.
+
+12.1 Output held at the trial codes' level
+------------------------------------------
+
+On the sources of commit 786adb9, run to 1.2 ms (``signoff sim
+signoff/vitreg.toml startup_light --at tstop=1.2m``), the output settled
+504 / 828 / 93 us after the input reached 1.62 V with no load and
+58 / 74 / 26 us at 55 kOhm (tt / ss_cold / ff_hot), against 60 us. With no
+load it stood +178 / +290 / +3 mV from its steady value 60 us after 1.62 V.
+The schematic changed while those transients ran, so their steady operating
+points were taken again afterwards with the same deck on that commit's core.
+
+The reset code and the first trials put VREF up to 19 steps above its final
+level, and the pass device can only source current. With no load only the
+1 uA bleed discharges the 2.44 nF, at about 0.47 mV/us. At 55 kOhm the
+integrators wind up while the pass device is cut off, and the output then
+undershoots, standing 8 to 11 mV below its steady value 60 us after 1.62 V.
+
+Two current sinks on the output now act during the search, each a set of
+2/1 units on ntail (the amplifier's tail unit) behind a switch: 16 units
+(160 uA at tt) while cal is high and 4 units (40 uA) while done is low. Both
+are off after done, so the quiescent current and the tracking tests are
+unchanged. The Verilog-A model has both, with currents from the pass cell's
+block run at each corner.
+
+12.2 One sink, released by cal or by done
+-----------------------------------------
+
+A single sink was tried first on the startup_light deck with the devices
+added to the pass cell's netlist (tstop 80 us, no load unless named). With
+16 units behind a switch on cal, tt and ss_cold settled at done with no
+move over 1.7 mV, but ff_hot read +16 mV at done with no load and -16 mV
+after done at 55 kOhm. The last bit there is cleared (trial 31 to code 30)
+by the same edge at which cal falls, so the sink stopped just as the output
+had to come down a step, and the output again waited on the bleed. With the
+switch on done instead (10 and 20 units), the output was at its level when
+the sink let go, and the whole sink current became an overshoot of +5.6 and
++7.7 mV at tt, which only the bleed removes. The 16 units stay on cal, where
+their release comes with the half-step insertion that lifts the output
+anyway, and 4 units on done carry the last step. That pair read 26.0 us at
+every corner and both loads, with the largest move after done +5.4 mV
+(ff_hot, 55 kOhm), against the 11 mV band.
+
+12.3 Loop bench broken at no load
+---------------------------------
+
+With the sinks in the pass cell, the loop bench with no load at ss_cold read
+-719 deg and a crossover of 0.31 MHz, from the same operating point as
+before (both sinks' switches off, 9 pA in the 16-unit sink). The loop gain
+rose above 30 kHz. Moving the 16-unit switch from the source of the units to
+the output side, so that no node floats while it is off, did not change the
+reading. Leaving either switch off the output gave 63.6 deg again, and so
+did the KLU solver with both in place, so the Sparse solver's AC solution
+breaks down at an output whose conductance is about 1 uS. The loop deck now
+selects KLU, and it reads the margins of the CI run at commit 1913440 at
+every corner and load within 0.02 deg.

@@ -275,7 +275,7 @@ rows ran in the CI run at commit 40e24a0, with the tracking record from a
 run of ``make tracking-record`` on the same sources. The other rows are
 answered by the loop, capacitor, model and layout changes of design notes
 sections 8 to 11, and their benches and rows ran in the CI run at
-commit 1913440.
+commit 1913440. R5.12 was found on that design after sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -381,6 +381,12 @@ commit 1913440.
        D-2-8-1-8-4-D, and vin and gnd as metal4 straps along the edges.
      - vitreg_ref configuration (DRC, LVS, biasstart); untrimmed_sigma and
        the mismatch rows of the startup bench on the extracted core
+   * - R5.12
+     - With no load the output stays 200 to 300 mV high for up to 830 us
+       after 1.62 V.
+     - misses the start-up row
+     - Output sinks during the search (design notes section 12).
+     - startup_light bench (row startup_time_light)
 
 6 Review of the revised plan
 ============================

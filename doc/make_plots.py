@@ -39,17 +39,21 @@ def save(figure, name):
 # ------------------------------------------------------------------------------
 
 def startup():
-    figure, axis = plt.subplots(figsize=(6, 3.5))
-    for corner in CORNERS:
-        data = table("startup", corner)
-        axis.plot(data["time"] * 1e6, data["vout"], label=f"vout, {corner}")
-    data = table("startup", "tt")
-    axis.plot(data["time"] * 1e6, data["done"], "k:", label="done, tt")
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("voltage (V)")
-    axis.set_ylim(-0.05, 2.05)
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.5), sharey=True)
+    runs = (("startup", "{corner}", "1 mA"), ("startup_light", "{corner}_rload_1T", "no load"))
+    for axis, (bench, run, load) in zip(axes, runs):
+        for corner in CORNERS:
+            data = table(bench, run.format(corner=corner))
+            axis.plot(data["time"] * 1e6, data["vout"], label=f"vout, {corner}")
+        data = table(bench, run.format(corner="tt"))
+        axis.plot(data["time"] * 1e6, data["done"], "k:", label="done, tt")
+        axis.set_title(load, fontsize=9)
+        axis.set_xlabel("time (us)")
+        axis.set_xlim(0, 70)
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("voltage (V)")
+    axes[0].set_ylim(-0.05, 2.05)
+    axes[0].legend(fontsize=8)
     save(figure, "startup.png")
 
 

@@ -53,7 +53,8 @@ The figures below come from the CI run of `bash .ci/run` at commit 1913440: `mak
 |---|---|---|---|---|---|
 | calibrated output error, 1 mA, logic acting | within 40 mV | +2.1 mV | -6.7 mV | -2.0 mV | startup |
 | the same, 10 mismatch samples at tt | within 40 mV | -8.5 to +7.2 mV | | | startup |
-| calibration done and output settled after 1.62 V | at most 60 us | 26.0 us | 26.0 us | 26.0 us | startup |
+| calibration done and output settled after 1.62 V, 1 mA load | at most 60 us | 26.0 us | 26.0 us | 26.0 us | startup |
+| the same with no load / 55 kOhm (20 uA), settled against the steady output | at most 60 us | 26.0 / 26.0 us | 26.0 / 26.0 us | 26.0 / 26.0 us | startup_light |
 | quiescent current, comparator idle | at most 380 uA (tt) | 312 uA | | | startup |
 | the same, 10 mismatch samples at tt (own row) | at most 342 uA | 305 to 322 uA | | | startup |
 | calibrated code | | 19 | 13 | 30 | startup |
