@@ -2,10 +2,8 @@
 # ------------------------------------------------------------------------------
 # startup_light.py                  light-load start-up against the steady output
 # ------------------------------------------------------------------------------
-"""Start-up of the whole regulator at the load rload, judged against the
-output that an operating point of the core at the kept code and the same
-load gives. Two decks run in $SIGNOFF_DIR: benches/startup_light.sp, then
-benches/startup_steady.sp at the code that the first one kept."""
+"""Start-up of the whole regulator at the load rload, judged against an
+operating point of the core at the kept code and the same load."""
 
 import os
 import sys
@@ -71,8 +69,12 @@ def main():
 
     steady = deck_text(STEADY_DECK, settings, [f".param rload = {rload}"],
                        {CODE_LINE: f".param code = {code}"})
-    values = model_params.run_deck(folder, "startup_steady", steady)
-    vout_steady = model_params.take_real(values, "vout_steady")
+    # A DC solution that fails falls back to a transient one without an
+    # error, which would set final from an unsettled circuit.
+    output = model_params.run_ngspice(folder, "startup_steady", steady)
+    if "transient op" in output.lower():
+        raise BenchError("the steady operating point found no DC solution")
+    vout_steady = model_params.take_real(model_params.parse_printed(output), "vout_steady")
 
     figures = vitreg_measure.startup_light_figures(table, vout_steady, settings["vdd"], 10e-6)
     figures["code"] = code
