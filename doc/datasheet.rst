@@ -37,7 +37,7 @@ reference stage) is drawn in Magic, and every whole-circuit figure below is
 simulated with its extracted netlist (capacitance only). The error amplifier,
 the pass device and the comparator are schematic netlists with junction areas
 and estimated wire loads. Unless another run is named, the figures come from
-the CI run of ``bash .ci/run`` at commit 1913440, which ran
+the CI run of ``bash .ci/run`` at commit c6ec811, which ran
 ``make layout-rules``, ``signoff run signoff/vitreg_ref.toml`` and ``signoff run
 signoff/vitreg.toml``. Both configurations ended in SIGNOFF PASS.
 
@@ -87,7 +87,7 @@ the same, no load (us)              60 us         26.0     26.0     26.0     sta
 the same, 55 kOhm, 20 uA (us)       60 us         26.0     26.0     26.0     startup_light  34.0 us
 quiescent current (uA)              380 (tt)      312      263      407      startup        68 uA
 calibrated code                                   19       13       30       startup
-output move after done (mV)         +-1 (own)     +0.15    +0.05    -0.64    startup        0.36 mV
+output move after done (mV)         +-1 (own)     +0.16    +0.04    -0.62    startup        0.38 mV
 noise at 100 kHz, 1 mA (nV/rtHz)    60            16.7     16.0     18.8     noise          41.2
 noise 10 kHz to 1 MHz (uVrms)       50 (stretch)  14.0     12.9     16.9     noise          33.1
 PSRR at 1 MHz, 5 mA (dB)            20            36.2     31.7     37.5     psrr           11.7 dB
@@ -125,13 +125,18 @@ recorded and gate nothing: after a 5 mA load is released only the 1 uA bleed
 brings the output down.
 
 Under mismatch (10 fixed-seed samples at tt, startup bench) the calibrated
-error lies between -8.5 and +7.2 mV (margin 31.5 mV), the output move after
-done between -0.37 and +0.66 mV (margin 0.34 mV), the code is 18 or 19 and
+error lies between -8.1 and +7.6 mV (margin 31.9 mV), the output move after
+done between -0.57 and +0.65 mV (margin 0.35 mV), the code is 18, 19 or 20 and
 the quiescent current lies between 305 and 322 uA, 20 uA inside the own row
 of 342 uA (10% inside the specification's limit). The reference at mid code
 (code 32, untrimmed bench) lies 211 mV above 1.10 V at tt, 299 mV at ss_cold
 and 28 mV at ff_hot, with a mismatch sigma of 8.2 mV at tt over 10 samples
-(section 6 gives 30-sample figures).
+(section 6 gives 30-sample figures). The output sinks of section 4.1 added
+devices to the pass cell, which comes before the comparator and before a
+second regulator in the netlists, so the fixed seeds now draw other
+mismatch for those devices than in the run at commit 1913440 (-8.5 to
++7.2 mV, follower -22.3 to +16.1 mV). The reference core's draws come first
+and are unchanged, and its sigma reads 8.2 mV in both runs.
 
 The drawn reference core alone (signoff/vitreg_ref.toml, extracted) starts
 within 1% of its final bias currents no later than 0.53 us after the input
@@ -182,9 +187,9 @@ With no load and with 55 kOhm (20 uA), calibration ended and the output
 stayed within 1% of its steady value (an operating point of the core at the
 kept code and load) from 26.0 us after the input reached 1.62 V at every
 corner, as at 1 mA (startup_light and startup benches). The largest move
-after done was +5.4 mV, at ff_hot and 55 kOhm. The 4-unit sink's release at
-done lifts the output by 2 to 4 mV, which with no load the 1 uA bleed takes
-about 8 us to remove.
+after done was +5.5 mV, at ff_hot and 55 kOhm. The 4-unit sink's release at
+done lifts the output by 2 to 5 mV, which with no load the 1 uA bleed takes
+up to about 10 us to remove.
 
 4.2 Load range
 --------------
@@ -508,8 +513,8 @@ reference at mid code, sigma, 10 samples    7.0              5.4              8.
 (mV)
 reference at mid code, sigma, 30 samples    7.4              8.2              9.3 and 10.6
 (mV)
-calibrated output error, range (mV)         -7.6 to +9.4     -4.2 to +4.1     -8.5 to +7.2
-output move after done, range (mV)          -0.51 to +0.48   -0.48 to +0.62   -0.37 to +0.66
+calibrated output error, range (mV)         -7.6 to +9.4     -4.2 to +4.1     -8.1 to +7.6
+output move after done, range (mV)          -0.51 to +0.48   -0.48 to +0.62   -0.57 to +0.65
 ==========================================  ===============  ===============  ===============
 
 The 10-sample figures of the repaired core come from the CI run named in
@@ -590,7 +595,7 @@ figure                                      limit      tt        ss_cold   ff_ho
 ==========================================  =========  ========  ========  ========
 PSRR at 1 MHz, 5 mA, transistors (dB)       20         36.24     31.74     37.51
 PSRR at 1 MHz, 5 mA, model (dB)             20 (own)   35.48     31.27     36.52
-model minus transistors, 1 MHz (dB)         +-3        -0.76     -0.47     -0.99
+model minus transistors, 1 MHz (dB)         +-3        -0.76     -0.48     -0.99
 model minus transistors, 100 kHz (dB)       +-3 (own)  -0.39     -0.34     -0.62
 model minus transistors, 10 MHz (dB)        +-3 (own)  +0.31     +0.15     +0.32
 noise at 100 kHz, 1 mA, transistors                    16.66     16.00     18.76
@@ -749,7 +754,7 @@ figure                                     limit        tt        ss_cold   ff_h
 =========================================  ===========  ========  ========  ========
 output minus vbg at the end of each hold,  +-40 (own)   -14.4     +11.5     +13.0
 worst (mV)
-largest output move of a test, vbg still   +-1.5 (own)  +0.65     +0.56     -0.87
+largest output move of a test, vbg still   +-1.5 (own)  +0.66     +0.56     -0.86
 (mV)
 code steps up / down after the moves       1 (own)      1 / 1     2 / 1     2 / 1
 code changes in the second half of a hold  0 (own)      0         0         0
@@ -838,10 +843,10 @@ the following table.
 =======================================  ==========  =======  =======  =======  ===============
 figure                                   limit       tt       ss_cold  ff_hot   10 samples, tt
 =======================================  ==========  =======  =======  =======  ===============
-follower error from its done on (mV)     +-40 (own)  +2.9     -6.4     -3.2     -22.3 to +16.1
-leader error from its done on (mV)                   +2.4     -6.7     -2.7     -8.6 to +7.4
+follower error from its done on (mV)     +-40 (own)  +3.1     -6.4     -3.2     -11.9 to +25.9
+leader error from its done on (mV)                   +2.6     -6.7     -2.7     -8.5 to +8.8
 follower's done after the leader's (us)  5 (own)     4.0      4.0      4.0      4.0
-codes, leader / follower                             19 / 19  13 / 13  30 / 30  18 or 19, equal
+codes, leader / follower                             19 / 19  13 / 13  30 / 30  18 to 20, equal
 =======================================  ==========  =======  =======  =======  ===============
 
 The pair-sequence bench samples the pins of both copies in a two-regulator
@@ -850,7 +855,7 @@ through the RTL in Icarus edge by edge, and found no error on either copy
 over 38 edges at tt.
 
 With track low the follower's error is the sum of three terms: the leader's
-calibrated error (-6.7 to +2.4 mV over corners, -8.6 to +7.4 mV under
+calibrated error (-6.7 to +2.6 mV over corners, -8.5 to +8.8 mV under
 mismatch), the difference of the two instances'
 untrimmed references (sigma about 1.4 times one instance's, which reads 9.3
 to 10.6 mV on the repaired core in section 6, so 39 to 45 mV at three
@@ -859,7 +864,7 @@ dies. Three sigma of mismatch alone therefore fills the 40 mV window, and a
 follower must run with track high wherever its error matters. The earlier
 figure of 5.4 mV (10 samples) had left about 8 mV of the window, or 4 K
 between the dies. In the CI run's worst sample the two instances'
-references differed by 17.9 mV. With track high the follower
+references differed by 17.2 mV. With track high the follower
 copies once and then tracks, which removes both the mismatch and the
 temperature terms.
 

@@ -1478,7 +1478,10 @@ the sink let go, and the whole sink current became an overshoot of +5.6 and
 their release comes with the half-step insertion that lifts the output
 anyway, and 4 units on done carry the last step. That pair read 26.0 us at
 every corner and both loads, with the largest move after done +5.4 mV
-(ff_hot, 55 kOhm), against the 11 mV band.
+(ff_hot, 55 kOhm), against the 11 mV band. In the CI run at commit c6ec811,
+with the 16-unit switch on the output side (note 12.3), the startup_light
+bench read 26.0 us at every corner and both loads, the largest move after
+done being +5.5 mV at the same corner and load.
 
 12.3 Loop bench broken at no load
 ---------------------------------

@@ -275,7 +275,8 @@ rows ran in the CI run at commit 40e24a0, with the tracking record from a
 run of ``make tracking-record`` on the same sources. The other rows are
 answered by the loop, capacitor, model and layout changes of design notes
 sections 8 to 11, and their benches and rows ran in the CI run at
-commit 1913440. R5.12 was found on that design after sign-off.
+commit 1913440. R5.12 was found on that design after sign-off, and its
+row ran in the CI run at commit c6ec811.
 
 .. list-table::
    :header-rows: 1

@@ -47,18 +47,18 @@ The top cell vitreg has the pins in the following table. Digital levels are thos
 
 ## Results
 
-The figures below come from the CI run of `bash .ci/run` at commit 1913440: `make layout-rules`, then `signoff run signoff/vitreg_ref.toml` and `signoff run signoff/vitreg.toml` at the three locked corners, tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 100 C, low R and C). The reference core is simulated from its extracted layout (capacitance only), and the error amplifier, pass device and comparator from their schematic netlists with junction areas and estimated wire loads. signoff's own table labels these rows "schematic", because not every block is drawn. The model rows come from the Verilog-A model with its parameters derived from block runs at the same corner and load. Each row names the bench that made it. The whole table, with margins, is in the datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
+The figures below come from the CI run of `bash .ci/run` at commit c6ec811: `make layout-rules`, then `signoff run signoff/vitreg_ref.toml` and `signoff run signoff/vitreg.toml` at the three locked corners, tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, high R and C) and ff_hot (1.98 V, 100 C, low R and C). The reference core is simulated from its extracted layout (capacitance only), and the error amplifier, pass device and comparator from their schematic netlists with junction areas and estimated wire loads. signoff's own table labels these rows "schematic", because not every block is drawn. The model rows come from the Verilog-A model with its parameters derived from block runs at the same corner and load. Each row names the bench that made it. The whole table, with margins, is in the datasheet ([doc/datasheet.rst](doc/datasheet.rst)).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | calibrated output error, 1 mA, logic acting | within 40 mV | +2.1 mV | -6.7 mV | -2.0 mV | startup |
-| the same, 10 mismatch samples at tt | within 40 mV | -8.5 to +7.2 mV | | | startup |
+| the same, 10 mismatch samples at tt | within 40 mV | -8.1 to +7.6 mV | | | startup |
 | calibration done and output settled after 1.62 V, 1 mA load | at most 60 us | 26.0 us | 26.0 us | 26.0 us | startup |
 | the same with no load / 55 kOhm (20 uA), settled against the steady output | at most 60 us | 26.0 / 26.0 us | 26.0 / 26.0 us | 26.0 / 26.0 us | startup_light |
 | quiescent current, comparator idle | at most 380 uA (tt) | 312 uA | | | startup |
 | the same, 10 mismatch samples at tt (own row) | at most 342 uA | 305 to 322 uA | | | startup |
 | calibrated code | | 19 | 13 | 30 | startup |
-| output move after the filter opens (own row) | within 1 mV | +0.15 mV | +0.05 mV | -0.64 mV | startup |
+| output move after the filter opens (own row) | within 1 mV | +0.16 mV | +0.04 mV | -0.62 mV | startup |
 | output noise at 100 kHz, 1 mA | at most 60 nV/rtHz | 16.7 | 16.0 | 18.8 | noise |
 | output noise, 10 kHz to 1 MHz | at most 50 uVrms (stretch) | 14.0 | 12.9 | 16.9 | noise |
 | PSRR at 1 MHz, 5 mA | at least 20 dB (30 stretch) | 36.2 dB | 31.7 dB | 37.5 dB | psrr |
@@ -68,17 +68,17 @@ The figures below come from the CI run of `bash .ci/run` at commit 1913440: `mak
 | bias start-up after 1.62 V, 10 us and 1 ms ramps | at most 8 us | 0.36 / 0 us | 0.53 / 0 us | 0.00 / 0 us | biasstart |
 | reference at mid code minus 1.10 V (untrimmed) | reported | +211 mV | +299 mV | +28 mV | untrimmed |
 | output error at no load / 0.1 mA / 5 mA (own rows) | within 40 mV | +2.5 / +2.4 / +1.8 mV | -6.1 / -6.3 / -6.9 mV | -2.5 / -2.6 / -3.2 mV | accuracy |
-| PSRR at 1 MHz, 5 mA, model minus transistors | within 3 dB | -0.76 dB | -0.47 dB | -0.99 dB | model |
+| PSRR at 1 MHz, 5 mA, model minus transistors | within 3 dB | -0.76 dB | -0.48 dB | -0.99 dB | model |
 | PSRR at 1 MHz, 5 mA, model alone (own row) | at least 20 dB | 35.5 dB | 31.3 dB | 36.5 dB | model |
 | PSRR at 100 kHz / 10 MHz, model minus transistors (own rows) | within 3 dB | -0.39 / +0.31 dB | -0.34 / +0.15 dB | -0.62 / +0.32 dB | model |
 | noise at 100 kHz, 1 mA, model minus transistors (own row) | within 1.5 dB | +0.18 dB | +0.08 dB | +0.33 dB | modelload |
 | phase margin at 0.1 mA, model minus transistors (own row) | within 5 deg | +1.0 deg | +0.8 deg | +1.0 deg | modelload |
 | output at 0 / 100 C minus 27 C, code found at 27 C held (reported) | | +52.5 / -142.4 mV | +52.2 / -141.9 mV | +51.9 / -140.4 mV | drift |
 | tracking: output minus vbg after vbg moves two steps and back (own row) | within 40 mV | -14.4 mV | +11.5 mV | +13.0 mV | tracking |
-| tracking: largest output move of one test (own row) | within 1.5 mV | +0.65 mV | +0.56 mV | -0.87 mV | tracking |
+| tracking: largest output move of one test (own row) | within 1.5 mV | +0.66 mV | +0.56 mV | -0.86 mV | tracking |
 | tracking: code steps up / down, code changes late in a hold (own rows) | at least 1 / 0 | 1, 1 / 0 | 2, 1 / 0 | 2, 1 / 0 | tracking |
-| follower's output error after its done, track low (own row) | within 40 mV | +2.9 mV | -6.4 mV | -3.2 mV | sibling |
-| the same, 10 mismatch samples at tt | within 40 mV | -22.3 to +16.1 mV | | | sibling |
+| follower's output error after its done, track low (own row) | within 40 mV | +3.1 mV | -6.4 mV | -3.2 mV | sibling |
+| the same, 10 mismatch samples at tt | within 40 mV | -11.9 to +25.9 mV | | | sibling |
 | follower's done after the leader's (own row) | at most 5 us | 4.0 us | 4.0 us | 4.0 us | sibling |
 | pair-sequence errors, two logic copies in one d_cosim against the RTL | 0 | 0 | | | pairseq |
 | logic bench failures, RTL around the model (18 cases) | 0 | 0 | | | logicbench |
@@ -87,7 +87,7 @@ The figures below come from the CI run of `bash .ci/run` at commit 1913440: `mak
 | setup / hold slack, slow Liberty view, 5% derate | at least 0 ns | 795 / 1.15 ns | | | flow |
 | setup / hold slack, fast Liberty view, 5% derate | at least 0 ns | 798 / 0.21 ns | | | flow |
 
-The drawn reference core has its own configuration, signoff/vitreg_ref.toml. In the same CI run both configurations ended in SIGNOFF PASS, and `make layout-rules` found no antenna violation and no shape across a MIM edge on the reference core and the output capacitor unit (signoff runs neither check, which signoff/pending states). The reference core showed no DRC error in Magic or in the kit's KLayout deck, an LVS match, start-up within 0.53 us of the input reaching 1.62 V at every corner and both ramps on the extracted netlist, and the layout fault caught. The regulator met every binding row, every stretch row and every own row at every corner and under mismatch, and its five planted faults were caught (comparator inputs swapped, the pass device and its mirror at L = 0.15 um on the transistors and on the model, the inverted bit-clear decision in the logic, and a register left out of the logic's reset branch). The whole CI run took 17.3 minutes on 8 cores and 93 minutes of CPU.
+The drawn reference core has its own configuration, signoff/vitreg_ref.toml. In the same CI run both configurations ended in SIGNOFF PASS, and `make layout-rules` found no antenna violation and no shape across a MIM edge on the reference core and the output capacitor unit (signoff runs neither check, which signoff/pending states). The reference core showed no DRC error in Magic or in the kit's KLayout deck, an LVS match, start-up within 0.53 us of the input reaching 1.62 V at every corner and both ramps on the extracted netlist, and the layout fault caught. The regulator met every binding row, every stretch row and every own row at every corner and under mismatch, and its five planted faults were caught (comparator inputs swapped, the pass device and its mirror at L = 0.15 um on the transistors and on the model, the inverted bit-clear decision in the logic, and a register left out of the logic's reset branch). The whole CI run took 11.3 minutes on 8 cores and 65 minutes of CPU.
 
 With track high the logic keeps the code centred on vbg as the die temperature moves, and with follow high a regulator takes its code from another instance. The datasheet's section 10 describes both modes, the tracking record over 0 to 100 C on the model (`make tracking-record`) and the follower's error budget.
 
