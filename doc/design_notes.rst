@@ -1494,5 +1494,6 @@ the output side, so that no node floats while it is off, did not change the
 reading. Leaving either switch off the output gave 63.6 deg again, and so
 did the KLU solver with both in place, so the Sparse solver's AC solution
 breaks down at an output whose conductance is about 1 uS. The loop deck now
-selects KLU, and it reads the margins of the CI run at commit 1913440 at
-every corner and load within 0.02 deg.
+selects KLU. It reads 63.593 deg at ss_cold with no load, as the design
+without the sinks did with the Sparse solver, and the margins of the CI run
+at commit 1913440 at every corner and load to the 0.1 deg printed there.
