@@ -536,26 +536,26 @@ of section 10.3 uses the larger figure.
 
 The shortest benches of each block (biasstart, untrimmed, accuracy, loop and
 psrr) were run by ``make crossings`` at six crossings of the specified ranges
-outside the sign-off set, on the extracted reference core. The rows as
-printed are in doc/crossings.txt. Every binding row and every own row held
-at every crossing, and only the PSRR stretch row was missed, as summarised
-in the following table.
+outside the sign-off set, on the extracted reference core, on the sources of
+commit c2f9537. The rows as printed are in doc/crossings.txt. Every binding
+row, every stretch row and every own row held at every crossing, as
+summarised in the following table.
 
 ============  =======  =====  =====  ======  ======  ======  ========  ==========
 crossing      process  vdd    temp   R, C    code    PSRR    PM 0.1    error 5 mA
                        (V)    (C)                    (dB)    mA (deg)  (mV)
 ============  =======  =====  =====  ======  ======  ======  ========  ==========
-ss_hot        ss       1.62   100    high    26      28.6    57.9      +0.9
-ss_cold_high  ss       1.98   0      high    13      28.1    53.4      -1.0
-ff_hot_low    ff       1.62   100    low     31      31.4    55.8      +0.9
-ff_cold_low   ff       1.62   0      low     18      28.4    54.5      -1.5
-ss_low_rc     ss       1.62   0      low     11      28.1    53.3      -6.3
-ff_high_rc    ff       1.98   100    high    35      30.9    56.3      +5.9
+ss_hot        ss       1.62   100    high    26      34.5    55.7      +1.1
+ss_cold_high  ss       1.98   0      high    13      36.9    51.5      -0.8
+ff_hot_low    ff       1.62   100    low     31      35.0    55.5      +1.0
+ff_cold_low   ff       1.62   0      low     18      33.3    55.1      -1.4
+ss_low_rc     ss       1.62   0      low     11      32.7    54.0      -6.2
+ff_high_rc    ff       1.98   100    high    35      36.9    53.4      +6.0
 ============  =======  =====  =====  ======  ======  ======  ========  ==========
 
-The bias start-up stayed within 1.9 us of the input reaching 1.62 V at every
-crossing and both ramps, and the phase margin with no load was at least
-51.4 degrees.
+The bias start-up stayed within 2.7 us of the input reaching 1.62 V at every
+crossing and both ramps, the phase margin at 5 mA was at least 61.3 degrees
+and with no load at least 52.2 degrees.
 
 8 Model and calibration logic
 =============================
