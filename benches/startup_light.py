@@ -41,14 +41,6 @@ def deck_text(path, settings, extra, replace=None):
                       *extra, body])
 
 
-def kept_code(table, vdd):
-    code = 0
-    for bit in range(6):
-        if vitreg_measure.column(table, f"code{bit}")[-1] > vdd / 2:
-            code |= 1 << bit
-    return code
-
-
 def main():
     settings = model_params.environment()
     folder = os.path.abspath(os.environ.get("SIGNOFF_DIR", "."))
@@ -65,7 +57,7 @@ def main():
     start = deck_text(START_DECK, settings, [f".param rload = {rload}"], replace)
     model_params.run_ngspice(folder, "startup_light", start)
     table = vitreg_measure.read_table(os.path.join(folder, "startup_light.txt"))
-    code = kept_code(table, settings["vdd"])
+    code = vitreg_measure.kept_code(table, settings["vdd"])
 
     steady = deck_text(STEADY_DECK, settings, [f".param rload = {rload}"],
                        {CODE_LINE: f".param code = {code}"})

@@ -160,18 +160,22 @@ def startup_figures(table, vdd, vbg, tramp, window=2e-6):
     iin = final_value(t, column(table, "iin"), window)
     iload = final_value(t, column(table, "iload"), window)
 
-    code = 0
-    for bit in range(6):
-        level = column(table, f"code{bit}")[-1]
-        code |= (1 << bit) if level > vdd / 2 else 0
-
     return {
         "settle_us": settle * 1e6,
         "done_step_mv": (vout_final - float(np.interp(done_time, t, vout))) * 1e3,
         "vout_error_mv": (vout_final - vbg) * 1e3,
         "iq_ua": (iin - iload) * 1e6,
-        "code": code,
+        "code": kept_code(table, vdd),
     }
+
+
+def kept_code(table, vdd):
+    """Code on the pins code0 to code5 at the end of the run."""
+    code = 0
+    for bit in range(6):
+        if column(table, f"code{bit}")[-1] > vdd / 2:
+            code |= 1 << bit
+    return code
 
 
 def startup_light_figures(table, steady, vdd, tramp):

@@ -23,21 +23,21 @@ def pins(code, vdd=1.8, last_code=None):
 
 @pytest.mark.parametrize("code", [0, 1, 19, 32, 38, 63])
 def test_kept_code_from_the_last_sample(code):
-    assert bench.kept_code(pins(code, last_code=63 - code), 1.8) == code
+    assert bench.vitreg_measure.kept_code(pins(code, last_code=63 - code), 1.8) == code
 
 
 def test_kept_code_threshold_follows_the_supply():
     table = pins(0)
     table["code0"][-1] = 0.85
-    assert bench.kept_code(table, 1.62) == 1
-    assert bench.kept_code(table, 1.98) == 0
+    assert bench.vitreg_measure.kept_code(table, 1.62) == 1
+    assert bench.vitreg_measure.kept_code(table, 1.98) == 0
 
 
 def test_kept_code_fails_on_a_missing_pin():
     table = pins(19)
     del table["code3"]
     with pytest.raises(bench.vitreg_measure.MeasureError):
-        bench.kept_code(table, 1.8)
+        bench.vitreg_measure.kept_code(table, 1.8)
 
 
 def test_deck_keeps_its_title_first_and_replaces_lines(tmp_path):
