@@ -40,13 +40,14 @@ def test_kept_code_fails_on_a_missing_pin():
         bench.vitreg_measure.kept_code(table, 1.8)
 
 
-def test_deck_keeps_its_title_first_and_replaces_lines(tmp_path):
+def test_deck_replaces_lines_and_keeps_its_title_first(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("* title line\n.param code = 32\nrload vout 0 {rload}\n.end\n")
     settings = {"header": "/run/header.spice", "netlist": "/run/cells.spice"}
-    text = bench.deck_text(str(deck), settings, [".param rload = 55k"], {".param code = 32": ".param code = 19"})
+    text = bench.deck_text(str(deck), settings, [".param rload = 55k"],
+                           {"* title line": "* new title", ".param code = 32": ".param code = 19"})
     lines = text.splitlines()
-    assert lines[:4] == ["* title line", ".include /run/header.spice", ".include /run/cells.spice",
+    assert lines[:4] == ["* new title", ".include /run/header.spice", ".include /run/cells.spice",
                          ".param rload = 55k"]
     assert ".param code = 19" in lines and ".param code = 32" not in lines
 
@@ -58,10 +59,22 @@ def test_deck_fails_when_a_replaced_line_is_gone(tmp_path):
         bench.deck_text(str(deck), {"header": "h", "netlist": "n"}, [], {".param code = 32": ".param code = 19"})
 
 
-def test_project_decks_hold_the_replaced_lines():
+def test_start_deck_is_the_startup_bench_at_rload():
     with open(bench.START_DECK) as handle:
-        start = handle.read()
+        text = bench.replaced(handle.read(), bench.start_lines("/run/logic.spice", 1.6e-4), "startup.sp")
+    assert "rload   nload   0    {rload}" in text and "1.1k" not in text
+    assert "tran 10n 0.00016" in text and "wrdata startup_light.txt" in text
+    assert ".include /run/logic.spice" in text
+
+
+def test_steady_fixture_holds_the_kept_code_without_search(tmp_path):
+    path = bench.steady_fixture(str(tmp_path), 19)
+    with open(path) as handle:
+        text = handle.read()
+    assert ".param code  = 19" in text and ".param calon = 0" in text
+    assert ".control" not in text
+
+
+def test_steady_deck_includes_the_fixture():
     with open(bench.STEADY_DECK) as handle:
-        steady = handle.read()
-    assert bench.LOGIC_INCLUDE in start and bench.TSTOP_LINE in start
-    assert bench.CODE_LINE in steady
+        assert bench.FIXTURE_INCLUDE in handle.read()
