@@ -1497,3 +1497,15 @@ breaks down at an output whose conductance is about 1 uS. The loop deck now
 selects KLU. It reads 63.593 deg at ss_cold with no load, as the design
 without the sinks did with the Sparse solver, and the margins of the CI run
 at commit 1913440 at every corner and load to the 0.1 deg printed there.
+
+12.4 Steady point of the light-load bench
+-----------------------------------------
+
+The steady output was first to come from the start-up deck itself. An
+operating point after the transient read 0.80 V at tt, because the d_cosim
+logic restarts from its zero state in a new analysis (code 000000, done
+low). A second circuit in the same deck behind ``.if`` did not parse: any
+``.if`` block, even ``.if (1 == 1)``, left the kit's resistor and
+capacitor parameters undefined in ngspice 45. The bench is therefore a
+command that runs the startup bench at rload and then the core fixture
+without its search at the kept code, each through signoff's header.
